@@ -1,0 +1,5 @@
+* fdota: released OTA, CMFB loop closed
+
+.subckt fdota VDD VSS INP INN OUTP OUTN VCM IBIAS
+XCORE VDD VSS INP INN OUTP OUTN VCM IBIAS CMC CMC fdota_core
+.ends fdota
