@@ -1,0 +1,36 @@
+* fdota open-loop differential gain
+
+VDD vdd 0 {vdd}
+VCM vcm 0 0.9
+IBIAS vdd ibias 5u
+XDUT vdd 0 inp inn outp outn vcm ibias fdota
+CLOAD outp outn {cload}
+
+* DC BIAS
+* The 1 GH inductors close unity-gain feedback at DC only. The 1 F capacitors drive the
+* inputs, because an inductor alone resonates with the gate capacitance near 11 Hz.
+LFBP outp inn 1G
+LFBN outn inp 1G
+CINP inp acp 1
+CINN inn acn 1
+VACP acp 0 dc 0 ac 0.5
+VACN acn 0 dc 0 ac 0.5 180
+
+.control
+set num_threads=1
+ac dec 50 0.1 1G
+let vd = v(outp) - v(outn)
+let vi = v(inp) - v(inn)
+let gain = vd/vi
+let gdb = db(gain)
+let gph = 180/pi*cph(gain)
+meas ac gain_db find gdb at=1
+meas ac gain_1k_db find gdb at=1k
+meas ac ugf_hz when gdb=0 fall=1
+meas ac ph_ugf find gph at=ugf_hz
+let ugf_mhz = ugf_hz/1e6
+let pm = 180 + ph_ugf
+echo "ugf_mhz = $&ugf_mhz"
+echo "ac_pm_deg = $&pm"
+.endc
+.end

@@ -1,0 +1,32 @@
+* fdota operating point in unity-gain feedback at VCM
+
+VDD vdd 0 {vdd}
+VCM vcm 0 0.9
+IBIAS vdd ibias 5u
+XDUT vdd 0 inp inn outp outn vcm ibias fdota
+VFBP inn outp 0
+VFBN inp outn 0
+CLOAD outp outn {cload}
+
+* REPLICA OF THE CONTROLLED PMOS SOURCE
+* Same device as XM3C, gate on the strapped CMC line and drain held at the folding node,
+* so its current is the controlled current without probing a device inside the cell.
+* It has its own supply to keep it out of idd_ua.
+VREPS vrep 0 {vdd}
+XREP rep xdut.cmc vrep vrep sky130_fd_pr__pfet_01v8 L=1 W=5 m=3
+EREP repd 0 xdut.xcore.fp 0 1
+VREP rep repd 0
+
+.control
+set num_threads=1
+op
+let idd = -i(VDD)*1e6
+let cms = (v(xdut.xcore.cms) - v(vcm))*1e3
+let vocm = ((v(outp) + v(outn))/2 - v(vcm))*1e3
+let ictrl = i(VREP)*1e6
+echo "idd_ua = $&idd"
+echo "cms_err_mv = $&cms"
+echo "vocm_err_mv = $&vocm"
+echo "ictrl_ua = $&ictrl"
+.endc
+.end
