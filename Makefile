@@ -14,5 +14,34 @@ build/gds/fdota.gds build/gds/fdota_core.gds: layout/fdota.tcl $(wildcard layout
 signoff: layout
 	signoff run signoff/ota.toml
 
+check: layout
+	tclsh tests/all.tcl
+	mkdir -p build/check
+	signoff sim signoff/ota.toml ac --corner tt > build/check/ac_tt.txt
+	signoff sim signoff/ota.toml loop --corner tt > build/check/loop_tt.txt
+	bin/bidgm crosscheck -ac build/check/ac_tt.txt -loop build/check/loop_tt.txt \
+	    -hand spec/fdota_hand.txt -pending signoff/pending
+
 clean:
 	rm -rf build
+
+# Device operating points behind the sizing note, e.g. make opinfo CORNER=ss
+CORNER ?= tt
+PROCESS_tt := tt 1.8 27
+PROCESS_ss := ss 1.62 125
+PROCESS_ff := ff 1.98 -40
+PROCESS_sf := sf 1.8 27
+PROCESS_fs := fs 1.8 27
+
+.PHONY: opinfo
+opinfo:
+	@test -n "$(PROCESS_$(CORNER))" || { echo "opinfo: unknown corner '$(CORNER)'"; exit 2; }
+	mkdir -p build/opinfo/$(CORNER)
+	set -- $(PROCESS_$(CORNER)); { \
+	  echo "* opinfo at $(CORNER)"; \
+	  echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $$1"; \
+	  echo ".param vdd=$$2"; echo ".temp $$3"; \
+	  echo ".include $(CURDIR)/cells/fdota_core.spice"; \
+	  sed 1d benches/opinfo.sp; } > build/opinfo/$(CORNER)/run.sp
+	cd build/opinfo/$(CORNER) && ngspice -b run.sp > run.log 2>&1
+	sed -n '/^device /,/^nodes /p' build/opinfo/$(CORNER)/run.log

@@ -1,0 +1,116 @@
+* fdota_core device operating points for the sizing note (not a sign-off bench)
+
+VDD vdd 0 {vdd}
+VCM vcm 0 0.9
+IBIAS vdd ibias 5u
+XDUT vdd 0 inp inn outp outn vcm ibias cmc cmc fdota_core
+VFBP inn outp 0
+VFBN inp outn 0
+CLOAD outp outn 2p
+
+.control
+set num_threads=1
+op
+echo "device id_ua gm_us gds_us gm_id vgs vds vdsat cgg_ff"
+let id = abs(@m.xdut.xm1_1.msky130_fd_pr__nfet_01v8[id])*1e6
+let gm = @m.xdut.xm1_1.msky130_fd_pr__nfet_01v8[gm]*1e6
+let gds = @m.xdut.xm1_1.msky130_fd_pr__nfet_01v8[gds]*1e6
+let gmid = gm/id
+let vgs = abs(@m.xdut.xm1_1.msky130_fd_pr__nfet_01v8[vgs])
+let vds = abs(@m.xdut.xm1_1.msky130_fd_pr__nfet_01v8[vds])
+let vdsat = abs(@m.xdut.xm1_1.msky130_fd_pr__nfet_01v8[vdsat])
+let cgg = @m.xdut.xm1_1.msky130_fd_pr__nfet_01v8[cgg]*1e15
+echo "xm1_1 $&id $&gm $&gds $&gmid $&vgs $&vds $&vdsat $&cgg"
+let id = abs(@m.xdut.xm0_1.msky130_fd_pr__nfet_01v8[id])*1e6
+let gm = @m.xdut.xm0_1.msky130_fd_pr__nfet_01v8[gm]*1e6
+let gds = @m.xdut.xm0_1.msky130_fd_pr__nfet_01v8[gds]*1e6
+let gmid = gm/id
+let vgs = abs(@m.xdut.xm0_1.msky130_fd_pr__nfet_01v8[vgs])
+let vds = abs(@m.xdut.xm0_1.msky130_fd_pr__nfet_01v8[vds])
+let vdsat = abs(@m.xdut.xm0_1.msky130_fd_pr__nfet_01v8[vdsat])
+let cgg = @m.xdut.xm0_1.msky130_fd_pr__nfet_01v8[cgg]*1e15
+echo "xm0_1 $&id $&gm $&gds $&gmid $&vgs $&vds $&vdsat $&cgg"
+let id = abs(@m.xdut.xm3f_1.msky130_fd_pr__pfet_01v8[id])*1e6
+let gm = @m.xdut.xm3f_1.msky130_fd_pr__pfet_01v8[gm]*1e6
+let gds = @m.xdut.xm3f_1.msky130_fd_pr__pfet_01v8[gds]*1e6
+let gmid = gm/id
+let vgs = abs(@m.xdut.xm3f_1.msky130_fd_pr__pfet_01v8[vgs])
+let vds = abs(@m.xdut.xm3f_1.msky130_fd_pr__pfet_01v8[vds])
+let vdsat = abs(@m.xdut.xm3f_1.msky130_fd_pr__pfet_01v8[vdsat])
+let cgg = @m.xdut.xm3f_1.msky130_fd_pr__pfet_01v8[cgg]*1e15
+echo "xm3f_1 $&id $&gm $&gds $&gmid $&vgs $&vds $&vdsat $&cgg"
+let id = abs(@m.xdut.xm3c_1.msky130_fd_pr__pfet_01v8[id])*1e6
+let gm = @m.xdut.xm3c_1.msky130_fd_pr__pfet_01v8[gm]*1e6
+let gds = @m.xdut.xm3c_1.msky130_fd_pr__pfet_01v8[gds]*1e6
+let gmid = gm/id
+let vgs = abs(@m.xdut.xm3c_1.msky130_fd_pr__pfet_01v8[vgs])
+let vds = abs(@m.xdut.xm3c_1.msky130_fd_pr__pfet_01v8[vds])
+let vdsat = abs(@m.xdut.xm3c_1.msky130_fd_pr__pfet_01v8[vdsat])
+let cgg = @m.xdut.xm3c_1.msky130_fd_pr__pfet_01v8[cgg]*1e15
+echo "xm3c_1 $&id $&gm $&gds $&gmid $&vgs $&vds $&vdsat $&cgg"
+let id = abs(@m.xdut.xm5_1.msky130_fd_pr__pfet_01v8[id])*1e6
+let gm = @m.xdut.xm5_1.msky130_fd_pr__pfet_01v8[gm]*1e6
+let gds = @m.xdut.xm5_1.msky130_fd_pr__pfet_01v8[gds]*1e6
+let gmid = gm/id
+let vgs = abs(@m.xdut.xm5_1.msky130_fd_pr__pfet_01v8[vgs])
+let vds = abs(@m.xdut.xm5_1.msky130_fd_pr__pfet_01v8[vds])
+let vdsat = abs(@m.xdut.xm5_1.msky130_fd_pr__pfet_01v8[vdsat])
+let cgg = @m.xdut.xm5_1.msky130_fd_pr__pfet_01v8[cgg]*1e15
+echo "xm5_1 $&id $&gm $&gds $&gmid $&vgs $&vds $&vdsat $&cgg"
+let id = abs(@m.xdut.xm7_1.msky130_fd_pr__nfet_01v8[id])*1e6
+let gm = @m.xdut.xm7_1.msky130_fd_pr__nfet_01v8[gm]*1e6
+let gds = @m.xdut.xm7_1.msky130_fd_pr__nfet_01v8[gds]*1e6
+let gmid = gm/id
+let vgs = abs(@m.xdut.xm7_1.msky130_fd_pr__nfet_01v8[vgs])
+let vds = abs(@m.xdut.xm7_1.msky130_fd_pr__nfet_01v8[vds])
+let vdsat = abs(@m.xdut.xm7_1.msky130_fd_pr__nfet_01v8[vdsat])
+let cgg = @m.xdut.xm7_1.msky130_fd_pr__nfet_01v8[cgg]*1e15
+echo "xm7_1 $&id $&gm $&gds $&gmid $&vgs $&vds $&vdsat $&cgg"
+let id = abs(@m.xdut.xm9_1.msky130_fd_pr__nfet_01v8[id])*1e6
+let gm = @m.xdut.xm9_1.msky130_fd_pr__nfet_01v8[gm]*1e6
+let gds = @m.xdut.xm9_1.msky130_fd_pr__nfet_01v8[gds]*1e6
+let gmid = gm/id
+let vgs = abs(@m.xdut.xm9_1.msky130_fd_pr__nfet_01v8[vgs])
+let vds = abs(@m.xdut.xm9_1.msky130_fd_pr__nfet_01v8[vds])
+let vdsat = abs(@m.xdut.xm9_1.msky130_fd_pr__nfet_01v8[vdsat])
+let cgg = @m.xdut.xm9_1.msky130_fd_pr__nfet_01v8[cgg]*1e15
+echo "xm9_1 $&id $&gm $&gds $&gmid $&vgs $&vds $&vdsat $&cgg"
+let id = abs(@m.xdut.xmb.msky130_fd_pr__nfet_01v8[id])*1e6
+let gm = @m.xdut.xmb.msky130_fd_pr__nfet_01v8[gm]*1e6
+let gds = @m.xdut.xmb.msky130_fd_pr__nfet_01v8[gds]*1e6
+let gmid = gm/id
+let vgs = abs(@m.xdut.xmb.msky130_fd_pr__nfet_01v8[vgs])
+let vds = abs(@m.xdut.xmb.msky130_fd_pr__nfet_01v8[vds])
+let vdsat = abs(@m.xdut.xmb.msky130_fd_pr__nfet_01v8[vdsat])
+let cgg = @m.xdut.xmb.msky130_fd_pr__nfet_01v8[cgg]*1e15
+echo "xmb $&id $&gm $&gds $&gmid $&vgs $&vds $&vdsat $&cgg"
+let id = abs(@m.xdut.xmc2.msky130_fd_pr__nfet_01v8[id])*1e6
+let gm = @m.xdut.xmc2.msky130_fd_pr__nfet_01v8[gm]*1e6
+let gds = @m.xdut.xmc2.msky130_fd_pr__nfet_01v8[gds]*1e6
+let gmid = gm/id
+let vgs = abs(@m.xdut.xmc2.msky130_fd_pr__nfet_01v8[vgs])
+let vds = abs(@m.xdut.xmc2.msky130_fd_pr__nfet_01v8[vds])
+let vdsat = abs(@m.xdut.xmc2.msky130_fd_pr__nfet_01v8[vdsat])
+let cgg = @m.xdut.xmc2.msky130_fd_pr__nfet_01v8[cgg]*1e15
+echo "xmc2 $&id $&gm $&gds $&gmid $&vgs $&vds $&vdsat $&cgg"
+let id = abs(@m.xdut.xmc4.msky130_fd_pr__pfet_01v8[id])*1e6
+let gm = @m.xdut.xmc4.msky130_fd_pr__pfet_01v8[gm]*1e6
+let gds = @m.xdut.xmc4.msky130_fd_pr__pfet_01v8[gds]*1e6
+let gmid = gm/id
+let vgs = abs(@m.xdut.xmc4.msky130_fd_pr__pfet_01v8[vgs])
+let vds = abs(@m.xdut.xmc4.msky130_fd_pr__pfet_01v8[vds])
+let vdsat = abs(@m.xdut.xmc4.msky130_fd_pr__pfet_01v8[vdsat])
+let cgg = @m.xdut.xmc4.msky130_fd_pr__pfet_01v8[cgg]*1e15
+echo "xmc4 $&id $&gm $&gds $&gmid $&vgs $&vds $&vdsat $&cgg"
+let id = abs(@m.xdut.xmp4_1.msky130_fd_pr__pfet_01v8[id])*1e6
+let gm = @m.xdut.xmp4_1.msky130_fd_pr__pfet_01v8[gm]*1e6
+let gds = @m.xdut.xmp4_1.msky130_fd_pr__pfet_01v8[gds]*1e6
+let gmid = gm/id
+let vgs = abs(@m.xdut.xmp4_1.msky130_fd_pr__pfet_01v8[vgs])
+let vds = abs(@m.xdut.xmp4_1.msky130_fd_pr__pfet_01v8[vds])
+let vdsat = abs(@m.xdut.xmp4_1.msky130_fd_pr__pfet_01v8[vdsat])
+let cgg = @m.xdut.xmp4_1.msky130_fd_pr__pfet_01v8[cgg]*1e15
+echo "xmp4_1 $&id $&gm $&gds $&gmid $&vgs $&vds $&vdsat $&cgg"
+echo "nodes outp $&v(outp) tail $&v(xdut.tail) fp $&v(xdut.fp) xp $&v(xdut.xp) vbp $&v(xdut.vbp) vbpc $&v(xdut.vbpc) vbnc $&v(xdut.vbnc) ibias $&v(ibias) cmc $&v(cmc)"
+.endc
+.end

@@ -1,0 +1,1 @@
+package ifneeded bidgm 0.1 [list source [file join $dir bidgm.tcl]]

@@ -1,0 +1,109 @@
+# fdota hand sizing
+
+fdota is a fully differential folded cascode with an NMOS input pair, PMOS sources split into a fixed and a CMFB-controlled part, PMOS folding cascodes and NMOS cascodes over NMOS sinks. The output common mode is sensed by two 10 Mohm res_xhigh_po_0p35 resistors, each shunted by a 0.2 pF MiM capacitor, and compared with VCM by an NMOS pair with cascoded PMOS diode loads. The VCM-side diode mirrors into the controlled sources. A low-voltage cascode bias network derives every gate voltage from the 5 uA reference. The netlists are cells/fdota_core.spice and cells/fdota.spice.
+
+We sized the block by hand from the kit's device curves and then checked each step in ngspice. The device numbers below come from `make opinfo CORNER=tt` (and `ss`, `ff`), which prints the operating point of one finger of each device of the schematic. The block figures come from `signoff sim signoff/ota.toml BENCH --schematic` on the schematic and from `signoff run signoff/ota.toml` on the extracted layout, as named in each table.
+
+## Currents and supply
+
+| branch | current | devices |
+|---|---|---|
+| tail | 100 uA | XM0, 20 fingers of nfet W=5 L=2 at 5 uA |
+| PMOS source, each side | 50 uA fixed + 15 uA controlled | XM3F/XM4F 10 fingers, XM3C/XM4C 3 fingers, pfet W=5 L=1 |
+| output branch, each side | 15 uA | XM5/XM6, XM7/XM8, XM9/XM10, 3 fingers each |
+| CMFB | 10 uA | XMC0 2 fingers, pair XMC1/XMC2, diodes XMC3/XMC4 |
+| bias | 5 + 5 + 10 uA | VBPC branch, VBNC branch, VBP branch |
+| reference | 5 uA | IBIAS, counted in the supply current |
+
+Every current is a whole number of 5 uA unit fingers (nfet W=5 L=2, pfet W=5 L=1) at the density of its reference, so the mirror ratios are exact counts and the bias cascodes hold each unit at the drain voltage of its copy. The VBP branch runs at 10 uA on two fingers because the single-finger diode of the first attempt put 1.5 uA of sigma on the common-mode current (see below). The supply current is 160 + 5 = 165 uA, against the limit of 200 uA.
+
+The finger is the unit in the netlist too. Each finger is its own instance, because the kit draws one mismatch sample per instance whatever its m, and a wide device written with m=8 showed 3.9 mV of offset sigma where its area gives 1 mV.
+
+## Input pair from the offset budget
+
+The offset row asks for the mean plus and minus three sigma within 9 mV, so sigma must stay below 3 mV. We gave the input pair about half of that in quadrature. With the kit's AVT of 3.36 mV um for the nfet, a pair sigma of 0.53 mV needs W*L = 40 um2 per device, which we drew as 8 fingers of W=10 L=0.5.
+
+At 50 uA this area fixes the current density at 0.62 uA/um, and with it the inversion level.
+
+| corner | gm/ID (S/A) | gm per device (uS) |
+|---|---|---|
+| tt | 20.7 | 1029 |
+| ss | 16.8 | 832 |
+| ff | 23.9 | 1194 |
+
+The other offset contributors are referred to the input by their gm ratio to the pair. The fixed PMOS sources (gm3/gm1 = 0.50, 50 um2) add 0.42 mV, the controlled sources (0.15, 15 um2) 0.23 mV and the sinks (0.21, 30 um2) 0.12 mV. The hand estimate is 0.73 mV sigma. The offset bench gives 0.96 mV at tt over 40 samples on the schematic (`signoff sim signoff/ota.toml offset --schematic --samples 40`). The kit's mismatch model is therefore about 30% above the AVT figures we used, and three sigma still stays near 3 mV.
+
+## Unity-gain frequency and load
+
+The 2 pF load sits across the outputs, so each output sees 4 pF to the virtual ground of a differential signal. The common-mode capacitors (0.70 pF), the sense capacitors (0.21 pF) and about 0.15 pF of junctions and wiring make 5.06 pF per side at tt and 5.16 pF at ss, where the MiM capacitance is 11% high.
+
+| corner | gm1 / (2 pi C) | ac bench, schematic |
+|---|---|---|
+| tt | 32.4 MHz | 30.6 MHz |
+| ss | 25.7 MHz | 24.2 MHz |
+
+The limit is 20 MHz. The hand value is 5% high because it leaves out the drain capacitance of the input pair at the folding node. The folding node pole is set by the PMOS cascode (gm5 = 185 uS for 3 fingers) against about 0.15 pF, near 200 MHz, which leaves 85 degrees of differential phase margin.
+
+## DC gain
+
+The sense resistors load the outputs, so the gain is gm1 (Rout || Rsense). The output resistance is the parallel of the PMOS side gm5 ro5 (ro1 || ro3) and the NMOS side gm7 ro7 ro9.
+
+| quantity | tt | ss |
+|---|---|---|
+| PMOS side | 5.3 Mohm | 4.4 Mohm |
+| NMOS side | 55 Mohm | 59 Mohm |
+| Rout | 4.8 Mohm | 4.1 Mohm |
+| Rsense in ngspice | 10.0 Mohm | 11.5 Mohm (res high) |
+| gain by hand | 70.5 dB | 68.0 dB |
+| ac bench, schematic | 71.3 dB | 68.2 dB |
+
+The xhigh_po body has a temperature coefficient of -2.47e-3/K in the kit's model card, which ngspice does not apply to this behavioural resistor (the same segment reads 833 kohm at 27 C and at 125 C). In silicon the resistor at 125 C is therefore 25% lower than simulated. At ss this gives 8.7 Mohm and 67.3 dB, and in the hot low-resistance crossing 6.4 Mohm and 66.4 dB, both above 60 dB. Each resistor is 12 series segments of l = 113 um, 10.0 Mohm at nominal sheet resistance.
+
+## Common-mode loop
+
+The CMFB pair (XMC1/XMC2, nfet W=4 L=1 at 5 uA) has gm_cmfb = 79 uS at tt. A change of CMS moves half of that current in the VCM-side diode, which is mirrored three times (Ictrl/Idiode = 15/5) into each controlled source. The loop gain crosses unity at
+
+f_cm = (Ictrl/Idiode) (gm_cmfb/2) alpha / (2 pi Cout)
+
+where alpha = 2 Cs / (2 Cs + C_CMS) is the divider of the sense capacitors against the CMFB gate and resistor ends, 0.412 / 0.436 = 0.945. Cout is 0.87 pF per output: 0.70 pF of MiM, 0.07 pF of input gate in unity-gain feedback, 0.07 pF of tail node seen through the input pair, and 0.03 pF of drains, resistor ends and sense coupling. This gives 20.4 MHz. The CMFB diode node (gm 51 uS against 0.19 pF) has its pole at 43 MHz, which brings the hand value to 18.7 MHz at tt (spec/fdota_hand.txt).
+
+The loop bench measures 15.6 MHz at tt on the schematic, 17% below the hand value, so the check `cm_ugf_hand` of `make check` is listed as a miss. The input common mode follows the outputs in unity-gain feedback, and the tail drain couples it into IBIAS, which moves the tail and sink currents together. The cmload bench injects a common-mode current at the outputs at 15 MHz and reads 0.92 pF per output with the feedback and 0.73 pF with the inputs held (`signoff sim signoff/ota.toml cmload --corner tt --schematic`). Our tally of 0.87 pF finds only part of that difference. Two MiM capacitors of 0.52 pF each (XCB1, XCB2) hold IBIAS above a few MHz to reduce the coupling.
+
+The common-mode phase margin is 74 degrees or more at every corner and crossing on the schematic, and the loop crosses unity between 11.8 and 19.8 MHz.
+
+The static common-mode error is the correction current divided by (Ictrl/Idiode) gm_cmfb/2, about 8.5 mV per uA at tt. Every mirror is held at the drain voltage of its copy, so the systematic correction stays within 0.4 uA over all corners and crossings, and the op bench reads CMS minus VCM between -3.4 and +1.5 mV (limit 10 mV, our own row). Mismatch needs more. The common parts of the mirror errors (the VBP and IBIAS diodes, the tail and the sinks) give about 1.1 uA of sigma in the correction, which the 15 uA controlled source covers many times over in both directions. The output common mode of the 40 offset samples stays within 26 mV of VCM (limit 50 mV in every sample, our own row).
+
+## Headroom at 1.62 V
+
+At ss, 1.62 V and 125 C (`make opinfo CORNER=ss`) the output stacks are:
+
+| device | VDS | VDSAT |
+|---|---|---|
+| XM3F source | 0.33 V | 0.20 V |
+| XM5 cascode | 0.39 V | 0.17 V |
+| XM7 cascode | 0.58 V | 0.13 V |
+| XM9 sink | 0.32 V | 0.16 V |
+| XM0 tail | 0.27 V | 0.16 V |
+
+The outputs stay in saturation from about 0.45 V (sink VDS plus cascode VDSAT) to about 1.25 V (VDD less the PMOS VDS and cascode VDSAT), a differential swing near 1.6 V. The saturation voltages add up to 0.66 V, above the 0.6 V budget for the 2 V CTIA swing (a stretch row that has no bench yet). The tail keeps 0.11 V above its VDSAT with the input common mode at 0.9 V.
+
+## Sizing attempts
+
+1. Fingers written as one instance with m. The offset bench gave 3.9 mV sigma because the kit's mismatch does not scale with m. Fingers became separate instances (0.96 mV).
+2. A single-finger VBP diode and a CMFB pair of W=4 L=2. The output common mode of the offset samples spread with 20 mV sigma (83 mV worst). The VBP branch went to two fingers at 10 uA and the pair to W=8, then W=4 L=1 with larger sense capacitors for a better divider (10 mV sigma, 26 mV worst).
+3. The common-mode loop crossed unity well below the hand value, which led us to the tail-to-IBIAS coupling. Two 0.52 pF MiM capacitors now hold IBIAS.
+
+## Results
+
+Schematic, all 17 corners and crossings of signoff/ota.toml (`signoff sim signoff/ota.toml op|ac|loop --schematic`, offset at tt with 40 samples):
+
+| row | limit | worst | where |
+|---|---|---|---|
+| DC gain | at least 60 dB | 67.4 dB | ss_low_rc |
+| unity-gain frequency | at least 20 MHz | 24.2 MHz | ss |
+| DM phase margin | at least 60 deg | 85.2 deg | sf_low_cold |
+| CM phase margin | at least 45 deg | 73.4 deg | sf_high_cold |
+| offset, mean +/- 3 sigma | within 9 mV | 2.94 mV | tt |
+| supply current | at most 200 uA | 165.2 uA | sf_high_cold |
+| CMS minus VCM (own row) | within 10 mV | -3.4 mV | sf_low_cold |
+| output CM in offset samples (own row) | within 50 mV | 25.8 mV | tt |
