@@ -1,0 +1,32 @@
+* fdota CMRR and PSRR at 10 kHz, open loop, one mismatch sample per run
+
+VDD vdd 0 dc {vdd} ac 0
+VCM vcm 0 0.9
+IBIAS vdd ibias 5u
+XDUT vdd 0 inp inn outp outn vcm ibias fdota
+CLOAD outp outn {cload}
+LFBP outp inn 1G
+LFBN outn inp 1G
+CINP inp acp 1
+CINN inn acn 1
+VACP acp 0 dc 0 ac 0.5
+VACN acn 0 dc 0 ac 0.5 180
+
+.control
+set num_threads=1
+ac lin 1 10k 10k
+let adm = mag((v(outp) - v(outn))/(v(inp) - v(inn)))
+alter VACN acphase=0
+ac lin 1 10k 10k
+let acm = mag((v(outp) - v(outn))/((v(inp) + v(inn))/2))
+alter VACP acmag=0
+alter VACN acmag=0
+alter VDD acmag=1
+ac lin 1 10k 10k
+let avdd = mag(v(outp) - v(outn))
+let cmrr = db(ac1.adm/ac2.acm)
+let psrr = db(ac1.adm/ac3.avdd)
+echo "cmrr_db = $&cmrr"
+echo "psrr_db = $&psrr"
+.endc
+.end

@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan of bidgm was reviewed before the first block was drawn, and a second review added three cases. This table holds every finding with what we did about it and the test or run that covers it. A finding whose test belongs to a part that is not built yet keeps a ``bidgm:review:`` row in signoff/pending that names the part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - A common-mode probe at the OTA ports breaks only the outer loop through the input pair, which never crosses unity, so the CM phase margin is undefined.
+     - high
+     - Core cell ``fdota_core`` with the break pins CMC and CMG, strapped in metal in ``fdota``. The CM probe of the loop bench sits between CMC and CMG.
+     - ``loop`` bench at all 17 corners and crossings in ``signoff run`` (a missing crossing is a failed measure and voids the run). ``cm_ugf_hand`` in ``make check`` compares the tt unity-gain frequency with the hand value within 15%. It misses by 17% and is listed as ``bidgm:miss:crosscheck/cm_ugf_hand`` (doc/fdota_sizing.md, common-mode loop).
+   * - R2
+     - An NMOS CMFB pair with diode loads cannot set the current of controlled NMOS sinks, and the output common mode lands near 1.09 V at ss.
+     - high
+     - The VCM-side PMOS diode, cascoded like the bias diodes, mirrors three times into a controlled part of each PMOS source.
+     - ``op`` bench at every corner and crossing prints ``cms_err_mv`` and ``ictrl_ua``. The own row ``cms_error`` holds CMS minus VCM within 10 mV.
+   * - R3
+     - Nothing holds the CTIA input common mode, and dark current at 125 C pulls it out of the pair's range within about 35 us.
+     - high
+     - Input common-mode feedback in the CTIA channel, sized at ss and 125 C.
+     - Not built yet. ``bidgm:review:R3`` names the CTIA channel.
+   * - R4
+     - An open-loop ``ac`` bench with only a 1 GH inductor cannot drive the input, because the inductor resonates with the gate capacitance near 11 Hz.
+     - medium
+     - Each input is driven through 1 F. The gain is read at 1 Hz.
+     - ``input_drive`` in ``make check`` (1 Hz within 1 dB of 1 kHz at tt), and ``gain_methods`` and ``ugf_methods`` against the loop probe.
+   * - R5
+     - A CTIA reset that leaves both outputs at VCM allows only half of the 2 V swing.
+     - medium
+     - The output stacks are budgeted for 0.6 V of saturation voltage, and the swing bench presets the outputs to opposite ends.
+     - The hand headroom at 1.62 V is in doc/fdota_sizing.md. It finds 0.66 V of saturation voltage, above the budget. The swing bench is not built yet. ``bidgm:review:R5`` names the stretch benches of the first release.
+   * - R6
+     - The transposed-axes fault makes sizing stop with an out-of-table error instead of a prediction miss.
+     - high
+     - ``make predict`` compares forward LUT reads first.
+     - Not built yet. ``bidgm:review:R6`` names ``size fdota`` and ``make predict``.
+   * - R7
+     - The reset transmission gate is nearly off at ss, -40 C and 1.62 V, and the LUT has neither L = 0.15 um nor body bias past 0.6 V.
+     - medium
+     - Switch devices swept at L = 0.15 um with body bias up to 1.2 V and 1.98 V.
+     - Not built yet. ``bidgm:review:R7`` names ``lut build -switch`` and the CTIA channel.
+   * - R8
+     - An inverse gm/ID lookup on terminal currents finds a false root in the leakage floor.
+     - medium
+     - The LUT stores the device's own operating-point ID and gm, and the inverse read keeps to the strong-inversion side of the peak.
+     - Not built yet. ``bidgm:review:R8`` names the lookups.
+   * - R9
+     - gm/ID 15 for the input pair ignores the area floor, and the load budget left out the CM capacitors.
+     - medium
+     - The hand sizing applies the 40 um2 area floor first (gm/ID 20.7, 16.8 and 23.9 at tt, ss and ff) and counts the CM and sense capacitors in the 5.06 pF load.
+     - ``ac`` and ``loop`` at ss on the extracted netlist with the drawn CM capacitors, in ``signoff run``. The ``make predict`` part is not built yet, ``bidgm:review:R9`` names it.
+   * - S1
+     - The CM correction range leaves out mismatch, and no binding row sees the outputs leave VCM.
+     - high
+     - The controlled current is 15 uA per side, against about 1.1 uA of sigma in the common-mode correction. The VBP diode has two fingers to reduce that sigma.
+     - Own row ``offset_output_cm``: the output common mode of every one of the 40 offset samples within 50 mV of VCM.
+   * - S2
+     - The corner crossings run only on the shortest bench, which a collapsed amplifier passes.
+     - high
+     - The crossings are corners of signoff/ota.toml: ss at -40 C, ff at 125 C and 1.62 V, ss with low passives, ff with high passives, and sf and fs at both supply and both temperature extremes.
+     - ``signoff run`` holds every binding row at all 12 crossings with ``op``, ``ac`` and ``loop``.
+   * - S3
+     - A switch across the CTIA feedback capacitor cannot preset the outputs to opposite extremes, so the channel has half the swing of the OTA's swing bench.
+     - medium
+     - In reset, each input is joined to its output by a switch and the capacitor's output plate goes to a preset level, and the swing bench uses that circuit.
+     - Not built yet. ``bidgm:review:S3`` names the CTIA channel and the swing bench.
