@@ -36,7 +36,7 @@ The plan of bidgm was reviewed before the first block was drawn, and a second re
      - A CTIA reset that leaves both outputs at VCM allows only half of the 2 V swing.
      - medium
      - The output stacks are budgeted for 0.6 V of saturation voltage, and the swing bench presets the outputs to opposite ends.
-     - The hand headroom at 1.62 V is in doc/fdota_sizing.md. It finds 0.66 V of saturation voltage, above the budget. The swing bench is not built yet. ``bidgm:review:R5`` names the stretch benches of the first release.
+     - The ``swing`` bench presets the outputs through the reset circuit of S3 and reads 3.04 V at tt and 2.68 V at ss on the schematic. The hand headroom at 1.62 V in doc/fdota_sizing.md finds 0.66 V of saturation voltage, above the budget, and a linear range of 0.45 to 1.25 V. The comparison of the bench's output limits with the hand limits belongs to the first release, ``bidgm:review:R5``.
    * - R6
      - The transposed-axes fault makes sizing stop with an out-of-table error instead of a prediction miss.
      - high
@@ -71,4 +71,4 @@ The plan of bidgm was reviewed before the first block was drawn, and a second re
      - A switch across the CTIA feedback capacitor cannot preset the outputs to opposite extremes, so the channel has half the swing of the OTA's swing bench.
      - medium
      - In reset, each input is joined to its output by a switch and the capacitor's output plate goes to a preset level, and the swing bench uses that circuit.
-     - Not built yet. ``bidgm:review:S3`` names the CTIA channel and the swing bench.
+     - The ``swing`` bench uses this reset with ideal switches. The channel itself is not built yet, ``bidgm:review:S3`` names it.
