@@ -21,14 +21,19 @@ proc bidgm::crosscheck::number {text where} {
     bidgm::fail "$where: '$text' is not one number"
 }
 
-# Reads what 'signoff sim CONFIG BENCH --corner C' printed and returns a dict of its figures.
-proc bidgm::crosscheck::read_sim {path bench corner} {
+proc bidgm::crosscheck::read_lines {path} {
     if {![file readable $path]} {
         bidgm::fail "cannot read $path"
     }
     set handle [open $path]
     set lines [split [read $handle] \n]
     close $handle
+    return $lines
+}
+
+# Reads what 'signoff sim CONFIG BENCH --corner C' printed and returns a dict of its figures.
+proc bidgm::crosscheck::read_sim {path bench corner} {
+    set lines [read_lines $path]
     set found {}
     foreach line $lines {
         if {![string match "$bench $corner:*" $line]} {
@@ -57,12 +62,7 @@ proc bidgm::crosscheck::read_sim {path bench corner} {
 
 # Hand values: one 'name = number' a line, '#' starts a comment.
 proc bidgm::crosscheck::read_hand {path} {
-    if {![file readable $path]} {
-        bidgm::fail "cannot read $path"
-    }
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [read_lines $path]
     set values {}
     set count 0
     foreach line $lines {
@@ -82,12 +82,7 @@ proc bidgm::crosscheck::read_hand {path} {
 
 # Checks listed as bidgm:miss:crosscheck/NAME in the pending list.
 proc bidgm::crosscheck::read_misses {path} {
-    if {![file readable $path]} {
-        bidgm::fail "cannot read $path"
-    }
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [read_lines $path]
     set misses {}
     set count 0
     foreach line $lines {
