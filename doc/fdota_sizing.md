@@ -87,6 +87,10 @@ At ss, 1.62 V and 125 C (`make opinfo CORNER=ss`) the output stacks are:
 
 The outputs stay in saturation from about 0.45 V (sink VDS plus cascode VDSAT) to about 1.25 V (VDD less the PMOS VDS and cascode VDSAT), a differential swing near 1.6 V. The saturation voltages add up to 0.66 V, above the 0.6 V budget for the 2 V CTIA swing (a stretch row that has no bench yet). The tail keeps 0.11 V above its VDSAT with the input common mode at 0.9 V.
 
+## Output noise
+
+In unity-gain feedback the input-referred thermal noise of both halves, 2 x 4kT gamma (1 + nf) / gm1, is integrated over the closed-loop noise bandwidth gm1 / (4 C), which gives 2 kT gamma (1 + nf) / C for the differential output. The excess factor nf = (gm3F + gm3C + gm9) / gm1 = (517 + 154 + 215) / 1029 = 0.86 at tt. With gamma = 1 and C = 5.06 pF the hand value is 55 uV rms. The noise bench reads 73 uV at tt on the schematic (`signoff sim signoff/ota.toml noise --corner tt --schematic`). The same deck integrated from 10 kHz instead of 1 Hz gives 71 uV, so flicker noise adds little. The hand value leaves out about 40% of the noise power, which we have not broken down by device yet. The stretch limit is 100 uV.
+
 ## Sizing attempts
 
 1. Fingers written as one instance with m. The offset bench gave 3.9 mV sigma because the kit's mismatch does not scale with m. Fingers became separate instances (0.96 mV).
