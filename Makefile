@@ -7,9 +7,15 @@ all: layout signoff
 
 layout: build/gds/fdota.gds
 
-build/gds/fdota.gds build/gds/fdota_core.gds: layout/fdota.tcl $(wildcard layout/*.tcl) cells/fdota_core.spice
-	mkdir -p build/gds
-	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/fdota.tcl </dev/null
+# One Magic run per cell, into a scratch folder, so a failed run leaves the last GDS in place.
+build/gds/fdota.gds build/gds/fdota_core.gds: $(wildcard layout/*.tcl) cells/fdota_core.spice
+	rm -rf build/gds.new && mkdir -p build/gds.new build/gds
+	cd build/gds.new && for cell in fdota_core fdota; do \
+	    LAYOUT_CELL=$$cell magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/fdota.tcl </dev/null || exit 1; \
+	    test -s $$cell.gds || { echo "layout: Magic wrote no $$cell.gds" >&2; exit 1; }; \
+	done
+	mv build/gds.new/fdota_core.gds build/gds.new/fdota.gds build/gds/
+	rm -rf build/gds.new
 
 signoff: layout
 	signoff run signoff/ota.toml
