@@ -16,6 +16,10 @@ CINN inn acn 1
 VACP acp 0 dc 0 ac 0.5
 VACN acn 0 dc 0 ac 0.5 180
 
+* The extracted netlist can settle on a false DC solution with the outputs above VDD,
+* at some corners and mismatch samples. The nodesets start Newton near the real one.
+.nodeset v(outp)=0.9 v(outn)=0.9 v(inp)=0.9 v(inn)=0.9
+
 .control
 set num_threads=1
 ac dec 50 0.1 1G

@@ -25,6 +25,8 @@ CH2 cmg2 0 1
 IP2 0 outp2 dc 0 ac 1
 IN2 0 outn2 dc 0 ac 1
 
+.nodeset v(outp1)=0.9 v(outn1)=0.9 v(inp1)=0.9 v(inn1)=0.9 v(outp2)=0.9 v(outn2)=0.9
+
 .control
 set num_threads=1
 ac lin 1 15e6 15e6

@@ -16,6 +16,10 @@ IDN 0 inp dc 0 ac 0
 VCP cmc cmg dc 0 ac 0
 ICP 0 cmg dc 0 ac 0
 
+* The extracted netlist can settle on a false DC solution with the outputs above VDD,
+* at some corners and mismatch samples. The nodesets start Newton near the real one.
+.nodeset v(outp)=0.9 v(outn)=0.9 v(inp)=0.9 v(inn)=0.9
+
 .control
 set num_threads=1
 op

@@ -9,6 +9,10 @@ VFBP inn outp 0
 VFBN inp outn 0
 CLOAD outp outn {cload}
 
+* The extracted netlist can settle on a false DC solution with the outputs above VDD,
+* at some corners and mismatch samples. The nodesets start Newton near the real one.
+.nodeset v(outp)=0.9 v(outn)=0.9 v(inp)=0.9 v(inn)=0.9
+
 .control
 set num_threads=1
 noise v(outp,outn) VCM dec 20 1 1G

@@ -17,6 +17,10 @@ XREP rep xdut.cmc vrep vrep sky130_fd_pr__pfet_01v8 L=1 W=5 m=3
 EREP repd 0 xdut.xcore.fp 0 1
 VREP rep repd 0
 
+* The extracted netlist can settle on a false DC solution with the outputs above VDD,
+* at some corners and mismatch samples. The nodesets start Newton near the real one.
+.nodeset v(outp)=0.9 v(outn)=0.9 v(inp)=0.9 v(inn)=0.9
+
 .control
 set num_threads=1
 op

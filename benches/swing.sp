@@ -27,6 +27,10 @@ SIN platen outn int 0 switch
 IINP 0 inn pwl(0 0 1.1u 0 1.2u 100n)
 IINN inp 0 pwl(0 0 1.1u 0 1.2u 100n)
 
+* The extracted netlist can settle on a false DC solution with the outputs above VDD,
+* at some corners and mismatch samples. The nodesets start Newton near the real one.
+.nodeset v(outp)=0.9 v(outn)=0.9 v(inp)=0.9 v(inn)=0.9
+
 .control
 set num_threads=1
 tran 5n 9u

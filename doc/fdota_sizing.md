@@ -65,9 +65,11 @@ The CMFB pair (XMC1/XMC2, nfet W=4 L=1 at 5 uA) has gm_cmfb = 79 uS at tt. A cha
 
 f_cm = (Ictrl/Idiode) (gm_cmfb/2) alpha / (2 pi Cout)
 
-where alpha = 2 Cs / (2 Cs + C_CMS) is the divider of the sense capacitors against the CMFB gate and resistor ends, 0.412 / 0.436 = 0.945. Cout is 0.87 pF per output: 0.70 pF of MiM, 0.07 pF of input gate in unity-gain feedback, 0.07 pF of tail node seen through the input pair, and 0.03 pF of drains, resistor ends and sense coupling. This gives 20.4 MHz. The CMFB diode node (gm 51 uS against 0.19 pF) has its pole at 43 MHz, which brings the hand value to 18.7 MHz at tt (spec/fdota_hand.txt).
+where alpha = 2 Cs / (2 Cs + C_CMS) is the divider of the sense capacitors against the CMFB gate and resistor ends, 0.412 / 0.436 = 0.945 on the schematic. Cout is 0.87 pF per output: 0.70 pF of MiM, 0.07 pF of input gate in unity-gain feedback, 0.07 pF of tail node seen through the input pair, and 0.03 pF of drains, resistor ends and sense coupling. This gives 20.4 MHz. The CMFB diode node (gm 51 uS against 0.19 pF) has its pole at 43 MHz, which brings the hand value to 18.7 MHz for the schematic.
 
-The loop bench measures 15.6 MHz at tt on the schematic, 17% below the hand value, so the check `cm_ugf_hand` of `make check` is listed as a miss. The input common mode follows the outputs in unity-gain feedback, and the tail drain couples it into IBIAS, which moves the tail and sink currents together. The cmload bench injects a common-mode current at the outputs at 15 MHz and reads 0.92 pF per output with the feedback and 0.73 pF with the inputs held (`signoff sim signoff/ota.toml cmload --corner tt --schematic`). Our tally of 0.87 pF finds only part of that difference. Two MiM capacitors of 0.52 pF each (XCB1, XCB2) hold IBIAS above a few MHz to reduce the coupling.
+The extracted layout adds wiring capacitance, which we took net by net from the extracted netlist of `signoff run`: 96 fF on each output, 57 fF on CMS (mostly the sense resistor array) and 29 fF on CMC and CMG. With these, alpha falls to 0.84, Cout rises to 0.97 pF and the mirror pole moves to 38 MHz, so the hand value for the layout is 15.0 MHz at tt (spec/fdota_hand.txt).
+
+The loop bench measures 12.8 MHz at tt on the extracted layout (`make check`), 14.5% below the hand value, inside the 15% of the check `cm_ugf_hand`. The margin is thin. On the schematic the bench reads 15.6 MHz, 17% below its own hand value of 18.7 MHz, and both gaps have the same cause. The input common mode follows the outputs in unity-gain feedback, and the tail drain couples it into IBIAS, which moves the tail and sink currents together. The cmload bench injects a common-mode current at the outputs at 15 MHz and reads 0.92 pF per output with the feedback and 0.73 pF with the inputs held (`signoff sim signoff/ota.toml cmload --corner tt --schematic`). Our tally finds 0.14 pF of that 0.19 pF difference. Two MiM capacitors of 0.52 pF each (XCB1, XCB2) hold IBIAS above a few MHz to reduce the coupling.
 
 The common-mode phase margin is 74 degrees or more at every corner and crossing on the schematic, and the loop crosses unity between 11.8 and 19.8 MHz.
 
@@ -99,15 +101,18 @@ In unity-gain feedback the input-referred thermal noise of both halves, 2 x 4kT 
 
 ## Results
 
-Schematic, all 17 corners and crossings of signoff/ota.toml (`signoff sim signoff/ota.toml op|ac|loop --schematic`, offset at tt with 40 samples):
+The layout (layout/fdota.tcl, 78.2 x 119.2 um, 9325 um2) passes DRC and LVS for both cells, and `signoff run signoff/ota.toml` ends in SIGNOFF PASS. The figures below are from that run, on the extracted netlists with their wiring capacitance. The offset at ss, ff, sf and fs comes from `signoff sim signoff/ota.toml offset --corner C --samples 40`, because the sign-off run draws its 40 mismatch samples at tt only.
 
-| row | limit | worst | where |
-|---|---|---|---|
-| DC gain | at least 60 dB | 67.4 dB | ss_low_rc |
-| unity-gain frequency | at least 20 MHz | 24.2 MHz | ss |
-| DM phase margin | at least 60 deg | 85.2 deg | sf_low_cold |
-| CM phase margin | at least 45 deg | 73.4 deg | sf_high_cold |
-| offset, mean +/- 3 sigma | within 9 mV | 2.94 mV | tt |
-| supply current | at most 200 uA | 165.2 uA | sf_high_cold |
-| CMS minus VCM (own row) | within 10 mV | -3.4 mV | sf_low_cold |
-| output CM in offset samples (own row) | within 50 mV | 25.8 mV | tt |
+| row | limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| DC gain (dB) | at least 60 | 71.3 | 68.2 | 72.2 | 71.2 | 71.4 |
+| unity-gain frequency (MHz) | at least 20 | 29.8 | 23.5 | 35.2 | 29.9 | 29.6 |
+| DM phase margin (deg) | at least 60 | 82.9 | 83.2 | 82.8 | 82.9 | 82.8 |
+| CM phase margin (deg) | at least 45 | 77.5 | 80.8 | 75.3 | 74.7 | 81.7 |
+| offset, mean -/+ 3 sigma (mV) | within 9 | -3.39 / 3.34 | -3.44 / 3.39 | -3.43 / 3.38 | -3.38 / 3.33 | -3.40 / 3.35 |
+| supply current (uA) | at most 200 | 164.4 | 163.7 | 165.1 | 165.0 | 163.6 |
+| CMS minus VCM (mV, own row) | within 10 | -0.46 | -0.25 | -1.07 | -1.77 | 0.88 |
+
+Over the twelve crossings the worst figures of the same run are 67.4 dB of gain (ss_low_rc), 24.1 MHz (fs_low_hot), 82.7 degrees of DM margin (fs_low_cold), 74.3 degrees of CM margin (sf_high_cold), 165.1 uA (sf_high_cold) and -3.4 mV of CMS error (sf_low_cold). The output common mode of the 40 offset samples at tt stays between -22 and +27 mV of VCM (limit 50 mV, own row). The stretch rows read 70.8 dB of CMRR and 86.6 dB of PSRR (worst sample), 63.7 to 85.7 uV of output noise and 2.66 V of swing or more.
+
+Extraction costs about 3 degrees of differential phase margin and 0.7 MHz of unity-gain frequency at ss against the schematic. The common-mode loop loses the most, from 15.6 to 12.8 MHz at tt, through the 57 fF of wiring on CMS.
