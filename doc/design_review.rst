@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of bidgm was reviewed before the first block was drawn, and a second review added three cases. This table holds every finding with what we did about it and the test or run that covers it. A finding whose test belongs to a part that is not built yet keeps a ``bidgm:review:`` row in signoff/pending that names the part.
+The design review of the plan found nine faults before the first block was drawn, and a second review of the plan added three cases (S1 to S3). This table holds every finding with what we did about it and the test or run that covers it. A finding whose test belongs to a part that is not built yet keeps a ``bidgm:review:`` row in signoff/pending that names the part.
 
 .. list-table::
    :header-rows: 1
