@@ -73,7 +73,7 @@ The loop bench measures 12.8 MHz at tt on the extracted layout (`make check`), 1
 
 The common-mode phase margin is 74 degrees or more at every corner and crossing on the schematic, and the loop crosses unity between 11.8 and 19.8 MHz.
 
-The static common-mode error is the correction current divided by (Ictrl/Idiode) gm_cmfb/2, about 8.5 mV per uA at tt. Every mirror is held at the drain voltage of its copy, so the systematic correction stays within 0.4 uA over all corners and crossings, and the op bench reads CMS minus VCM between -3.4 and +1.5 mV (limit 10 mV, our own row). Mismatch needs more. The common parts of the mirror errors (the VBP and IBIAS diodes, the tail and the sinks) give about 1.1 uA of sigma in the correction, which the 15 uA controlled source covers many times over in both directions. The output common mode of the 40 offset samples stays within 26 mV of VCM (limit 50 mV in every sample, our own row).
+The static common-mode error is the correction current divided by (Ictrl/Idiode) gm_cmfb/2, about 8.5 mV per uA at tt. The op bench reads the controlled current from a replica of XM3C outside the cell, with its gate on the CMG line and its drain held at the folding node. It reads 14.75 uA at tt on the schematic, where the three XM3C fingers carry 3 x 4.915 = 14.75 uA (`make opinfo`). Every mirror is held at the drain voltage of its copy, so the controlled current stays between 14.2 and 15.3 uA over all corners and crossings (schematic), and the op bench reads CMS minus VCM between -3.4 and +1.5 mV (limit 10 mV, our own row). Mismatch needs more. The common parts of the mirror errors (the VBP and IBIAS diodes, the tail and the sinks) give about 1.1 uA of sigma in the correction, which the 15 uA controlled source covers many times over in both directions. The output common mode of the 40 offset samples stays within 26 mV of VCM (limit 50 mV in every sample, our own row).
 
 ## Headroom at 1.62 V
 
