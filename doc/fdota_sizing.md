@@ -15,13 +15,13 @@ We sized the block by hand from the kit's device curves and then checked each st
 | bias | 5 + 5 + 10 uA | VBPC branch, VBNC branch, VBP branch |
 | reference | 5 uA | IBIAS, counted in the supply current |
 
-Every current is a whole number of 5 uA unit fingers (nfet W=5 L=2, pfet W=5 L=1) at the density of its reference, so the mirror ratios are exact counts and the bias cascodes hold each unit at the drain voltage of its copy. The VBP branch runs at 10 uA on two fingers because the single-finger diode of the first attempt put 1.5 uA of sigma on the common-mode current (see below). The supply current is 160 + 5 = 165 uA, against the limit of 200 uA.
+Every current is a whole number of 5 uA unit fingers (nfet W=5 L=2, pfet W=5 L=1) at the density of its reference, so the mirror ratios are exact counts and the bias cascodes hold each unit at the drain voltage of its copy. The VBP branch runs at 10 uA on two fingers, because its diode sets the common part of every PMOS source current (see the sizing attempts). The PMOS sources (130 uA), the CMFB (10 uA), the bias (20 uA) and the reference (5 uA) draw 165 uA, against the limit of 200 uA.
 
 The finger is the unit in the netlist too. Each finger is its own instance, because the kit draws one mismatch sample per instance whatever its m, and a wide device written with m=8 showed 3.9 mV of offset sigma where its area gives 1 mV.
 
 ## Input pair from the offset budget
 
-The offset row asks for the mean plus and minus three sigma within 9 mV, so sigma must stay below 3 mV. We gave the input pair about half of that in quadrature. With the kit's AVT of 3.36 mV um for the nfet, a pair sigma of 0.53 mV needs W*L = 40 um2 per device, which we drew as 8 fingers of W=10 L=0.5.
+The offset row asks for the mean plus and minus three sigma within 9 mV, so sigma must stay below 3 mV. We aimed at about 1 mV in total and gave the input pair about half of that. With the kit's AVT of 3.36 mV um for the nfet, a pair sigma of 0.53 mV needs W*L = 40 um2 per device, which we drew as 8 fingers of W=10 L=0.5.
 
 At 50 uA this area fixes the current density at 0.62 uA/um, and with it the inversion level.
 
@@ -71,7 +71,7 @@ The extracted layout adds wiring capacitance, which we took net by net from the 
 
 The loop bench measures 12.8 MHz at tt on the extracted layout (`make check`), 14.5% below the hand value, inside the 15% of the check `cm_ugf_hand`. The margin is thin. On the schematic the bench reads 15.6 MHz, 17% below its own hand value of 18.7 MHz, and both gaps have the same cause. The input common mode follows the outputs in unity-gain feedback, and the tail drain couples it into IBIAS, which moves the tail and sink currents together. The cmload bench injects a common-mode current at the outputs at 15 MHz and reads 0.92 pF per output with the feedback and 0.73 pF with the inputs held (`signoff sim signoff/ota.toml cmload --corner tt --schematic`). Our tally finds 0.14 pF of that 0.19 pF difference. Two MiM capacitors of 0.52 pF each (XCB1, XCB2) hold IBIAS above a few MHz to reduce the coupling.
 
-The common-mode phase margin is 74 degrees or more at every corner and crossing on the schematic, and the loop crosses unity between 11.8 and 19.8 MHz.
+The common-mode phase margin is 73 degrees or more at every corner and crossing on the schematic, and the loop crosses unity between 11.8 and 19.8 MHz.
 
 The static common-mode error is the correction current divided by (Ictrl/Idiode) gm_cmfb/2, about 8.5 mV per uA at tt. The op bench reads the controlled current from a replica of XM3C outside the cell, with its gate on the CMG line and its drain held at the folding node. It reads 14.75 uA at tt on the schematic, where the three XM3C fingers carry 3 x 4.915 = 14.75 uA (`make opinfo`). Every mirror is held at the drain voltage of its copy, so the controlled current stays between 14.2 and 15.3 uA over all corners and crossings (schematic), and the op bench reads CMS minus VCM between -3.4 and +1.5 mV (limit 10 mV, our own row). Mismatch needs more. The common parts of the mirror errors (the VBP and IBIAS diodes, the tail and the sinks) give about 1.1 uA of sigma in the correction, which the 15 uA controlled source covers many times over in both directions. The output common mode of the 40 offset samples stays within 26 mV of VCM (limit 50 mV in every sample, our own row).
 
@@ -87,7 +87,7 @@ At ss, 1.62 V and 125 C (`make opinfo CORNER=ss`) the output stacks are:
 | XM9 sink | 0.32 V | 0.16 V |
 | XM0 tail | 0.27 V | 0.16 V |
 
-The outputs stay in saturation from about 0.45 V (sink VDS plus cascode VDSAT) to about 1.25 V (VDD less the PMOS VDS and cascode VDSAT), a differential swing near 1.6 V. The saturation voltages add up to 0.66 V, above the 0.6 V budget for the 2 V CTIA swing (a stretch row that has no bench yet). The tail keeps 0.11 V above its VDSAT with the input common mode at 0.9 V.
+The outputs stay in saturation from about 0.45 V (sink VDS plus cascode VDSAT) to about 1.25 V (VDD less the PMOS VDS and cascode VDSAT), a differential swing near 1.6 V. The saturation voltages add up to 0.66 V, above the 0.6 V budget for the 2 V CTIA swing (a stretch row, which the swing bench meets because it counts the outputs driven into saturation). The tail keeps 0.11 V above its VDSAT with the input common mode at 0.9 V.
 
 ## Output noise
 
@@ -96,7 +96,7 @@ In unity-gain feedback the input-referred thermal noise of both halves, 2 x 4kT 
 ## Sizing attempts
 
 1. Fingers written as one instance with m. The offset bench gave 3.9 mV sigma because the kit's mismatch does not scale with m. Fingers became separate instances (0.96 mV).
-2. A single-finger VBP diode and a CMFB pair of W=4 L=2. The output common mode of the offset samples spread with 20 mV sigma (83 mV worst). The VBP branch went to two fingers at 10 uA and the pair to W=8, then W=4 L=1 with larger sense capacitors for a better divider (10 mV sigma, 26 mV worst).
+2. A single-finger VBP diode and a CMFB pair of W=4 L=2. The output common mode of the offset samples spread with 16 mV sigma (42 mV worst), close to the 50 mV row. The VBP branch went to two fingers at 10 uA and the pair to W=8 L=2 (10 mV sigma, 25 mV worst), then to W=4 L=1 with larger sense capacitors for a better divider (26 mV worst).
 3. The common-mode loop crossed unity well below the hand value, which led us to the tail-to-IBIAS coupling. Two 0.52 pF MiM capacitors now hold IBIAS.
 
 ## Results
