@@ -1,7 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout signoff check clean
+.PHONY: all lut layout signoff check clean bench-lut
 
 all: layout signoff
 
@@ -17,10 +17,25 @@ build/gds/fdota.gds build/gds/fdota_core.gds: $(wildcard layout/*.tcl) cells/fdo
 	mv build/gds.new/fdota_core.gds build/gds.new/fdota.gds build/gds/
 	rm -rf build/gds.new
 
+# LOOKUP TABLES
+LUT_ARGS := -dev {nfet_01v8 pfet_01v8} -L {0.5 1 2} -corners {tt ss ff sf fs}
+
+lut: build/lut/stamp
+
+build/lut/stamp: bin/bidgm lib/bidgm/lut.tcl lib/bidgm/limits.tcl tech/sky130.tcl signoff/ota.limits.toml
+	bin/bidgm lut build $(LUT_ARGS) -switch
+	touch $@
+
+# The full table of the lut build command, timed; it writes apart from build/lut.
+bench-lut:
+	rm -rf build/bench-lut
+	bash -c 'TIMEFORMAT="bench-lut: %R s wall, %U s user and %S s system CPU"; \
+	    time bin/bidgm lut build $(LUT_ARGS) -dir build/bench-lut'
+
 signoff: layout
 	signoff run signoff/ota.toml
 
-check: layout
+check: layout lut
 	tclsh tests/all.tcl
 	mkdir -p build/check
 	signoff sim signoff/ota.toml ac --corner tt > build/check/ac_tt.txt

@@ -5,14 +5,81 @@ namespace eval bidgm {
     variable commands {
         crosscheck {check bench figures of one corner against a second method and the hand values}
         help       {list the commands}
+        lut        {build, read and plot the transistor lookup tables (lut build|lookup|plot)}
     }
 }
 
+source [file join $bidgm::dir limits.tcl]
 source [file join $bidgm::dir crosscheck.tcl]
+source [file join $bidgm::dir lut.tcl]
 
 # Errors meant for the user are raised with -errorcode BIDGM and printed on one line.
 proc bidgm::fail {message} {
     return -code error -errorcode BIDGM $message
+}
+
+proc bidgm::root {} {
+    variable dir
+    return [file dirname [file dirname $dir]]
+}
+
+# A list typed in braces reaches argv split at its spaces ({0.5, 1, 2}); join it again.
+proc bidgm::regroup {words} {
+    set result {}
+    set group {}
+    set open 0
+    foreach word $words {
+        if {$open} {
+            lappend group $word
+            if {[string index $word end] eq "\}"} {
+                lappend result [string range [join $group " "] 1 end-1]
+                set open 0
+            }
+        } elseif {[string index $word 0] eq "\{"} {
+            if {[string length $word] > 1 && [string index $word end] eq "\}"} {
+                lappend result [string range $word 1 end-1]
+            } else {
+                set group [list $word]
+                set open 1
+            }
+        } else {
+            lappend result $word
+        }
+    }
+    if {$open} {
+        fail "an opening brace has no closing one"
+    }
+    return $result
+}
+
+# Splits words into options and positional words. allowed: {-name default ...}, a default of
+# the word 'flag' marks an option without a value.
+proc bidgm::options {words allowed} {
+    set options {}
+    foreach {name default} $allowed {
+        dict set options $name [expr {$default eq "flag" ? 0 : $default}]
+    }
+    set positional {}
+    for {set index 0} {$index < [llength $words]} {incr index} {
+        set word [lindex $words $index]
+        if {[regexp {^-[A-Za-z]} $word]} {
+            if {![dict exists $allowed $word]} {
+                fail "unknown option '$word'"
+            }
+            if {[dict get $allowed $word] eq "flag"} {
+                dict set options $word 1
+                continue
+            }
+            incr index
+            if {$index >= [llength $words]} {
+                fail "option $word needs a value"
+            }
+            dict set options $word [lindex $words $index]
+        } else {
+            lappend positional $word
+        }
+    }
+    return [list $options $positional]
 }
 
 proc bidgm::help {} {
@@ -40,7 +107,7 @@ proc bidgm::main {argv} {
         return 0
     }
     try {
-        return [${command}::main $arguments]
+        return [${command}::main [regroup $arguments]]
     } trap BIDGM {message} {
         puts stderr "bidgm $command: $message"
         return 2

@@ -1,0 +1,33 @@
+# sky130A devices and the lookup-table sweeps of bidgm.
+
+namespace eval tech {
+    variable kit sky130A
+    variable library libs.tech/combined/sky130.lib.spice
+
+    # DEVICES
+    # inner is the BSIM4 instance inside the kit's subcircuit, for @m probes.
+    variable devices {
+        nfet_01v8 {model sky130_fd_pr__nfet_01v8 inner msky130_fd_pr__nfet_01v8 polarity n}
+        pfet_01v8 {model sky130_fd_pr__pfet_01v8 inner msky130_fd_pr__pfet_01v8 polarity p}
+    }
+
+    # SWEEP GRID
+    # Each axis is {first last step}, in magnitudes from the source: VGS, VDS and VSB of an nfet,
+    # VSG, VSD and VBS of a pfet.
+    variable width 10
+    variable grid {
+        vgs {0 1.8 0.025}
+        vds {0.05 1.8 0.05}
+        vsb {0 0.6 0.3}
+    }
+
+    # SWITCH SWEEP
+    # The CTIA reset switch sits at the common mode with its body at a rail.
+    variable switch {
+        l 0.15
+        vsb {
+            nfet_01v8 {0 1.2 0.3}
+            pfet_01v8 {0 1.98 0.33}
+        }
+    }
+}
