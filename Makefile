@@ -1,7 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout signoff check clean
+.PHONY: all layout signoff check hotgain clean
 
 all: layout signoff
 
@@ -25,11 +25,26 @@ check: layout
 	mkdir -p build/check
 	signoff sim signoff/ota.toml ac --corner tt > build/check/ac_tt.txt
 	signoff sim signoff/ota.toml loop --corner tt > build/check/loop_tt.txt
+	$(MAKE) --no-print-directory hotgain
 	bin/bidgm crosscheck -ac build/check/ac_tt.txt -loop build/check/loop_tt.txt \
-	    -hand spec/fdota_hand.txt -pending signoff/pending
+	    -hot build/hotgain/gain.txt -hand spec/fdota_hand.txt -pending signoff/pending
 
 clean:
 	rm -rf build
+
+# DC gain at 125 C with the sense resistors shortened by their temperature coefficient,
+# which ngspice does not apply to the xhigh_po body. Each corner's signoff deck is rerun as
+# it is (plain) and shortened (hotgain).
+HOT_CORNERS := ss ss_low_rc
+
+hotgain: layout
+	mkdir -p build/hotgain
+	for corner in $(HOT_CORNERS); do \
+	    signoff sim signoff/ota.toml ac --corner $$corner > build/hotgain/$$corner.signoff.txt || exit 1; \
+	    tclsh benches/hotgain.tcl build/signoff/ota.sim.ac $$corner build/hotgain/$$corner || exit 1; \
+	done > build/hotgain/gain.txt.new
+	mv build/hotgain/gain.txt.new build/hotgain/gain.txt
+	cat build/hotgain/gain.txt
 
 # Device operating points behind the sizing note, e.g. make opinfo CORNER=ss
 CORNER ?= tt

@@ -1,12 +1,15 @@
 namespace eval bidgm::crosscheck {
     # name, figure, reference figure, kind of difference, limit, unit
     variable checks {
-        pm_methods   {loop dm_pm_deg}  {ac ac_pm_deg}     abs 3.0  deg
-        gain_methods {ac gain_db}      {loop dm_t0_db}    abs 1.0  dB
-        ugf_methods  {loop dm_ugf_mhz} {ac ugf_mhz}       rel 0.10 {}
-        input_drive  {ac gain_db}      {ac gain_1k_db}    abs 1.0  dB
-        cm_ugf_hand  {loop cm_ugf_mhz} {hand cm_ugf_mhz}  rel 0.15 {}
+        pm_methods      {loop dm_pm_deg}              {ac ac_pm_deg}                abs 3.0  deg
+        gain_methods    {ac gain_db}                  {loop dm_t0_db}               abs 1.0  dB
+        ugf_methods     {loop dm_ugf_mhz}             {ac ugf_mhz}                  rel 0.10 {}
+        input_drive     {ac gain_db}                  {ac gain_1k_db}               abs 1.0  dB
+        cm_ugf_hand     {loop cm_ugf_mhz}             {hand cm_ugf_mhz}             rel 0.15 {}
+        hot_gain_ss     {hotgain ss gain_db}          {hand hot_gain_ss_db}         abs 1.0  dB
+        hot_gain_low_rc {hotgain ss_low_rc gain_db}   {hand hot_gain_ss_low_rc_db}  abs 1.0  dB
     }
+    variable hot_corners {ss ss_low_rc}  ;# fixed corners of 'make hotgain'
 }
 
 proc bidgm::crosscheck::number {text where} {
@@ -101,11 +104,10 @@ proc bidgm::crosscheck::read_misses {path} {
 }
 
 proc bidgm::crosscheck::figure {sources key} {
-    lassign $key source name
-    if {![dict exists $sources $source $name]} {
-        bidgm::fail "figure $name is missing from the $source results"
+    if {![dict exists $sources {*}$key]} {
+        bidgm::fail "figure [lindex $key end] is missing from the [lrange $key 0 end-1] results"
     }
-    return [dict get $sources $source $name]
+    return [dict get $sources {*}$key]
 }
 
 # Returns one dict per check: name, first, second, difference, limit, unit, pass.
@@ -119,7 +121,7 @@ proc bidgm::crosscheck::compare {sources} {
             set difference [expr {abs($a - $b)}]
         } else {
             if {$b == 0} {
-                bidgm::fail "$name: reference figure [lindex $second 1] is zero"
+                bidgm::fail "$name: reference figure [lindex $second end] is zero"
             }
             set difference [expr {abs($a - $b) / abs($b)}]
         }
@@ -150,9 +152,10 @@ proc bidgm::crosscheck::describe {result {listed 0}} {
 }
 
 proc bidgm::crosscheck::main {arguments} {
-    set options {-ac "" -loop "" -hand "" -corner tt -pending ""}
+    variable hot_corners
+    set options {-ac "" -loop "" -hot "" -hand "" -corner tt -pending ""}
     if {[llength $arguments] % 2} {
-        bidgm::fail "options come in pairs: -ac FILE -loop FILE -hand FILE ?-corner NAME? ?-pending FILE?"
+        bidgm::fail "options come in pairs: -ac FILE -loop FILE -hot FILE -hand FILE ?-corner NAME? ?-pending FILE?"
     }
     foreach {option value} $arguments {
         if {![dict exists $options $option]} {
@@ -160,7 +163,7 @@ proc bidgm::crosscheck::main {arguments} {
         }
         dict set options $option $value
     }
-    foreach option {-ac -loop -hand} {
+    foreach option {-ac -loop -hot -hand} {
         if {[dict get $options $option] eq ""} {
             bidgm::fail "$option FILE is required"
         }
@@ -170,6 +173,9 @@ proc bidgm::crosscheck::main {arguments} {
         ac   [read_sim [dict get $options -ac] ac $corner] \
         loop [read_sim [dict get $options -loop] loop $corner] \
         hand [read_hand [dict get $options -hand]]]
+    foreach hot_corner $hot_corners {
+        dict set sources hotgain $hot_corner [read_sim [dict get $options -hot] hotgain $hot_corner]
+    }
     set misses {}
     if {[dict get $options -pending] ne ""} {
         set misses [read_misses [dict get $options -pending]]

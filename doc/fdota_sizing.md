@@ -57,7 +57,18 @@ The sense resistors load the outputs, so the gain is gm1 (Rout || Rsense). The o
 | gain by hand | 70.5 dB | 68.0 dB |
 | ac bench, schematic | 71.3 dB | 68.2 dB |
 
-The xhigh_po body has a temperature coefficient of -2.47e-3/K in the kit's model card, which ngspice does not apply to this behavioural resistor (the same segment reads 833 kohm at 27 C and at 125 C). In silicon the resistor at 125 C is therefore 25% lower than simulated. At ss this gives 8.7 Mohm and 67.3 dB, and in the hot low-resistance crossing 6.4 Mohm and 66.4 dB, both above 60 dB. Each resistor is 12 series segments of l = 113 um, 10.0 Mohm at nominal sheet resistance.
+Each resistor is 12 series segments of l = 113 um, 10.0 Mohm at nominal sheet resistance.
+
+The body of each segment is a behavioural resistor in the kit's combined model library, and ngspice does not apply its model card (resbody). The same segment reads 833 kohm at 27 C and at 125 C. The card gives tc1 = -1.47e-3 - 5e-7 Rs per K, where Rs is the sheet resistance of the corner in ohm/sq, and tc2 = 2.7e-6 per K squared, referred to its own tnom of 25 C. This makes tc1 -2.47e-3 at the nominal 2000 ohm/sq, -2.62e-3 at res high (2300) and -2.32e-3 at res low (1700). At 125 C the body is therefore 0.765 of its simulated value at res high and 0.795 at res low. The two heads of each segment (about 0.1 kohm each) have their own card, which ngspice applies.
+
+| corner | Rsense in ngspice | Rsense at 125 C | gain by hand | ac bench, unchanged | ac bench, body scaled |
+|---|---|---|---|---|---|
+| ss (res high) | 11.5 Mohm | 8.8 Mohm | 67.3 dB | 68.17 dB | 67.43 dB |
+| ss_low_rc (res low) | 8.5 Mohm | 6.8 Mohm | 66.5 dB | 67.32 dB | 66.56 dB |
+
+The bench figures are from `make hotgain` on the extracted netlist. For each corner it runs `signoff sim signoff/ota.toml ac --corner C` and reruns the deck and netlist that this leaves (benches/hotgain.tcl), once unchanged and once with every segment shortened so that its body takes the factor. The body is linear in l - 0.0592 um, so its resistance is scaled exactly. The segment capacitance shrinks with it, which moves only the high-frequency figures of the shortened run. The unchanged rerun reads the same gain as signoff. The temperature coefficient costs 0.74 dB at ss and 0.76 dB at ss_low_rc, which leaves 6.6 dB above the 60 dB limit. `make check` holds the scaled figures within 1 dB of the hand values (checks hot_gain_ss and hot_gain_low_rc of `bidgm crosscheck`).
+
+The earlier hand estimate in this note took tc1 = -2.47e-3 at every corner and left out tc2, a factor of 0.76, which gave 8.7 Mohm and 67.3 dB at ss and 6.4 Mohm and 66.4 dB at ss_low_rc.
 
 ## Common-mode loop
 
@@ -114,5 +125,7 @@ The layout (layout/fdota.tcl, 78.2 x 119.2 um, 9325 um2) passes DRC and LVS for 
 | CMS minus VCM (mV, own row) | within 10 | -0.46 | -0.25 | -1.07 | -1.77 | 0.88 |
 
 Over the twelve crossings the worst figures of the same run are 67.4 dB of gain (ss_low_rc), 24.1 MHz (fs_low_hot), 82.7 degrees of DM margin (fs_low_cold), 74.3 degrees of CM margin (sf_high_cold), 165.1 uA (sf_high_cold) and -3.4 mV of CMS error (sf_low_cold). The output common mode of the 40 offset samples at tt stays between -22 and +27 mV of VCM (limit 50 mV, own row). The stretch rows read 70.8 dB of CMRR and 86.6 dB of PSRR (worst sample), 63.7 to 85.7 uV of output noise and 2.66 V of swing or more.
+
+At 125 C the temperature coefficient of the sense resistors, which ngspice leaves out, lowers the DC gain to 67.4 dB at ss and 66.6 dB at ss_low_rc (`make hotgain`, see DC gain).
 
 Extraction costs about 3 degrees of differential phase margin and 0.7 MHz of unity-gain frequency at ss against the schematic. The common-mode loop loses the most, from 15.6 to 12.8 MHz at tt, through the 57 fF of wiring on CMS.
