@@ -16,6 +16,10 @@ VACN acn 0 dc 0 ac 0.5 180
 * at some corners and mismatch samples. The nodesets start Newton near the real one.
 .nodeset v(outp)=0.9 v(outn)=0.9 v(inp)=0.9 v(inn)=0.9
 
+* With wire resistance the first Newton pass can drive the xhigh_po body expression out of
+* range, which ngspice reports as an error though it recovers; start from gmin stepping.
+.option noopiter
+
 .control
 set num_threads=1
 ac lin 1 10k 10k
