@@ -45,13 +45,13 @@ The design review of the plan found nine faults before the first block was drawn
    * - R7
      - The reset transmission gate is nearly off at ss, -40 C and 1.62 V, and the LUT has neither L = 0.15 um nor body bias past 0.6 V.
      - medium
-     - Switch devices swept at L = 0.15 um with body bias up to 1.2 V and 1.98 V.
-     - Not built yet. ``bidgm:review:R7`` names ``lut build -switch`` and the CTIA channel.
+     - ``bidgm lut build -switch`` adds a table per device and corner at L = 0.15 um with body bias up to 1.2 V (nfet) and 1.98 V (pfet).
+     - tests/lut.test, ``switch-vsb``: lookups at VSB 0.9 V and L 0.15 um in the nfet and pfet switch tables at ss, and ``second-*-switch_n``: the nfet switch table against a single-device ngspice operating point at VSB 0.9 V at tt and ss (gm/gds at ss is 4.1% low in triode, a listed miss). The reset-settling run at ss, -40 C and 1.62 V belongs to the CTIA channel, which ``bidgm:review:R7`` names.
    * - R8
      - An inverse gm/ID lookup on terminal currents finds a false root in the leakage floor.
      - medium
-     - The LUT stores the device's own operating-point ID and gm, and the inverse read keeps to the strong-inversion side of the peak.
-     - Not built yet. ``bidgm:review:R8`` names the lookups.
+     - The LUT stores the device's own operating-point ID and gm (``@m...[id]``, ``[gm]``), and the inverse read keeps to the strong-inversion side of the peak. A target that the curve meets more than once there is refused: the kit's pfet at ff and -40 C has a second gm/ID hump near 21 S/A.
+     - tests/lut.test, ``inverse-ff-nfet_01v8`` and ``inverse-ff-pfet_01v8``: 15 S/A at ff (-40 C) returns a VGS above the gm/ID peak, and the forward read there gives 15 S/A within 1%. ``inverse-peak-*`` and ``inverse-hump`` hold the root choice on small tables with the peak early, in the middle and with a second hump.
    * - R9
      - gm/ID 15 for the input pair ignores the area floor, and the load budget left out the CM capacitors.
      - medium

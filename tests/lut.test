@@ -105,12 +105,13 @@ proc spoilt_table {name device corner edit} {
 }
 
 # SECOND SIMULATION
-# One operating point per device off every grid line (VGS unlike VDS), and one switch point at
-# VSB 0.9 V, simulated alone at tt and ss against the interpolated tables.
+# One operating point per device off every grid line (VGS unlike VDS), a switch point at VSB 0.9 V
+# and a weak-inversion point, simulated alone at tt and ss against the interpolated tables.
 set points {
     nfet_01v8 {l 1    vgs 0.7137 vds 0.8625 vsb 0.1537}
     pfet_01v8 {l 2    vgs 0.8213 vds 0.6375 vsb 0.4312}
     switch_n  {l 0.15 vgs 0.7125 vds 0.1375 vsb 0.9}
+    weak_n    {l 1    vgs 0.3137 vds 0.6625 vsb 0.1537}
 }
 
 proc operating_points {corner} {
@@ -122,7 +123,7 @@ proc operating_points {corner} {
         ".lib [bidgm::lut::library] [dict get $setting process]" ".temp [dict get $setting temp]"]
     set probes {}
     foreach {name point} $points {
-        set device [expr {$name eq "switch_n" ? "nfet_01v8" : $name}]
+        set device [expr {$name in {switch_n weak_n} ? "nfet_01v8" : $name}]
         set info [bidgm::lut::device $device]
         set sign [expr {[dict get $info polarity] eq "p" ? -1 : 1}]
         dict with point {
@@ -144,7 +145,7 @@ proc operating_points {corner} {
     set log [exec sh -c {cd "$1" && SPICE_USERINIT_DIR="$1" OMP_NUM_THREADS=1 ngspice -b op.sp 2>&1} sh $folder]
     set values {}
     foreach {name point} $points {
-        set device [expr {$name eq "switch_n" ? "nfet_01v8" : $name}]
+        set device [expr {$name in {switch_n weak_n} ? "nfet_01v8" : $name}]
         set inner [dict get [bidgm::lut::device $device] inner]
         foreach quantity {id gm gds cgg} {
             set pattern "@m\\.x$name\\.$inner\\\[$quantity\\\] = (\\S+)"
@@ -160,7 +161,7 @@ proc operating_points {corner} {
 foreach corner {tt ss} {
     set simulated [operating_points $corner]
     foreach {name point} $points {
-        set device [expr {$name eq "switch_n" ? "nfet_01v8" : $name}]
+        set device [expr {$name in {switch_n weak_n} ? "nfet_01v8" : $name}]
         set op [dict get $simulated $name]
         set expected [dict create \
             gmid [expr {[dict get $op gm] / [dict get $op id]}] \
@@ -216,6 +217,11 @@ test inverse-peak-middle {the root right of a peak in the middle, not the one le
 test inverse-peak-early {the root right of an early peak} -body {
     format %.3f [lookup nfet_01v8 tt -L 1 -gmid 12 -vds 0.075 -vsb 0 -dir [tiny_table early {20 30 25 15 5}] vgs]
 } -result 0.330
+
+test inverse-peak-last {a curve that peaks at its last point has no strong-inversion side} -body {
+    fails {lookup nfet_01v8 tt -L 1 -gmid 25 -vds 0.05 -vsb 0 -dir [tiny_table last {5 10 15 20 30}] vgs} \
+        "*no strong-inversion side"
+} -result failed
 
 test inverse-hump {a target met twice above the peak is an error} -body {
     fails {lookup nfet_01v8 tt -L 1 -gmid 22 -vds 0.05 -vsb 0 -dir [tiny_table hump {10 30 20 25 10}] vgs} \

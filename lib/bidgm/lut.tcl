@@ -510,9 +510,9 @@ proc bidgm::lut::locate {axis value name} {
     return [list $index $weight]
 }
 
-# Bilinear in VDS and VSB at one VGS grid index. The table holds the logarithm of current, gm/gds
-# and fT: they grow exponentially in weak inversion, where a straight line between 25 mV points
-# puts fT up to 90% high.
+# Bilinear in VDS and VSB at one VGS grid index. Current, gm/gds and fT are held as logarithms:
+# they grow exponentially in weak inversion, where a straight line between grid points
+# overstates them.
 proc bidgm::lut::at_grid_vgs {table values gate drain body} {
     set nvgs [llength [dict get $table vgs]]
     set nvds [llength [dict get $table vds]]
@@ -565,6 +565,10 @@ proc bidgm::lut::inverse {table length target vds vsb} {
         }
     }
     set top [lindex $curve $peak]
+    if {$peak == [llength $curve] - 1} {
+        bidgm::fail [format "the gm/ID peak is at the last VGS %s V, the table has no strong-inversion side" \
+            [lindex $axis $peak]]
+    }
     if {$target > [lindex $curve $peak]} {
         bidgm::fail [format "gm/ID %g S/A is above the peak of %.4g S/A at VGS %s V" $target $top [lindex $axis $peak]]
     }

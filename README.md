@@ -13,11 +13,25 @@ make check      # the project's own tests and method cross-checks
 
 `make check` is the test command that CI runs. `.ci/run` installs what the flow needs and runs both.
 
+## The tool
+
+`bin/bidgm help` lists the commands. Each step reads only what the step before it wrote.
+
+```
+bin/bidgm lut build -dev {nfet_01v8 pfet_01v8} -L {0.5 1 2} -corners {tt ss ff sf fs} ?-switch? ?-jobs N?
+bin/bidgm lut lookup nfet_01v8 tt -L 1 -gmid 15 -vds 0.6 -vsb 0 id_w
+bin/bidgm lut plot nfet_01v8 tt -out build/lut/nfet_01v8_tt.png
+```
+
+`lut build` runs one ngspice process per corner (process, temperature and supply from signoff/ota.limits.toml) and writes one table per device and corner into build/lut, with VGS, VDS and VSB swept at W = 10 um as set in tech/sky130.tcl. `-switch` adds tables at L = 0.15 um with body bias up to 1.2 V (nfet) and 1.98 V (pfet) for the CTIA reset switch. `lut lookup` reads id_w, gmid, gmgds, ft, cgg_w or vgs at a swept length, from `-vgs` or from `-gmid` on the strong-inversion side of the gm/ID peak. Reads interpolate between grid points (current, gm/gds and fT through their logarithms) and never extrapolate. `make lut` builds the tables with the switch tables, and `make bench-lut` times the build of the full table apart from build/lut.
+
 ## Tools
 
 | tool | used for |
 |---|---|
 | tclsh 8.6 with tcllib | the bidgm command and its tests |
+| python3 3.11 | reads the TOML limits for the Tcl code (tomllib) |
+| gnuplot | lookup-table plots |
 | ngspice 45 | every simulation |
 | Magic 8.3 | layout from the kit's device generators, extraction |
 | netgen | LVS, run by signoff |
@@ -35,6 +49,7 @@ The sky130A PDK is found under `$PDK_ROOT` (default /opt/pdk).
 | path | contents |
 |---|---|
 | `bin/bidgm`, `lib/bidgm/` | the command and its Tcl package |
+| `tech/` | device names, model library and lookup-table sweeps of sky130A |
 | `cells/` | hand netlists of `fdota_core` and `fdota` |
 | `layout/` | Magic Tcl that draws both cells into build/gds |
 | `benches/` | ngspice testbenches |
