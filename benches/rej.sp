@@ -17,8 +17,10 @@ VACN acn 0 dc 0 ac 0.5 180
 .nodeset v(outp)=0.9 v(outn)=0.9 v(inp)=0.9 v(inn)=0.9
 
 * With wire resistance the first Newton pass can drive the xhigh_po body expression out of
-* range, which ngspice reports as an error though it recovers; start from gmin stepping.
-.option noopiter
+* range, which ngspice reports as an error though it recovers, so gmin stepping comes first.
+* Alone it found a false solution with the outputs beyond the rails in one sample (tt, seed
+* 33); 1 pA/V from every node to ground steers it to the real one.
+.option noopiter rshunt=1e12
 
 .control
 set num_threads=1
