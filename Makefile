@@ -22,6 +22,8 @@ signoff: layout
 
 check: layout
 	tclsh tests/all.tcl
+	bin/bidgm antenna -gds build/gds/fdota_core.gds -cell fdota_core
+	bin/bidgm antenna -gds build/gds/fdota.gds -cell fdota
 	mkdir -p build/check
 	signoff sim signoff/ota.toml ac --corner tt > build/check/ac_tt.txt
 	signoff sim signoff/ota.toml loop --corner tt > build/check/loop_tt.txt

@@ -3,11 +3,13 @@ package provide bidgm 0.1
 namespace eval bidgm {
     variable dir [file dirname [info script]]
     variable commands {
+        antenna    {check the antenna rules of one cell of a GDS with Magic}
         crosscheck {check bench figures of one corner against a second method and the hand values}
         help       {list the commands}
     }
 }
 
+source [file join $bidgm::dir antenna.tcl]
 source [file join $bidgm::dir crosscheck.tcl]
 
 # Errors meant for the user are raised with -errorcode BIDGM and printed on one line.

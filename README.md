@@ -8,7 +8,7 @@ The first block is sized and drawn by hand (cells/, layout/) so that the topolog
 
 ```
 make            # draw fdota_core and fdota in Magic, then signoff run signoff/ota.toml
-make check      # the project's own tests and method cross-checks
+make check      # the project's own tests, the antenna check of both cells and the method cross-checks
 ```
 
 `make check` is the test command that CI runs. `.ci/run` installs what the flow needs and runs both.
