@@ -3,6 +3,7 @@ package provide bidgm 0.1
 namespace eval bidgm {
     variable dir [file dirname [info script]]
     variable commands {
+        antenna    {check the antenna rules of one cell of a GDS with Magic}
         crosscheck {check bench figures of one corner against a second method and the hand values}
         help       {list the commands}
         lut        {build, read and plot the transistor lookup tables (lut build|lookup|plot)}
@@ -10,6 +11,7 @@ namespace eval bidgm {
 }
 
 source [file join $bidgm::dir limits.tcl]
+source [file join $bidgm::dir antenna.tcl]
 source [file join $bidgm::dir crosscheck.tcl]
 source [file join $bidgm::dir lut.tcl]
 
