@@ -51,3 +51,14 @@ opinfo:
 	  sed 1d benches/opinfo.sp; } > build/opinfo/$(CORNER)/run.sp
 	cd build/opinfo/$(CORNER) && ngspice -b run.sp > run.log 2>&1
 	sed -n '/^device /,/^nodes /p' build/opinfo/$(CORNER)/run.log
+
+# Output noise by device group on the schematic, e.g. make noise-split CORNER=ss
+.PHONY: noise-split
+noise-split:
+	mkdir -p build/noise_split
+	signoff sim signoff/ota.toml noise_split --corner $(CORNER) --schematic > build/noise_split/$(CORNER).new \
+	    || { cat build/noise_split/$(CORNER).new; rm -f build/noise_split/$(CORNER).new; exit 1; }
+	grep -q '^noise_split $(CORNER): .*total_uv2=' build/noise_split/$(CORNER).new \
+	    || { echo "noise-split: signoff printed no figures for $(CORNER)" >&2; rm -f build/noise_split/$(CORNER).new; exit 1; }
+	mv build/noise_split/$(CORNER).new build/noise_split/$(CORNER).txt
+	sed -n 's/^noise_split $(CORNER): //p' build/noise_split/$(CORNER).txt | tr ',' '\n' | sed 's/^ *//; s/=/ = /'

@@ -11,7 +11,7 @@ CLOAD outp outn 2p
 .control
 set num_threads=1
 op
-echo "device id_ua gm_us gds_us gm_id vgs vds vdsat cgg_ff"
+echo "device id_ua gm_us gds_us gm_id vgs vds vdsat cgg_ff gmbs_us"
 let id = abs(@m.xdut.xm1_1.msky130_fd_pr__nfet_01v8[id])*1e6
 let gm = @m.xdut.xm1_1.msky130_fd_pr__nfet_01v8[gm]*1e6
 let gds = @m.xdut.xm1_1.msky130_fd_pr__nfet_01v8[gds]*1e6
@@ -20,7 +20,8 @@ let vgs = abs(@m.xdut.xm1_1.msky130_fd_pr__nfet_01v8[vgs])
 let vds = abs(@m.xdut.xm1_1.msky130_fd_pr__nfet_01v8[vds])
 let vdsat = abs(@m.xdut.xm1_1.msky130_fd_pr__nfet_01v8[vdsat])
 let cgg = @m.xdut.xm1_1.msky130_fd_pr__nfet_01v8[cgg]*1e15
-echo "xm1_1 $&id $&gm $&gds $&gmid $&vgs $&vds $&vdsat $&cgg"
+let gmbs = @m.xdut.xm1_1.msky130_fd_pr__nfet_01v8[gmbs]*1e6
+echo "xm1_1 $&id $&gm $&gds $&gmid $&vgs $&vds $&vdsat $&cgg $&gmbs"
 let id = abs(@m.xdut.xm0_1.msky130_fd_pr__nfet_01v8[id])*1e6
 let gm = @m.xdut.xm0_1.msky130_fd_pr__nfet_01v8[gm]*1e6
 let gds = @m.xdut.xm0_1.msky130_fd_pr__nfet_01v8[gds]*1e6
@@ -29,7 +30,8 @@ let vgs = abs(@m.xdut.xm0_1.msky130_fd_pr__nfet_01v8[vgs])
 let vds = abs(@m.xdut.xm0_1.msky130_fd_pr__nfet_01v8[vds])
 let vdsat = abs(@m.xdut.xm0_1.msky130_fd_pr__nfet_01v8[vdsat])
 let cgg = @m.xdut.xm0_1.msky130_fd_pr__nfet_01v8[cgg]*1e15
-echo "xm0_1 $&id $&gm $&gds $&gmid $&vgs $&vds $&vdsat $&cgg"
+let gmbs = @m.xdut.xm0_1.msky130_fd_pr__nfet_01v8[gmbs]*1e6
+echo "xm0_1 $&id $&gm $&gds $&gmid $&vgs $&vds $&vdsat $&cgg $&gmbs"
 let id = abs(@m.xdut.xm3f_1.msky130_fd_pr__pfet_01v8[id])*1e6
 let gm = @m.xdut.xm3f_1.msky130_fd_pr__pfet_01v8[gm]*1e6
 let gds = @m.xdut.xm3f_1.msky130_fd_pr__pfet_01v8[gds]*1e6
@@ -38,7 +40,8 @@ let vgs = abs(@m.xdut.xm3f_1.msky130_fd_pr__pfet_01v8[vgs])
 let vds = abs(@m.xdut.xm3f_1.msky130_fd_pr__pfet_01v8[vds])
 let vdsat = abs(@m.xdut.xm3f_1.msky130_fd_pr__pfet_01v8[vdsat])
 let cgg = @m.xdut.xm3f_1.msky130_fd_pr__pfet_01v8[cgg]*1e15
-echo "xm3f_1 $&id $&gm $&gds $&gmid $&vgs $&vds $&vdsat $&cgg"
+let gmbs = @m.xdut.xm3f_1.msky130_fd_pr__pfet_01v8[gmbs]*1e6
+echo "xm3f_1 $&id $&gm $&gds $&gmid $&vgs $&vds $&vdsat $&cgg $&gmbs"
 let id = abs(@m.xdut.xm3c_1.msky130_fd_pr__pfet_01v8[id])*1e6
 let gm = @m.xdut.xm3c_1.msky130_fd_pr__pfet_01v8[gm]*1e6
 let gds = @m.xdut.xm3c_1.msky130_fd_pr__pfet_01v8[gds]*1e6
@@ -47,7 +50,8 @@ let vgs = abs(@m.xdut.xm3c_1.msky130_fd_pr__pfet_01v8[vgs])
 let vds = abs(@m.xdut.xm3c_1.msky130_fd_pr__pfet_01v8[vds])
 let vdsat = abs(@m.xdut.xm3c_1.msky130_fd_pr__pfet_01v8[vdsat])
 let cgg = @m.xdut.xm3c_1.msky130_fd_pr__pfet_01v8[cgg]*1e15
-echo "xm3c_1 $&id $&gm $&gds $&gmid $&vgs $&vds $&vdsat $&cgg"
+let gmbs = @m.xdut.xm3c_1.msky130_fd_pr__pfet_01v8[gmbs]*1e6
+echo "xm3c_1 $&id $&gm $&gds $&gmid $&vgs $&vds $&vdsat $&cgg $&gmbs"
 let id = abs(@m.xdut.xm5_1.msky130_fd_pr__pfet_01v8[id])*1e6
 let gm = @m.xdut.xm5_1.msky130_fd_pr__pfet_01v8[gm]*1e6
 let gds = @m.xdut.xm5_1.msky130_fd_pr__pfet_01v8[gds]*1e6
@@ -56,7 +60,8 @@ let vgs = abs(@m.xdut.xm5_1.msky130_fd_pr__pfet_01v8[vgs])
 let vds = abs(@m.xdut.xm5_1.msky130_fd_pr__pfet_01v8[vds])
 let vdsat = abs(@m.xdut.xm5_1.msky130_fd_pr__pfet_01v8[vdsat])
 let cgg = @m.xdut.xm5_1.msky130_fd_pr__pfet_01v8[cgg]*1e15
-echo "xm5_1 $&id $&gm $&gds $&gmid $&vgs $&vds $&vdsat $&cgg"
+let gmbs = @m.xdut.xm5_1.msky130_fd_pr__pfet_01v8[gmbs]*1e6
+echo "xm5_1 $&id $&gm $&gds $&gmid $&vgs $&vds $&vdsat $&cgg $&gmbs"
 let id = abs(@m.xdut.xm7_1.msky130_fd_pr__nfet_01v8[id])*1e6
 let gm = @m.xdut.xm7_1.msky130_fd_pr__nfet_01v8[gm]*1e6
 let gds = @m.xdut.xm7_1.msky130_fd_pr__nfet_01v8[gds]*1e6
@@ -65,7 +70,8 @@ let vgs = abs(@m.xdut.xm7_1.msky130_fd_pr__nfet_01v8[vgs])
 let vds = abs(@m.xdut.xm7_1.msky130_fd_pr__nfet_01v8[vds])
 let vdsat = abs(@m.xdut.xm7_1.msky130_fd_pr__nfet_01v8[vdsat])
 let cgg = @m.xdut.xm7_1.msky130_fd_pr__nfet_01v8[cgg]*1e15
-echo "xm7_1 $&id $&gm $&gds $&gmid $&vgs $&vds $&vdsat $&cgg"
+let gmbs = @m.xdut.xm7_1.msky130_fd_pr__nfet_01v8[gmbs]*1e6
+echo "xm7_1 $&id $&gm $&gds $&gmid $&vgs $&vds $&vdsat $&cgg $&gmbs"
 let id = abs(@m.xdut.xm9_1.msky130_fd_pr__nfet_01v8[id])*1e6
 let gm = @m.xdut.xm9_1.msky130_fd_pr__nfet_01v8[gm]*1e6
 let gds = @m.xdut.xm9_1.msky130_fd_pr__nfet_01v8[gds]*1e6
@@ -74,7 +80,8 @@ let vgs = abs(@m.xdut.xm9_1.msky130_fd_pr__nfet_01v8[vgs])
 let vds = abs(@m.xdut.xm9_1.msky130_fd_pr__nfet_01v8[vds])
 let vdsat = abs(@m.xdut.xm9_1.msky130_fd_pr__nfet_01v8[vdsat])
 let cgg = @m.xdut.xm9_1.msky130_fd_pr__nfet_01v8[cgg]*1e15
-echo "xm9_1 $&id $&gm $&gds $&gmid $&vgs $&vds $&vdsat $&cgg"
+let gmbs = @m.xdut.xm9_1.msky130_fd_pr__nfet_01v8[gmbs]*1e6
+echo "xm9_1 $&id $&gm $&gds $&gmid $&vgs $&vds $&vdsat $&cgg $&gmbs"
 let id = abs(@m.xdut.xmb.msky130_fd_pr__nfet_01v8[id])*1e6
 let gm = @m.xdut.xmb.msky130_fd_pr__nfet_01v8[gm]*1e6
 let gds = @m.xdut.xmb.msky130_fd_pr__nfet_01v8[gds]*1e6
@@ -83,7 +90,8 @@ let vgs = abs(@m.xdut.xmb.msky130_fd_pr__nfet_01v8[vgs])
 let vds = abs(@m.xdut.xmb.msky130_fd_pr__nfet_01v8[vds])
 let vdsat = abs(@m.xdut.xmb.msky130_fd_pr__nfet_01v8[vdsat])
 let cgg = @m.xdut.xmb.msky130_fd_pr__nfet_01v8[cgg]*1e15
-echo "xmb $&id $&gm $&gds $&gmid $&vgs $&vds $&vdsat $&cgg"
+let gmbs = @m.xdut.xmb.msky130_fd_pr__nfet_01v8[gmbs]*1e6
+echo "xmb $&id $&gm $&gds $&gmid $&vgs $&vds $&vdsat $&cgg $&gmbs"
 let id = abs(@m.xdut.xmc2.msky130_fd_pr__nfet_01v8[id])*1e6
 let gm = @m.xdut.xmc2.msky130_fd_pr__nfet_01v8[gm]*1e6
 let gds = @m.xdut.xmc2.msky130_fd_pr__nfet_01v8[gds]*1e6
@@ -92,7 +100,8 @@ let vgs = abs(@m.xdut.xmc2.msky130_fd_pr__nfet_01v8[vgs])
 let vds = abs(@m.xdut.xmc2.msky130_fd_pr__nfet_01v8[vds])
 let vdsat = abs(@m.xdut.xmc2.msky130_fd_pr__nfet_01v8[vdsat])
 let cgg = @m.xdut.xmc2.msky130_fd_pr__nfet_01v8[cgg]*1e15
-echo "xmc2 $&id $&gm $&gds $&gmid $&vgs $&vds $&vdsat $&cgg"
+let gmbs = @m.xdut.xmc2.msky130_fd_pr__nfet_01v8[gmbs]*1e6
+echo "xmc2 $&id $&gm $&gds $&gmid $&vgs $&vds $&vdsat $&cgg $&gmbs"
 let id = abs(@m.xdut.xmc4.msky130_fd_pr__pfet_01v8[id])*1e6
 let gm = @m.xdut.xmc4.msky130_fd_pr__pfet_01v8[gm]*1e6
 let gds = @m.xdut.xmc4.msky130_fd_pr__pfet_01v8[gds]*1e6
@@ -101,7 +110,8 @@ let vgs = abs(@m.xdut.xmc4.msky130_fd_pr__pfet_01v8[vgs])
 let vds = abs(@m.xdut.xmc4.msky130_fd_pr__pfet_01v8[vds])
 let vdsat = abs(@m.xdut.xmc4.msky130_fd_pr__pfet_01v8[vdsat])
 let cgg = @m.xdut.xmc4.msky130_fd_pr__pfet_01v8[cgg]*1e15
-echo "xmc4 $&id $&gm $&gds $&gmid $&vgs $&vds $&vdsat $&cgg"
+let gmbs = @m.xdut.xmc4.msky130_fd_pr__pfet_01v8[gmbs]*1e6
+echo "xmc4 $&id $&gm $&gds $&gmid $&vgs $&vds $&vdsat $&cgg $&gmbs"
 let id = abs(@m.xdut.xmp4_1.msky130_fd_pr__pfet_01v8[id])*1e6
 let gm = @m.xdut.xmp4_1.msky130_fd_pr__pfet_01v8[gm]*1e6
 let gds = @m.xdut.xmp4_1.msky130_fd_pr__pfet_01v8[gds]*1e6
@@ -110,7 +120,8 @@ let vgs = abs(@m.xdut.xmp4_1.msky130_fd_pr__pfet_01v8[vgs])
 let vds = abs(@m.xdut.xmp4_1.msky130_fd_pr__pfet_01v8[vds])
 let vdsat = abs(@m.xdut.xmp4_1.msky130_fd_pr__pfet_01v8[vdsat])
 let cgg = @m.xdut.xmp4_1.msky130_fd_pr__pfet_01v8[cgg]*1e15
-echo "xmp4_1 $&id $&gm $&gds $&gmid $&vgs $&vds $&vdsat $&cgg"
+let gmbs = @m.xdut.xmp4_1.msky130_fd_pr__pfet_01v8[gmbs]*1e6
+echo "xmp4_1 $&id $&gm $&gds $&gmid $&vgs $&vds $&vdsat $&cgg $&gmbs"
 echo "nodes outp $&v(outp) tail $&v(xdut.tail) fp $&v(xdut.fp) xp $&v(xdut.xp) vbp $&v(xdut.vbp) vbpc $&v(xdut.vbpc) vbnc $&v(xdut.vbnc) ibias $&v(ibias) cmc $&v(cmc)"
 .endc
 .end

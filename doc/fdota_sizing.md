@@ -91,7 +91,33 @@ The outputs stay in saturation from about 0.45 V (sink VDS plus cascode VDSAT) t
 
 ## Output noise
 
-In unity-gain feedback the input-referred thermal noise of both halves, 2 x 4kT gamma (1 + nf) / gm1, is integrated over the closed-loop noise bandwidth gm1 / (4 C), which gives 2 kT gamma (1 + nf) / C for the differential output. The excess factor nf = (gm3F + gm3C + gm9) / gm1 = (517 + 154 + 215) / 1029 = 0.86 at tt. With gamma = 1 and C = 5.06 pF the hand value is 55 uV rms. The noise bench reads 73 uV at tt on the schematic (`signoff sim signoff/ota.toml noise --corner tt --schematic`). The same deck integrated from 10 kHz instead of 1 Hz gives 71 uV, so flicker noise adds little. The hand value leaves out about 40% of the noise power, which we have not broken down by device yet. The stretch limit is 100 uV.
+The noise bench reads 73.3 uV at tt on the schematic (`signoff sim signoff/ota.toml noise --corner tt --schematic`) and 74.1 uV on the extracted layout (`signoff sim signoff/ota.toml noise --corner tt`), against the stretch limit of 100 uV. The layout adds 118 uV^2 of noise power, 2% of the total.
+
+Our first estimate referred the thermal noise of the pair, the PMOS sources and the sinks to the input by 1/gm1 with gamma = 1, and integrated it over the single-pole noise bandwidth gm1 / (4 C). This gives 2kT (1 + nf) / C = 55 uV with nf = (gm3F + gm3C + gm9) / gm1 = 0.86 and C = 5.06 pF per output, and leaves out 44% of the power. The split bench (benches/noise_split.sp) runs the same set-up with ngspice's noise summary and adds up the integrated contribution of every device by group. It runs on the schematic only, because the extracted netlist renumbers the devices. Three corrections bring the hand value to the simulated one.
+
+- Gamma comes from the kit's thermal noise model (BSIM4 tnoiMod = 1). With gds neglected its drain noise is 4kT (rnoia^2 - rnoib^2) (gm + gmbs)^2 Vdseff / ID, so with VDSAT for Vdseff, gamma = (rnoia^2 - rnoib^2) (1 + gmbs/gm)^2 (gm/ID) VDSAT. The model cards give rnoia = 0.94 and rnoib = 0.26 for the nfet, and 0.69 and 0.34 for the pfet. The figures of `make opinfo CORNER=tt` give gamma = 1.50 for the pair, 1.00 for the PMOS sources and 2.26 for the sinks, whose VDSAT of 0.126 V is twice that of the pair.
+- A current that enters a folding node divides between the cascode (gm5 + gmbs5 = 225 uS for three fingers) and the 19.2 uS of output conductance of the pair and the sources on that node, so a fraction k = 0.921 reaches the output. The loop transconductance is k gm1 and the noise bandwidth k gm1 / (4 C) = 46.9 MHz. The noise of the pair and of the sources is divided like the signal and is referred by 1/gm1, while the sinks inject at the output and are referred by 1/(k gm1).
+- Flicker noise is 24% of the power. The nfet's flicker exponent is 0.84, so its density falls more slowly than 1/f, and most of its integral up to the closed-loop pole at k gm1 / (2 pi C) = 29.8 MHz lies at high frequencies. For this reason the noise deck swept from 10 kHz instead of 1 Hz still read 71 uV. The kit's flicker model needs the mobility and the inversion charge, which opinfo does not print, so we take the flicker densities at 1 kHz from the split bench (194 nV/sqrt(Hz) for the pair, 38.9 for the fixed sources and 49.0 for the sinks) and integrate them by hand. Referred to 1 Hz, an nfet density is multiplied by the integral of f^-0.84 / (1 + (f/fp)^2) from 1 Hz, which is 92.9 with fp = 29.8 MHz, and a pfet density (exponent 1) by ln(fp / 1 Hz) = 17.2.
+
+With 2kT/C = 1638 uV^2 at 27 C, a group on the folding nodes contributes (2kT/C) k gamma gm / gm1, where gm is that of one side, and the sinks contribute (2kT/C) gamma gm9 / (k gm1). The thermal part is 4094 uV^2 by hand, 2.50 times 2kT/C where the first estimate had 1.86 times. The controlled sources have the fingers and bias of the fixed ones, so their flicker is three tenths of the fixed sources' figure.
+
+The simulated figures below come from `make noise-split`, which runs `signoff sim signoff/ota.toml noise_split --corner tt --schematic`. The hand figures use `make opinfo CORNER=tt` and the flicker densities named above.
+
+| group | instances | simulated (uV^2) | of it flicker | simulated (uV) | hand (uV^2) | of it flicker | hand (uV) |
+|---|---|---|---|---|---|---|---|
+| input pair | XM1, XM2 | 3422 | 1166 | 58.5 | 3425 | 1158 | 58.5 |
+| fixed PMOS sources | XM3F, XM4F | 787 | 26.0 | 28.0 | 786 | 26.0 | 28.0 |
+| controlled PMOS sources | XM3C, XM4C | 233 | 7.7 | 15.3 | 233 | 7.8 | 15.3 |
+| sinks | XM9, XM10 | 880 | 74.5 | 29.7 | 915 | 73.9 | 30.2 |
+| PMOS cascodes | XM5, XM6 | 11.7 | 0.2 | 3.4 | left out | | |
+| NMOS cascodes | XM7, XM8 | 33.0 | 0.5 | 5.7 | left out | | |
+| tail | XM0 | below 1e-9 | | | 0 | | |
+| bias network | XMB to XMP4 | below 1e-9 | | | 0 | | |
+| CMFB amplifier | XMC1 to XMC4C | below 1e-10 | | | 0 | | |
+| sense resistors | XRSP, XRSN | 0.0003 | | | 0.17 | | |
+| total | | 5367 | 1275 | 73.3 | 5359 | 1266 | 73.2 |
+
+The hand total is 0.2% below the simulated one, and the simulated total equals the noise bench on the schematic. The sinks come out 4% high by hand. Their VDS of 0.26 V is only twice VDSAT, so the model's Vdseff is below the VDSAT that we used. The cascodes are left out of the hand figures, because their noise reaches the output only through the capacitance on their source nodes. The tail, the bias network and the CMFB amplifier act on both outputs alike and cancel in the differential output of the schematic. The body of the xhigh_po resistor is a behavioural resistor, which ngspice gives no noise, so the simulated row holds only the resistor heads. In silicon the two 10 Mohm bodies add 2kT / (R k gm1 C) = 0.17 uV^2, which is negligible. Note that the flicker part, a quarter of the power, rests on the kit's flicker densities as simulated at 1 kHz, and only their integration over frequency is done by hand.
 
 ## Sizing attempts
 
