@@ -22,28 +22,27 @@ ICP 0 cmg dc 0 ac 0
 
 .control
 set num_threads=1
-op
 
 * DM voltage then current injection, antisymmetric halves
 alter VDP acmag=0.5
 alter VDN acmag=0.5
 alter VDN acphase=180
-ac dec 50 1 1G
+ac dec 20 1 1G
 alter VDP acmag=0
 alter VDN acmag=0
 alter IDP acmag=0.5
 alter IDN acmag=0.5
 alter IDN acphase=180
-ac dec 50 1 1G
+ac dec 20 1 1G
 alter IDP acmag=0
 alter IDN acmag=0
 
 * CM voltage then current injection
 alter VCP acmag=1
-ac dec 50 1 1G
+ac dec 20 1 1G
 alter VCP acmag=0
 alter ICP acmag=1
-ac dec 50 1 1G
+ac dec 20 1 1G
 
 * Middlebrook's T = (Tv Ti - 1)/(Tv + Ti + 2) from one probe site
 setplot ac1

@@ -138,20 +138,39 @@ The hand total is 0.2% below the simulated one, and the simulated total equals t
 
 ## Results
 
-The layout (layout/fdota.tcl, 78.2 x 119.2 um, 9325 um2) passes DRC and LVS for both cells, and `signoff run signoff/ota.toml` ends in SIGNOFF PASS. The figures below are from that run, on the extracted netlists with their wiring capacitance. The offset at ss, ff, sf and fs comes from `signoff sim signoff/ota.toml offset --corner C --samples 40`, because the sign-off run draws its 40 mismatch samples at tt only.
+The layout (layout/fdota.tcl, 78.2 x 119.2 um, 9325 um2) passes DRC and LVS for both cells, and Magic's antenna rules find no violation on either (`make check`, `bin/bidgm antenna`). Both cells are extracted with wire resistance and capacitance (`parasitics = "rc"`, 687 fF and about 5700 resistors of wiring), and `signoff run signoff/ota.toml` ends in SIGNOFF PASS. The figures below are from that run. The sign-off run draws 40 mismatch samples for the offset at tt and, through the own rows offset_corners and offset_output_cm_corners, at ss, ff, sf and fs.
 
 | row | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| DC gain (dB) | at least 60 | 71.3 | 68.2 | 72.2 | 71.2 | 71.4 |
-| unity-gain frequency (MHz) | at least 20 | 29.8 | 23.5 | 35.2 | 29.9 | 29.6 |
-| DM phase margin (deg) | at least 60 | 82.9 | 83.2 | 82.8 | 82.9 | 82.8 |
-| CM phase margin (deg) | at least 45 | 77.5 | 80.8 | 75.3 | 74.7 | 81.7 |
-| offset, mean -/+ 3 sigma (mV) | within 9 | -3.39 / 3.34 | -3.44 / 3.39 | -3.43 / 3.38 | -3.38 / 3.33 | -3.40 / 3.35 |
-| supply current (uA) | at most 200 | 164.4 | 163.7 | 165.1 | 165.0 | 163.6 |
-| CMS minus VCM (mV, own row) | within 10 | -0.46 | -0.25 | -1.07 | -1.77 | 0.88 |
+| DC gain (dB) | at least 60 | 71.28 | 68.17 | 72.14 | 71.19 | 71.35 |
+| unity-gain frequency (MHz) | at least 20 | 29.71 | 23.48 | 35.11 | 29.85 | 29.52 |
+| DM phase margin (deg) | at least 60 | 82.45 | 82.91 | 82.30 | 82.48 | 82.44 |
+| CM phase margin (deg) | at least 45 | 78.25 | 81.53 | 76.13 | 75.31 | 82.83 |
+| offset, mean + 3 sigma (mV) | within 9 | 3.38 | 3.43 | 3.42 | 3.37 | 3.39 |
+| supply current (uA) | at most 200 | 164.40 | 163.67 | 165.16 | 165.05 | 163.56 |
+| CMS minus VCM (mV, own row) | within 10 | -0.46 | -0.22 | -1.08 | -1.82 | 0.94 |
 
-Over the twelve crossings the worst figures of the same run are 67.4 dB of gain (ss_low_rc), 24.1 MHz (fs_low_hot), 82.7 degrees of DM margin (fs_low_cold), 74.3 degrees of CM margin (sf_high_cold), 165.1 uA (sf_high_cold) and -3.4 mV of CMS error (sf_low_cold). The output common mode of the 40 offset samples at tt stays between -22 and +27 mV of VCM (limit 50 mV, own row). The stretch rows read 70.8 dB of CMRR and 86.6 dB of PSRR (worst sample), 63.7 to 85.7 uV of output noise and 2.66 V of swing or more.
+The offset spread is centred, and mean - 3 sigma is -3.39 mV at its worst. Over the twelve crossings the worst figures are 67.32 dB of gain (ss_low_rc), 24.07 MHz (fs_low_hot), 82.19 degrees of DM margin (fs_low_cold), 74.99 degrees of CM margin (sf_high_cold), 165.23 uA (sf_high_cold) and -3.57 mV of CMS error (sf_low_cold). The output common mode of the 200 offset samples stays between -23.5 and +28.4 mV of VCM (limit 50 mV, own rows). The stretch rows read 64.9 to 86.8 uV of output noise and 2.65 V of swing or more. CMRR and PSRR come from `signoff sim signoff/ota.toml rej --corner tt --samples 40`, 69.9 dB and 86.7 dB in the worst sample, after the rej bench was given a shunt conductance against a false DC solution (the sign-off run before that change found one sample at -6 dB).
 
-At 125 C the temperature coefficient of the sense resistors, which ngspice leaves out, lowers the DC gain to 67.4 dB at ss and 66.6 dB at ss_low_rc (`make hotgain`, see DC gain).
+At 125 C the temperature coefficient of the sense resistors, which ngspice leaves out, lowers the DC gain to 67.43 dB at ss and 66.56 dB at ss_low_rc (`make hotgain`, see DC gain).
 
-Extraction costs about 3 degrees of differential phase margin and 0.7 MHz of unity-gain frequency at ss against the schematic. The common-mode loop loses the most, from 15.6 to 12.8 MHz at tt, through the 57 fF of wiring on CMS.
+### Wire resistance
+
+The table compares the run with resistance and capacitance against the earlier sign-off run with capacitance only (the previous revision of this note, same layout and benches).
+
+| figure | capacitance only | with wire resistance |
+|---|---|---|
+| DC gain at tt / ss_low_rc (dB) | 71.3 / 67.4 | 71.28 / 67.32 |
+| unity-gain frequency at tt / ss (MHz) | 29.8 / 23.5 | 29.71 / 23.48 |
+| DM phase margin, worst (deg) | 82.7 | 82.19 |
+| CM phase margin, worst (deg) | 74.3 | 74.99 |
+| CM unity-gain frequency at tt (MHz, `make check`) | 12.8 | 12.6 |
+| offset, mean + 3 sigma at tt (mV) | 3.34 | 3.38 |
+| supply current, worst (uA) | 165.1 | 165.23 |
+| output noise, worst (uV) | 85.7 | 86.8 |
+
+Wire resistance costs about 0.5 degrees of DM margin and 0.1 dB of gain and moves nothing else by more than 2%. It makes the simulations slower, and the sign-off run takes about 75 CPU-minutes. The common-mode unity-gain frequency moves from 14.5% to 16.0% below the hand value, past the 15% of the check `cm_ugf_hand`, which is a listed miss in signoff/pending.
+
+With wire resistance the first Newton step of the DC solution can drive the voltage across an xhigh_po body far out of range, which ngspice reports as an error before it recovers, and `signoff` voids such a run. This happened in 11 of 200 offset samples. The offset and rej benches therefore start the DC solution with gmin stepping (`.option noopiter`).
+
+Extraction costs about 3 degrees of differential phase margin and 0.7 MHz of unity-gain frequency at ss against the schematic. The common-mode loop loses the most, from 15.6 to 12.6 MHz at tt, through the 57 fF of wiring on CMS.
