@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the plan found nine faults before the first block was drawn, and a second review of the plan added three cases (S1 to S3). This table holds every finding with what we did about it and the test or run that covers it. A finding whose test belongs to a part that is not built yet keeps a ``bidgm:review:`` row in signoff/pending that names the part.
+The design review of the plan found nine faults before the first block was drawn, and a second review of the plan added three cases (S1 to S3). The first review of the landed fdota sent back the repairs L2 to L6. This table holds every finding with what we did about it and the test or run that covers it. A finding whose test belongs to a part that is not built yet keeps a ``bidgm:review:`` row in signoff/pending that names the part.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The design review of the plan found nine faults before the first block was drawn
      - A common-mode probe at the OTA ports breaks only the outer loop through the input pair, which never crosses unity, so the CM phase margin is undefined.
      - high
      - Core cell ``fdota_core`` with the break pins CMC and CMG, strapped in metal in ``fdota``. The CM probe of the loop bench sits between CMC and CMG.
-     - ``loop`` bench at all 17 corners and crossings in ``signoff run`` (a missing crossing is a failed measure and voids the run). ``cm_ugf_hand`` in ``make check`` compares the tt unity-gain frequency of the extracted layout with the hand value within 15% (12.8 MHz against 15.0 MHz, 14.5%, doc/fdota_sizing.md, common-mode loop).
+     - ``loop`` bench at all 17 corners and crossings in ``signoff run`` (a missing crossing is a failed measure and voids the run). ``cm_ugf_hand`` in ``make check`` compares the tt unity-gain frequency of the extracted layout with the hand value within 15%. With wire resistance it reads 12.6 MHz against 15.0 MHz (16.0%), a listed miss, ``bidgm:miss:crosscheck/cm_ugf_hand`` (doc/fdota_sizing.md, common-mode loop and results).
    * - R2
      - An NMOS CMFB pair with diode loads cannot set the current of controlled NMOS sinks, and the output common mode lands near 1.09 V at ss.
      - high
@@ -72,3 +72,28 @@ The design review of the plan found nine faults before the first block was drawn
      - medium
      - In reset, each input is joined to its output by a switch and the capacitor's output plate goes to a preset level, and the swing bench uses that circuit.
      - The ``swing`` bench uses this reset with ideal switches. The channel itself is not built yet, ``bidgm:review:S3`` names it.
+   * - L2
+     - The sign-off run drew its 40 offset samples at tt only, so the offset at ss, ff, sf and fs gated nothing.
+     - medium
+     - ``signoff`` draws mismatch at the corners that a row names. The own rows ``offset_corners`` (mean -/+ 3 sigma within 9 mV) and ``offset_output_cm_corners`` (every sample within 50 mV of VCM) hold the specification's offset bar and the S1 bar at ss, ff, sf and fs.
+     - ``signoff run``: 3.37 to 3.43 mV and -23.5 to +28.4 mV over the 160 corner samples.
+   * - L3
+     - Wire resistance was not extracted, so no row saw it.
+     - medium
+     - Both cells are extracted with ``parasitics = "rc"``. The offset and rej benches start the DC solution with gmin stepping, because the first Newton step on the RC netlist drove an xhigh_po body out of range in 11 of 200 offset samples, and the rej bench has a 1 pA/V shunt on every node against a false DC solution in one sample.
+     - ``signoff run`` at every corner and crossing; doc/fdota_sizing.md, results, compares every row with the C-only run. ``cm_ugf_hand`` became a listed miss (16.0%).
+   * - L4
+     - The antenna rules were not run, and the input gates hang on metal2 and metal3 routes.
+     - medium
+     - ``bin/bidgm antenna`` runs Magic's antennacheck with the sky130A rules on the GDS of each cell and fails on a violation, a missing or unparsed report, or a layout with no transistor.
+     - ``make check`` on both cells: 0 violations on 114 transistors. tests/antenna.test draws a gate whose metal2 wire is just past the 400 ratio (fails), just inside it (passes) and cut by a metal3 jump (passes), and holds the report parser to garbled, cut and empty reports. No jump or diode was needed.
+   * - L5
+     - ngspice does not apply the temperature coefficient of the xhigh_po body, so the gain at 125 C was simulated with a resistor about 22% too high.
+     - medium
+     - A second simulation reruns the ac deck of ss and ss_low_rc with every segment shortened so that its body takes the kit's coefficient (0.765 at res high, 0.795 at res low, tnom 25 C).
+     - ``make hotgain`` in ``make check``: 67.43 dB at ss and 66.56 dB at ss_low_rc, within 1 dB of the hand values 67.3 and 66.5 dB (``hot_gain_ss``, ``hot_gain_low_rc``).
+   * - L6
+     - The hand noise estimate left 40% of the output noise power unexplained.
+     - low
+     - The split bench divides the output noise at tt by device group, and the hand calculation uses the kit's gamma, the current division at the folding nodes and the nfet flicker exponent.
+     - ``make noise-split`` (schematic, tt): 5367 uV^2 simulated against 5359 uV^2 by hand; tests/noise_split.test holds every device in a group and the split total equal to the noise bench.
