@@ -14,6 +14,7 @@ source [file join $bidgm::dir limits.tcl]
 source [file join $bidgm::dir antenna.tcl]
 source [file join $bidgm::dir crosscheck.tcl]
 source [file join $bidgm::dir lut.tcl]
+source [file join $bidgm::dir worst.tcl]
 
 # Errors meant for the user are raised with -errorcode BIDGM and printed on one line.
 proc bidgm::fail {message} {
