@@ -1,7 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all lut layout signoff check hotgain clean bench-lut
+.PHONY: all lut size layout signoff check hotgain clean bench-lut bench-size
 
 all: layout signoff
 
@@ -32,10 +32,22 @@ bench-lut:
 	bash -c 'TIMEFORMAT="bench-lut: %R s wall, %U s user and %S s system CPU"; \
 	    time bin/bidgm lut build $(LUT_ARGS) -dir build/bench-lut'
 
+# SIZING
+size: build/ota.par
+
+build/ota.par: build/lut/stamp spec/ctia_ota.tcl lib/bidgm/size_fdota.tcl lib/bidgm/lut.tcl \
+               lib/bidgm/worst.tcl cells/fdota_core.spice signoff/ota.limits.toml
+	bin/bidgm size fdota -spec spec/ctia_ota.tcl -out build/ota.par
+
+bench-size: lut
+	rm -rf build/bench-size
+	bash -c 'TIMEFORMAT="bench-size: %R s wall, %U s user and %S s system CPU"; \
+	    time bin/bidgm size fdota -spec spec/ctia_ota.tcl -out build/bench-size/ota.par'
+
 signoff: layout
 	signoff run signoff/ota.toml
 
-check: layout lut
+check: layout lut size
 	tclsh tests/all.tcl
 	bin/bidgm antenna -gds build/gds/fdota_core.gds -cell fdota_core
 	bin/bidgm antenna -gds build/gds/fdota.gds -cell fdota

@@ -246,6 +246,25 @@ test inverse-cold-pfet {the cold pfet's second hump is refused} -body {
     fails {lookup pfet_01v8 ff -L 1 -gmid 21 -vds 0.9 -vsb 0 vgs} "*not monotonic*"
 } -result failed
 
+# CURRENT DENSITY
+test density-back {the VGS of a current density reads that density back within 1%} -body {
+    set vgs [lookup nfet_01v8 ss -L 2 -idw 0.5e-6 -vds 0.5 -vsb 0 vgs]
+    near [lookup nfet_01v8 ss -L 2 -vgs $vgs -vds 0.5 -vsb 0 id_w] 0.5e-6 0.01
+} -result 1
+
+test density-grid {a density read at a grid VGS returns that VGS} -body {
+    set idw [lookup nfet_01v8 tt -L 1 -vgs 0.7 -vds 0.6 -vsb 0 id_w]
+    format %.4f [lookup nfet_01v8 tt -L 1 -idw $idw -vds 0.6 -vsb 0 vgs]
+} -result 0.7000
+
+test density-high {a density above the table is an error} -body {
+    fails {lookup nfet_01v8 tt -L 1 -idw 1 -vds 0.6 -vsb 0 vgs} "*above the table's greatest*"
+} -result failed
+
+test density-low {a density below the table is an error} -body {
+    fails {lookup nfet_01v8 tt -L 1 -idw 1e-30 -vds 0.6 -vsb 0 vgs} "*below the table's least*"
+} -result failed
+
 # SWITCH TABLE (R7)
 test switch-vsb {a lookup at VSB 0.9 V and L 0.15 um reads the switch table} -body {
     set nfet [lookup nfet_01v8 ss -L 0.15 -vgs 0.72 -vds 0.05 -vsb 0.9 id_w]
@@ -288,6 +307,10 @@ test bad-corner-lookup {a corner with no table is an error} -body {
 
 test bad-figure {an unknown figure is an error} -body {
     lindex [cli lut lookup nfet_01v8 tt -L 1 -vgs 0.7 -vds 0.6 gain] 0
+} -result 2
+
+test bad-three {-vgs and -idw together are an error} -body {
+    lindex [cli lut lookup nfet_01v8 tt -L 1 -vgs 0.7 -idw 1e-6 -vds 0.6 gmid] 0
 } -result 2
 
 test bad-both {-vgs and -gmid together are an error} -body {

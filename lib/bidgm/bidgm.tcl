@@ -7,6 +7,7 @@ namespace eval bidgm {
         crosscheck {check bench figures of one corner against a second method and the hand values}
         help       {list the commands}
         lut        {build, read and plot the transistor lookup tables (lut build|lookup|plot)}
+        size       {size a block from the lookup tables (size fdota -spec FILE -out FILE.par)}
     }
 }
 
@@ -15,6 +16,7 @@ source [file join $bidgm::dir antenna.tcl]
 source [file join $bidgm::dir crosscheck.tcl]
 source [file join $bidgm::dir lut.tcl]
 source [file join $bidgm::dir worst.tcl]
+source [file join $bidgm::dir size_fdota.tcl]
 
 # Errors meant for the user are raised with -errorcode BIDGM and printed on one line.
 proc bidgm::fail {message} {

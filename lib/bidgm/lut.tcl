@@ -595,10 +595,36 @@ proc bidgm::lut::inverse {table length target vds vsb} {
         [lindex $curve end] [lindex $axis end]]
 }
 
-# lookup DEVICE CORNER -L 1 (-vgs V | -gmid G) -vds V -vsb V FIGURE
+# VGS where the current density id/W equals target (A/um); id/W rises with VGS.
+proc bidgm::lut::density {table length target vds vsb} {
+    if {![string is double -strict $target] || $target <= 0} {
+        bidgm::fail "id/W '$target' is not a positive number"
+    }
+    set level [expr {log($target)}]
+    set values [dict get $table data $length id_w]
+    set drain [locate [dict get $table vds] $vds VDS]
+    set body [locate [dict get $table vsb] $vsb VSB]
+    set axis [dict get $table vgs]
+    set previous [at_grid_vgs $table $values 0 $drain $body]
+    if {$level < $previous} {
+        bidgm::fail [format "id/W %g A/um is below the table's least %.4g A/um" $target [expr {exp($previous)}]]
+    }
+    for {set index 1} {$index < [llength $axis]} {incr index} {
+        set next [at_grid_vgs $table $values $index $drain $body]
+        if {$next >= $level} {
+            set weight [expr {$next == $previous ? 0.0 : ($level - $previous) / ($next - $previous)}]
+            set low [lindex $axis [expr {$index - 1}]]
+            return [expr {$low + $weight * ([lindex $axis $index] - $low)}]
+        }
+        set previous $next
+    }
+    bidgm::fail [format "id/W %g A/um is above the table's greatest %.4g A/um" $target [expr {exp($previous)}]]
+}
+
+# lookup DEVICE CORNER -L 1 (-vgs V | -gmid G | -idw A) -vds V -vsb V FIGURE
 proc bidgm::lut::lookup {name corner args} {
     variable figures
-    lassign [bidgm::options $args {-L {} -vgs {} -gmid {} -vds {} -vsb 0 -dir {}}] options positional
+    lassign [bidgm::options $args {-L {} -vgs {} -gmid {} -idw {} -vds {} -vsb 0 -dir {}}] options positional
     dict with options {}
     if {[llength $positional] != 1} {
         bidgm::fail "lookup needs one figure ([join $figures {, }])"
@@ -610,8 +636,8 @@ proc bidgm::lut::lookup {name corner args} {
     if {${-L} eq "" || ${-vds} eq ""} {
         bidgm::fail "lookup needs -L and -vds"
     }
-    if {(${-vgs} eq "") == (${-gmid} eq "")} {
-        bidgm::fail "lookup needs exactly one of -vgs and -gmid"
+    if {(${-vgs} ne "") + (${-gmid} ne "") + (${-idw} ne "") != 1} {
+        bidgm::fail "lookup needs exactly one of -vgs, -gmid and -idw"
     }
     if {![string is double -strict ${-L}]} {
         bidgm::fail "-L '${-L}' is not a length in um"
@@ -621,6 +647,9 @@ proc bidgm::lut::lookup {name corner args} {
     set vgs ${-vgs}
     if {${-gmid} ne ""} {
         set vgs [inverse $table $length ${-gmid} ${-vds} ${-vsb}]
+    }
+    if {${-idw} ne ""} {
+        set vgs [density $table $length ${-idw} ${-vds} ${-vsb}]
     }
     if {$figure eq "vgs"} {
         locate [dict get $table vgs] $vgs VGS
@@ -712,7 +741,7 @@ proc bidgm::lut::main {arguments} {
         }
         lookup {
             if {[llength $arguments] < 2} {
-                bidgm::fail "lookup needs DEVICE CORNER -L L (-vgs V | -gmid G) -vds V ?-vsb V? FIGURE"
+                bidgm::fail "lookup needs DEVICE CORNER -L L (-vgs V | -gmid G | -idw A) -vds V ?-vsb V? FIGURE"
             }
             puts [format %.6g [lookup {*}$arguments]]
             return 0

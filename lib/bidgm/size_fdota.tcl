@@ -1,0 +1,578 @@
+namespace eval bidgm::size {
+    variable keys {
+        reference_ua branch_ua controlled_ua cmfb_ua pbias_ua input_start_ua input_step_ua input_max_ua
+        lengths gmid points avt_n_mv_um input_sigma_mv parasitic_pf sense_pf cm_budget_pf mim_spread
+        fold_division ugf_margin gain_target_db segment_l_um segment_kohm sheet_spread tempco_hot rsense_over_rout
+        cm_ugf_mhz cm_other_pf cms_pf mim_ff_um2 cm_units fixed
+    }
+    variable nested {
+        lengths {input mirror_n source pcascode ncascode cmfb}
+        gmid    {pcascode ncascode cmfb}
+        points  {input tail source pcascode ncascode sink cmfb load}
+    }
+    variable lines {}
+}
+
+# SPEC
+proc bidgm::size::read_spec {path} {
+    variable keys
+    variable nested
+    if {![file readable $path]} {
+        bidgm::fail "cannot read the spec file $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set body {}
+    foreach line [split $text \n] {
+        if {[string match "#*" [string trim $line]]} {
+            continue
+        }
+        append body $line \n
+    }
+    if {[catch {dict size $body}]} {
+        bidgm::fail "$path is not a list of names and values"
+    }
+    foreach key [dict keys $body] {
+        if {$key ni $keys} {
+            bidgm::fail "$path: unknown key '$key'"
+        }
+    }
+    foreach key $keys {
+        if {![dict exists $body $key]} {
+            bidgm::fail "$path: missing key '$key'"
+        }
+        if {[dict exists $nested $key]} {
+            foreach part [dict get $nested $key] {
+                if {![dict exists [dict get $body $key] $part]} {
+                    bidgm::fail "$path: $key has no '$part'"
+                }
+            }
+            foreach part [dict keys [dict get $body $key]] {
+                if {$part ni [dict get $nested $key]} {
+                    bidgm::fail "$path: $key has an unknown '$part'"
+                }
+            }
+        } elseif {$key ne "fixed" && ![string is double -strict [dict get $body $key]]} {
+            bidgm::fail "$path: $key '[dict get $body $key]' is not a number"
+        }
+    }
+    dict for {role point} [dict get $body points] {
+        foreach axis {vds vsb} {
+            if {![dict exists $point $axis] || ![string is double -strict [dict get $point $axis]]} {
+                bidgm::fail "$path: points $role needs a number for $axis"
+            }
+        }
+    }
+    return $body
+}
+
+# The corners, rows and passives of the limits file.
+proc bidgm::size::read_limits {path} {
+    set limits [bidgm::limits::read $path]
+    set corners {}
+    foreach corner [dict get $limits corner] {
+        set name [dict get $corner name]
+        foreach key {process vdd temp} {
+            if {![dict exists $corner $key]} {
+                bidgm::fail "$path: corner $name has no $key"
+            }
+        }
+        set cload 2e-12
+        if {[dict exists $corner params cload]} {
+            set cload [dict get $corner params cload]
+        }
+        dict set corners $name [dict create process [dict get $corner process] vdd [dict get $corner vdd] \
+            temp [dict get $corner temp] cload $cload \
+            res [expr {[dict exists $corner res] ? [dict get $corner res] : "typical"}] \
+            cap [expr {[dict exists $corner cap] ? [dict get $corner cap] : "typical"}]]
+    }
+    set rows {}
+    foreach row [dict get $limits spec] {
+        dict set rows [dict get $row name] $row
+    }
+    foreach {name bound} {ugf min dc_gain min supply_current max offset max} {
+        if {![dict exists $rows $name $bound]} {
+            bidgm::fail "$path: no $bound of the row $name"
+        }
+    }
+    return [list $corners $rows]
+}
+
+# NOTES
+proc bidgm::size::note {text} {
+    variable lines
+    lappend lines $text
+}
+
+proc bidgm::size::f {value {digits 3}} {
+    return [format %.${digits}g $value]
+}
+
+# LOOKUPS
+proc bidgm::size::read_lut {device corner role figure args} {
+    variable spec
+    variable tables
+    set point [dict get $spec points $role]
+    return [bidgm::lut::lookup $device $corner -dir $tables {*}$args \
+        -vds [dict get $point vds] -vsb [dict get $point vsb] $figure]
+}
+
+# gm/ID, gm/gds and VGS of a group at its current density.
+proc bidgm::size::at_density {group corner} {
+    variable devices
+    set device [dict get $devices $group]
+    set density [expr {[dict get $device id] / ([dict get $device w] * [dict get $device fingers])}]
+    set result {}
+    foreach figure {gmid gmgds vgs} {
+        dict set result $figure [read_lut [dict get $device type] $corner [dict get $device role] $figure \
+            -L [dict get $device l] -idw $density]
+    }
+    dict set result gm [expr {[dict get $result gmid] * [dict get $device id]}]
+    dict set result gds [expr {[dict get $result gm] / [dict get $result gmgds]}]
+    return $result
+}
+
+proc bidgm::size::device {group type role l fingers current} {
+    variable devices
+    dict set devices $group [dict create type $type w $::tech::width l $l fingers $fingers role $role id $current]
+}
+
+proc bidgm::size::mim_factor {corner} {
+    variable spec
+    variable corners
+    switch -- [dict get $corners $corner cap] {
+        high {return [expr {1 + [dict get $spec mim_spread]}]}
+        low {return [expr {1 - [dict get $spec mim_spread]}]}
+        default {return 1.0}
+    }
+}
+
+proc bidgm::size::sheet_factor {corner} {
+    variable spec
+    variable corners
+    switch -- [dict get $corners $corner res] {
+        high {return [expr {1 + [dict get $spec sheet_spread]}]}
+        low {return [expr {1 - [dict get $spec sheet_spread]}]}
+        default {return 1.0}
+    }
+}
+
+# Differential load per output (F) at a corner, with the CM capacitance cm (pF).
+proc bidgm::size::load {corner cm} {
+    variable spec
+    variable corners
+    set mim [mim_factor $corner]
+    return [expr {(2 * [dict get $corners $corner cload] * 1e12 + [dict get $spec parasitic_pf]
+        + $mim * ([dict get $spec sense_pf] + $cm)) * 1e-12}]
+}
+
+# Rout of one output (ohm): PMOS cascode over the folding node, NMOS cascode over the sink.
+proc bidgm::size::rout {corner} {
+    set m1 [at_density XM1 $corner]
+    set m3f [at_density XM3F $corner]
+    set m3c [at_density XM3C $corner]
+    set m5 [at_density XM5 $corner]
+    set m7 [at_density XM7 $corner]
+    set m9 [at_density XM9 $corner]
+    set up [expr {[dict get $m5 gmgds] / ([dict get $m1 gds] + [dict get $m3f gds] + [dict get $m3c gds])}]
+    set down [expr {[dict get $m7 gmgds] / [dict get $m9 gds]}]
+    return [list [expr {$up * $down / ($up + $down)}] $up $down]
+}
+
+# STEPS
+proc bidgm::size::size {} {
+    variable spec
+    variable corners
+    variable rows
+    variable devices
+    set devices {}
+    set names [dict keys $corners]
+    set reference [expr {[dict get $spec reference_ua] * 1e-6}]
+    set branch [expr {[dict get $spec branch_ua] * 1e-6}]
+    set controlled [expr {[dict get $spec controlled_ua] * 1e-6}]
+    set cmfb [expr {[dict get $spec cmfb_ua] * 1e-6}]
+    set pbias [expr {[dict get $spec pbias_ua] * 1e-6}]
+    set width $::tech::width
+    set lengths [dict get $spec lengths]
+    foreach current [list $branch $controlled $cmfb $pbias [expr {$cmfb / 2}]] {
+        if {abs($current / $reference - round($current / $reference)) > 1e-9} {
+            bidgm::fail "every mirrored current must be a whole number of [dict get $spec reference_ua] uA units"
+        }
+    }
+
+    # 1. input area from the offset budget
+    set avt [dict get $spec avt_n_mv_um]
+    set sigma [dict get $spec input_sigma_mv]
+    set area [expr {($avt / $sigma) ** 2}]
+    set linput [dict get $lengths input]
+    set fingers [expr {int(ceil($area / ($width * $linput) - 1e-9))}]
+    note "## 1. Input pair area from the offset budget\n"
+    note "The offset row allows [dict get $rows offset max] mV at three sigma. The pair gets sigma = $sigma mV of it."
+    note "W L >= (AVT / sigma)^2 = ($avt / $sigma)^2 = [f $area] um2. With fingers of W = $width um and L = $linput um, [f [expr {$width * $linput}]] um2 each, the pair needs $fingers fingers per side ([f [expr {$fingers * $width * $linput}]] um2, sigma [f [expr {$avt / sqrt($fingers * $width * $linput)}]] mV).\n"
+
+    # 2. gm from the UGF target with the effective load
+    set target [expr {[dict get $rows ugf min] * [dict get $spec ugf_margin] * 1e6}]
+    set fold [dict get $spec fold_division]
+    set budget [dict get $spec cm_budget_pf]
+    note "## 2. Input gm from the unity-gain frequency\n"
+    note "The target is [dict get $rows ugf min] MHz times [dict get $spec ugf_margin] = [f [expr {$target / 1e6}]] MHz. A differential signal sees 2 cload from each output, plus [dict get $spec parasitic_pf] pF of parasitics, [dict get $spec sense_pf] pF of sense and $budget pF of CM capacitors (MiM, [dict get $spec mim_spread] spread at the cap corners). A fraction k = $fold of the pair's current reaches the output at the folding node, so gm1 >= 2 pi f C / k.\n"
+    note "| corner | C per output (pF) | gm1 needed (uS) |"
+    note "|---|---|---|"
+    set needed {}
+    foreach corner $names {
+        set capacitance [load $corner $budget]
+        dict set needed $corner [expr {2 * acos(-1) * $target * $capacitance / $fold}]
+        note "| $corner | [f [expr {$capacitance * 1e12}]] | [f [expr {[dict get $needed $corner] * 1e6}] 4] |"
+    }
+    note ""
+
+    # 3. current and gm/ID together under the area floor
+    note "## 3. Input current at the area floor\n"
+    note "The area fixes W = [expr {$fingers * $width}] um, so a current sets the density id/W, the inversion level and gm/ID at each corner. gm1 = (gm/ID) ID is taken at that density.\n"
+    note "| ID (uA) | worst corner | gm1 there (uS) | needed (uS) |"
+    note "|---|---|---|---|"
+    set chosen ""
+    set step [expr {[dict get $spec input_step_ua] * 1e-6}]
+    for {set current [expr {[dict get $spec input_start_ua] * 1e-6}]} \
+            {$current <= [dict get $spec input_max_ua] * 1e-6 + 1e-12} {set current [expr {$current + $step}]} {
+        device XM1 nfet_01v8 input $linput $fingers $current
+        set ratios {}
+        foreach corner $names {
+            set gm [dict get [at_density XM1 $corner] gm]
+            dict set ratios $corner [expr {$gm / [dict get $needed $corner]}]
+        }
+        lassign [bidgm::worst::reduce $ratios lower $names "gm1 over its need"] worst ratio
+        note "| [f [expr {$current * 1e6}]] | $worst | [f [expr {$ratio * [dict get $needed $worst] * 1e6}] 4] | [f [expr {[dict get $needed $worst] * 1e6}] 4] |"
+        if {$ratio >= 1} {
+            set chosen $current
+            break
+        }
+    }
+    if {$chosen eq ""} {
+        bidgm::fail "no input current up to [dict get $spec input_max_ua] uA reaches the unity-gain target at $worst"
+    }
+    set input $chosen
+    note "\nWe take ID = [f [expr {$input * 1e6}]] uA per side, a tail of [f [expr {2 * $input * 1e6}]] uA.\n"
+
+    # 4. folding, cascode and sink devices
+    set unit [expr {$reference}]
+    set lmirror [dict get $lengths mirror_n]
+    set lsource [dict get $lengths source]
+    device XM2 nfet_01v8 input $linput $fingers $input
+    device XM0 nfet_01v8 tail $lmirror [expr {round(2 * $input / $unit)}] [expr {2 * $input}]
+    foreach group {XM9 XM10} {
+        device $group nfet_01v8 sink $lmirror [expr {round($branch / $unit)}] $branch
+    }
+    device XMB nfet_01v8 tail $lmirror 1 $reference
+    device XMN2 nfet_01v8 tail $lmirror 1 $reference
+    device XMN4 nfet_01v8 tail $lmirror [expr {round($pbias / $unit)}] $pbias
+    device XMC0 nfet_01v8 tail $lmirror [expr {round($cmfb / $unit)}] $cmfb
+    set fixed [expr {$input + $branch - $controlled}]
+    foreach group {XM3F XM4F} {
+        device $group pfet_01v8 source $lsource [expr {round($fixed / $unit)}] $fixed
+    }
+    foreach group {XM3C XM4C} {
+        device $group pfet_01v8 source $lsource [expr {round($controlled / $unit)}] $controlled
+    }
+    device XMP4 pfet_01v8 source $lsource [expr {round($pbias / $unit)}] $pbias
+    foreach group {XMC3 XMC4} {
+        device $group pfet_01v8 load $lsource [expr {round($cmfb / 2 / $unit)}] [expr {$cmfb / 2}]
+    }
+    note "## 4. Mirrors, cascodes and sinks\n"
+    note "Every mirrored current is a whole number of unit fingers of [f [expr {$unit * 1e6}]] uA: nfet W = $width um, L = $lmirror um (reference diode XMB, tail, sinks, bias and CMFB tails) and pfet W = $width um, L = $lsource um (sources, VBP diode, CMFB loads). The mirror ratios are then exact finger counts."
+    note "The PMOS source carries ID + Ibranch = [f [expr {($input + $branch) * 1e6}]] uA, of which [f [expr {$controlled * 1e6}]] uA is controlled by the CMFB.\n"
+
+    foreach {role type length groups} [list pcascode pfet_01v8 [dict get $lengths pcascode] {XM5 XM6} \
+            ncascode nfet_01v8 [dict get $lengths ncascode] {XM7 XM8}] {
+        set gmid [dict get $spec gmid $role]
+        set density [read_lut $type tt $role id_w -L $length -gmid $gmid]
+        set count [expr {max(1, round($branch / ($density * $width)))}]
+        note "The $role devices run at gm/ID = $gmid S/A at tt, id/W = [f [expr {$density * 1e6}]] uA/um, so [f [expr {$branch * 1e6}]] uA needs W = [f [expr {$branch / $density}]] um: $count fingers."
+        foreach group $groups {
+            device $group $type $role $length $count $branch
+        }
+        set each [expr {$branch / $count}]
+        if {$role eq "pcascode"} {
+            device XMP4C $type $role $length [expr {max(1, round($pbias / $each))}] $pbias
+            foreach group {XMC3C XMC4C} {
+                device $group $type $role $length [expr {max(1, round($cmfb / 2 / $each))}] [expr {$cmfb / 2}]
+            }
+        } else {
+            device XMN4C $type $role $length [expr {max(1, round($pbias / $each))}] $pbias
+            device XMBC $type $role $length [expr {max(1, round($reference / $each))}] $reference
+        }
+    }
+    set lcmfb [dict get $lengths cmfb]
+    set density [read_lut nfet_01v8 tt cmfb id_w -L $lcmfb -gmid [dict get $spec gmid cmfb]]
+    set count [expr {max(1, round($cmfb / 2 / ($density * $width)))}]
+    foreach group {XMC1 XMC2} {
+        device $group nfet_01v8 cmfb $lcmfb $count [expr {$cmfb / 2}]
+    }
+    note "The CMFB pair runs at gm/ID = [dict get $spec gmid cmfb] S/A at tt: [f [expr {$cmfb / 2 * 1e6}]] uA needs $count finger(s).\n"
+
+    note "Headroom at the lowest supply, from VDSAT about 2 / (gm/ID) at the density of each device:\n"
+    note "| corner | VDD | top: source + cascode | bottom: sink + cascode | sum |"
+    note "|---|---|---|---|---|"
+    foreach corner $names {
+        set saturation {}
+        foreach group {XM3F XM5 XM9 XM7} {
+            dict set saturation $group [expr {2 / [dict get [at_density $group $corner] gmid]}]
+        }
+        set top [expr {[dict get $saturation XM3F] + [dict get $saturation XM5]}]
+        set bottom [expr {[dict get $saturation XM9] + [dict get $saturation XM7]}]
+        note "| $corner | [dict get $corners $corner vdd] | [f $top] | [f $bottom] | [f [expr {$top + $bottom}]] |"
+    }
+    note ""
+
+    # 5. output resistance and sense resistors
+    set gain [expr {10 ** ([dict get $spec gain_target_db] / 20.0)}]
+    set segment [expr {[dict get $spec segment_kohm] * 1e3}]
+    note "## 5. Output resistance and sense resistors\n"
+    note "Rout = (gm5/gds5) / (gds1 + gds3F + gds3C) in parallel with (gm7/gds7) / gds9, all at the density of each device. The sense resistors load the outputs, so A = gm1 (Rout || Rs). The target is [dict get $spec gain_target_db] dB, [expr {[dict get $spec gain_target_db] - [dict get $rows dc_gain min]}] dB above the row, with the body of each segment at [dict get $spec tempco_hot] of its value at 125 C and the sheet resistance [dict get $spec sheet_spread] off at the res corners.\n"
+    note "| corner | Rout (Mohm) | gm1 (uS) | segment (kohm) | Rs for the gain (Mohm) |"
+    note "|---|---|---|---|---|"
+    set segments 1
+    foreach corner $names {
+        lassign [rout $corner] resistance
+        set gm1 [dict get [at_density XM1 $corner] gm]
+        set parallel [expr {$gain / $gm1}]
+        if {$resistance <= $parallel} {
+            bidgm::fail [format "Rout of %.3g Mohm at %s is below the %.3g Mohm that the gain target needs" \
+                [expr {$resistance / 1e6}] $corner [expr {$parallel / 1e6}]]
+        }
+        set required [expr {1 / (1 / $parallel - 1 / $resistance)}]
+        set hot [expr {[dict get $corners $corner temp] >= 100 ? [dict get $spec tempco_hot] : 1.0}]
+        set each [expr {$segment * [sheet_factor $corner] * $hot}]
+        set floor [expr {[dict get $spec rsense_over_rout] * $resistance}]
+        set segments [expr {max($segments, int(ceil(max($required, $floor) / $each)))}]
+        note "| $corner | [f [expr {$resistance / 1e6}]] | [f [expr {$gm1 * 1e6}] 4] | [f [expr {$each / 1e3}]] | [f [expr {$required / 1e6}]] |"
+    }
+    note "\nRs is also kept at [dict get $spec rsense_over_rout] Rout or more, so that the gain does not rest on the resistor's spread. Each side gets $segments segments of [dict get $spec segment_l_um] um, [f [expr {$segments * $segment / 1e6}]] Mohm at nominal sheet resistance.\n"
+    dict set devices XRSP [dict create type res_xhigh_po_0p35 w 0.35 l [dict get $spec segment_l_um] segments $segments role sense]
+    dict set devices XRSN [dict get $devices XRSP]
+
+    # 6. CMFB devices and CM capacitors
+    set sense [dict get $spec sense_pf]
+    set alpha [expr {2 * $sense / (2 * $sense + [dict get $spec cms_pf])}]
+    set ratio [expr {double([dict get $devices XM3C fingers]) / [dict get $devices XMC4 fingers]}]
+    set fcm [expr {[dict get $spec cm_ugf_mhz] * 1e6}]
+    set cm 0
+    note "## 6. Common-mode loop\n"
+    note "f_cm = (Ictrl/Idiode) (gm_cmfb/2) alpha / (2 pi Cout), with Ictrl/Idiode = [f $ratio] (finger counts), alpha = 2 Cs / (2 Cs + C_CMS) = [f $alpha] and Cout = Ccm + [dict get $spec cm_other_pf] pF. The target is at most [dict get $spec cm_ugf_mhz] MHz at every corner.\n"
+    note "| corner | gm_cmfb (uS) | Ccm needed (pF) |"
+    note "|---|---|---|"
+    foreach corner $names {
+        set gm [dict get [at_density XMC1 $corner] gm]
+        set required [expr {($ratio * $gm / 2 * $alpha / (2 * acos(-1) * $fcm)) * 1e12 / [mim_factor $corner]
+            - [dict get $spec cm_other_pf]}]
+        set cm [expr {max($cm, $required)}]
+        note "| $corner | [f [expr {$gm * 1e6}]] | [f $required] |"
+    }
+    set units [expr {int([dict get $spec cm_units])}]
+    set density [dict get $spec mim_ff_um2]
+    set side [expr {ceil(sqrt($cm * 1e3 / $units / $density) * 20) / 20.0}]
+    set cm [expr {$units * $side * $side * $density / 1e3}]
+    if {$cm > $budget + 1e-9} {
+        bidgm::fail [format "the CM capacitors need %.3g pF per output, above the %.3g pF of the load budget" $cm $budget]
+    }
+    set sensew [expr {ceil(sqrt($sense * 1e3 / $density) * 20) / 20.0}]
+    note "\nEach output gets $units MiM units of $side x $side um, [f $cm] pF, inside the $budget pF of step 2. Each sense capacitor is $sensew x $sensew um.\n"
+    foreach group {XCCP XCCN} {
+        dict set devices $group [dict create type cap_mim_m3_1 w $side l $side units $units role cm_cap]
+    }
+    foreach group {XCSP XCSN} {
+        dict set devices $group [dict create type cap_mim_m3_1 w $sensew l $sensew role sense_cap]
+    }
+    dict for {group geometry} [dict get $spec fixed] {
+        dict set devices $group [dict merge $geometry {role fixed}]
+    }
+
+    # 7. predictions per corner
+    set supply [expr {2 * ($input + $branch) + 2 * $reference + $pbias + $cmfb + $reference}]
+    note "## 7. Predictions\n"
+    note "Each device's gm is gm/ID at its density times its current, which the mirrors hold at every corner. The gain and the unity-gain frequency follow steps 3 and 5 with the drawn CM capacitors and the sheet resistance of the corner as ngspice has it (no temperature coefficient). The supply current is 2 (ID + Ibranch) + two bias branches + VBP branch + CMFB + reference = [f [expr {$supply * 1e6}] 4] uA at every corner.\n"
+    note "| corner | gm1 (uS) | Rout (Mohm) | Rs (Mohm) | gain (dB) | C (pF) | UGF (MHz) |"
+    note "|---|---|---|---|---|---|---|"
+    set predictions {}
+    foreach corner $names {
+        set gms {}
+        dict for {group device} $devices {
+            if {[dict get $device role] ni {fixed sense cm_cap sense_cap}} {
+                dict set gms $group [format %.4g [dict get [at_density $group $corner] gm]]
+            }
+        }
+        set gm1 [dict get $gms XM1]
+        set resistance [lindex [rout $corner] 0]
+        set rs [expr {$segments * $segment * [sheet_factor $corner]}]
+        set parallel [expr {$resistance * $rs / ($resistance + $rs)}]
+        set gaindb [expr {20 * log10($gm1 * $parallel)}]
+        set capacitance [load $corner $cm]
+        set ugf [expr {$fold * $gm1 / (2 * acos(-1) * $capacitance)}]
+        dict set predictions $corner [dict create gm $gms gain_db [format %.4g $gaindb] \
+            ugf_mhz [format %.4g [expr {$ugf / 1e6}]] idd_ua [format %.4g [expr {$supply * 1e6}]]]
+        note "| $corner | [f [expr {$gm1 * 1e6}] 4] | [f [expr {$resistance / 1e6}]] | [f [expr {$rs / 1e6}]] | [f $gaindb 4] | [f [expr {$capacitance * 1e12}]] | [f [expr {$ugf / 1e6}]] |"
+    }
+    note ""
+
+    set nodes {}
+    set vcm 0.9
+    set vgs1 [dict get [at_density XM1 tt] vgs]
+    dict set nodes TAIL [format %.3f [expr {$vcm - $vgs1}]]
+    dict set nodes VBP [format %.3f [expr {[dict get $corners tt vdd] - [dict get [at_density XM3F tt] vgs]}]]
+    dict set nodes IBIAS [format %.3f [dict get [at_density XMB tt] vgs]]
+    set currents [dict create input $input tail [expr {2 * $input}] branch $branch controlled $controlled \
+        cmfb $cmfb pbias $pbias reference $reference supply $supply]
+    return [list $currents $nodes $predictions]
+}
+
+# OUTPUT
+proc bidgm::size::write_atomic {path text} {
+    file mkdir [file dirname $path]
+    set temporary $path.[pid].tmp
+    set handle [open $temporary w]
+    puts -nonewline $handle $text
+    close $handle
+    return $temporary
+}
+
+proc bidgm::size::par_text {specpath names currents nodes predictions} {
+    variable devices
+    set text "bidgm-par 1\nspec $specpath\ncorners [list $names]\ndevices \{\n"
+    dict for {group device} $devices {
+        append text "    $group [list $device]\n"
+    }
+    append text "\}\ncurrents [list $currents]\nnodes [list $nodes]\npredictions \{\n"
+    dict for {corner values} $predictions {
+        append text "    $corner [list $values]\n"
+    }
+    append text "\}\n"
+    return $text
+}
+
+# The sized netlists keep the hand cell's topology and port order: each group of cells/fdota_core.spice
+# is written with the sizes of the .par, a MOS finger per instance.
+proc bidgm::size::netlists {par template} {
+    set devices [dict get $par devices]
+    if {![file readable $template]} {
+        bidgm::fail "cannot read the template $template"
+    }
+    set handle [open $template]
+    set lines [split [read $handle] \n]
+    close $handle
+    set core "* fdota_core sized by bidgm size fdota from [dict get $par spec]\n"
+    set written {}
+    foreach line $lines {
+        if {[regexp {^\.subckt|^\.ends} $line]} {
+            append core $line \n
+            continue
+        }
+        if {![regexp {^(X\S+)\s+(.*)$} $line -> name rest]} {
+            continue
+        }
+        set group $name
+        regexp {^(XM[^_]+)_\d+$} $name -> group
+        regexp {^(XRS[PN])\d+$} $name -> group
+        regexp {^(XCC[PN])\d+$} $name -> group
+        if {$group in $written} {
+            continue
+        }
+        lappend written $group
+        if {![dict exists $devices $group]} {
+            bidgm::fail "the .par has no device $group"
+        }
+        set device [dict get $devices $group]
+        set words [lsearch -all -inline -not -glob $rest *=*]
+        set model [lindex $words end]
+        set nodes [lrange $words 0 end-1]
+        switch -glob -- $group {
+            XRS? {
+                set count [dict get $device segments]
+                set prefix [string range $group 3 end]
+                set first [lindex $nodes 0]
+                set last CMS
+                for {set index 1} {$index <= $count} {incr index} {
+                    set from [expr {$index == 1 ? $first : "RS$prefix[expr {$index - 1}]"}]
+                    set to [expr {$index == $count ? $last : "RS$prefix$index"}]
+                    append core "$group$index $from $to [lindex $nodes end] $model L=[dict get $device l]\n"
+                }
+            }
+            XCC? {
+                for {set index 1} {$index <= [dict get $device units]} {incr index} {
+                    append core "$group$index [join $nodes] $model W=[dict get $device w] L=[dict get $device l]\n"
+                }
+            }
+            XC* {
+                append core "$group [join $nodes] $model W=[dict get $device w] L=[dict get $device l]\n"
+            }
+            default {
+                for {set index 1} {$index <= [dict get $device fingers]} {incr index} {
+                    append core "${group}_$index [join $nodes] $model L=[dict get $device l] W=[dict get $device w]\n"
+                }
+            }
+        }
+    }
+    foreach group [dict keys $devices] {
+        if {$group ni $written} {
+            bidgm::fail "the template has no device $group of the .par"
+        }
+    }
+    set top "* fdota sized by bidgm size fdota: fdota_core with the CMFB loop closed\n\n.subckt fdota VDD VSS INP INN OUTP OUTN VCM IBIAS\nXCORE VDD VSS INP INN OUTP OUTN VCM IBIAS CMC CMC fdota_core\n.ends fdota\n"
+    return [list $core $top]
+}
+
+proc bidgm::size::main {arguments} {
+    variable spec
+    variable corners
+    variable rows
+    variable tables
+    variable lines
+    set arguments [lassign $arguments block]
+    if {$block ne "fdota"} {
+        bidgm::fail "unknown block '$block' (fdota)"
+    }
+    lassign [bidgm::options $arguments {-spec {} -out {} -limits {} -dir {}}] options positional
+    dict with options {}
+    if {[llength $positional]} {
+        bidgm::fail "unexpected word '[lindex $positional 0]'"
+    }
+    if {${-spec} eq "" || ${-out} eq ""} {
+        bidgm::fail "size fdota needs -spec FILE and -out FILE.par"
+    }
+    bidgm::lut::tech
+    set root [bidgm::root]
+    set limits [expr {${-limits} eq "" ? [file join $root signoff ota.limits.toml] : ${-limits}}]
+    set tables [expr {${-dir} eq "" ? [file join $root build lut] : ${-dir}}]
+    set spec [read_spec ${-spec}]
+    lassign [read_limits $limits] corners rows
+    foreach corner [dict keys $corners] {
+        foreach device {nfet_01v8 pfet_01v8} {
+            set path [bidgm::lut::path $tables $device $corner main]
+            if {![file exists $path]} {
+                bidgm::fail "no table for $device at $corner ($path); bidgm lut build makes it"
+            }
+        }
+    }
+
+    set lines [list "# fdota sizing equations\n" "Written by bidgm size fdota from ${-spec} and $limits; the lookup tables are in $tables.\n"]
+    lassign [size] currents nodes predictions
+    set text [par_text ${-spec} [dict keys $corners] $currents $nodes $predictions]
+    set par [dict create]
+    foreach {key value} $text {
+        dict set par $key $value
+    }
+    lassign [netlists $par [file join $root cells fdota_core.spice]] core top
+
+    set out ${-out}
+    set folder [file dirname $out]
+    set staged [list \
+        [write_atomic $out $text] $out \
+        [write_atomic [file join $folder ota_equations.md] [join $lines \n]\n] [file join $folder ota_equations.md] \
+        [write_atomic [file join $folder fdota_core.spice] $core] [file join $folder fdota_core.spice] \
+        [write_atomic [file join $folder fdota.spice] $top] [file join $folder fdota.spice]]
+    foreach {temporary path} $staged {
+        file rename -force $temporary $path
+    }
+    puts "size: $out, [file join $folder ota_equations.md], [file join $folder fdota_core.spice], [file join $folder fdota.spice]"
+    return 0
+}
