@@ -135,7 +135,8 @@ proc bidgm::size::at_density {group corner} {
 
 proc bidgm::size::device {group type role l fingers current} {
     variable devices
-    dict set devices $group [dict create type $type w $::tech::width l $l fingers $fingers role $role id $current]
+    dict set devices $group [dict create type $type w $::tech::width l $l fingers $fingers role $role \
+        id [format %.4g $current]]
 }
 
 proc bidgm::size::mim_factor {corner} {
@@ -421,8 +422,11 @@ proc bidgm::size::size {} {
     dict set nodes TAIL [format %.3f [expr {$vcm - $vgs1}]]
     dict set nodes VBP [format %.3f [expr {[dict get $corners tt vdd] - [dict get [at_density XM3F tt] vgs]}]]
     dict set nodes IBIAS [format %.3f [dict get [at_density XMB tt] vgs]]
-    set currents [dict create input $input tail [expr {2 * $input}] branch $branch controlled $controlled \
-        cmfb $cmfb pbias $pbias reference $reference supply $supply]
+    set currents {}
+    foreach {name value} [list input $input tail [expr {2 * $input}] branch $branch controlled $controlled \
+            cmfb $cmfb pbias $pbias reference $reference supply $supply] {
+        dict set currents $name [format %.4g $value]
+    }
     return [list $currents $nodes $predictions]
 }
 
