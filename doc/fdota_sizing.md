@@ -136,6 +136,26 @@ The hand total is 0.2% below the simulated one, and the simulated total equals t
 2. A single-finger VBP diode and a CMFB pair of W=4 L=2. The output common mode of the offset samples spread with 16 mV sigma (42 mV worst), close to the 50 mV row. The VBP branch went to two fingers at 10 uA and the pair to W=8 L=2 (10 mV sigma, 25 mV worst), then to W=4 L=1 with larger sense capacitors for a better divider (26 mV worst).
 3. The common-mode loop crossed unity well below the hand value, which led us to the tail-to-IBIAS coupling. Two 0.52 pF MiM capacitors now hold IBIAS.
 
+## Sizing by the tool
+
+`bin/bidgm size fdota -spec spec/ctia_ota.tcl -out build/ota.par` sizes the same topology from the lookup tables in seven steps and writes build/ota_equations.md with every equation and its numbers, and the netlists build/fdota_core.spice and build/fdota.spice (`make size`). The signed-off layout is still the hand one. The tool keeps the tables' finger width of 10 um and changes only finger counts, so every mirror unit of 5 uA runs at half the density of the hand cell's 5 um fingers.
+
+| device | hand | tool |
+|---|---|---|
+| input pair XM1, XM2 | 8 x W=10 L=0.5, 50 uA | 8 x W=10 L=0.5, 60 uA |
+| tail XM0 | 20 x W=5 L=2 | 24 x W=10 L=2 |
+| fixed sources XM3F, XM4F | 10 x W=5 L=1 | 13 x W=10 L=1 |
+| controlled sources XM3C, XM4C | 3 x W=5 L=1 | 2 x W=10 L=1 |
+| PMOS cascodes XM5, XM6 | 3 x W=4 L=0.5 | 3 x W=10 L=0.5 |
+| NMOS cascodes XM7, XM8 | 3 x W=4 L=1 | 1 x W=10 L=1 |
+| sinks XM9, XM10 | 3 x W=5 L=2 | 3 x W=10 L=2 |
+| CMFB pair XMC1, XMC2 | 1 x W=4 L=1 | 1 x W=10 L=1 |
+| sense resistors | 12 segments, 10.0 Mohm | 18 segments, 15.0 Mohm |
+| CM capacitors per output | 4 x 9.2 x 9.2 um, 0.70 pF | 4 x 11.7 x 11.7 um, 1.13 pF |
+| supply current | 165 uA | 185 uA |
+
+Three choices differ from the hand sizing. A 10 um finger of the CMFB pair cannot be brought below about 15 S/A at 5 uA, so its gm is 100 uS against the hand cell's 79 uS. The tool therefore sets the CM loop with a mirror ratio of 2 (10 uA controlled) and 1.13 pF of CM capacitance for at most 15 MHz by the first-order formula, which puts 5.5 pF on each output. The larger load then needs 60 uA in each input device for 24 MHz at ss. The sense resistors are held at twice Rout, where the hand cell had about 2.1 times, which gives 18 segments. The cascode bias diodes XMP2, XMP3 and XMN3 need more gate drive than a 10 um finger gives at 5 uA and keep the hand cell's W = 1 um geometry, so they have no gm prediction.
+
 ## Results
 
 The layout (layout/fdota.tcl, 78.2 x 119.2 um, 9325 um2) passes DRC and LVS for both cells, and Magic's antenna rules find no violation on either (`make check`, `bin/bidgm antenna`). Both cells are extracted with wire resistance and capacitance (`parasitics = "rc"`, 687 fF and about 5700 resistors of wiring), and `signoff run signoff/ota.toml` ends in SIGNOFF PASS. The figures below are from that run. The sign-off run draws 40 mismatch samples for the offset at tt and, through the own rows offset_corners and offset_output_cm_corners, at ss, ff, sf and fs.
