@@ -139,24 +139,23 @@ proc bidgm::size::device {group type role l fingers current} {
         id [format %.4g $current]]
 }
 
-proc bidgm::size::mim_factor {corner} {
+# Spread of a passive at a corner: kind is cap or res, key the spread in the spec.
+proc bidgm::size::spread {corner kind key} {
     variable spec
     variable corners
-    switch -- [dict get $corners $corner cap] {
-        high {return [expr {1 + [dict get $spec mim_spread]}]}
-        low {return [expr {1 - [dict get $spec mim_spread]}]}
+    switch -- [dict get $corners $corner $kind] {
+        high {return [expr {1 + [dict get $spec $key]}]}
+        low {return [expr {1 - [dict get $spec $key]}]}
         default {return 1.0}
     }
 }
 
+proc bidgm::size::mim_factor {corner} {
+    return [spread $corner cap mim_spread]
+}
+
 proc bidgm::size::sheet_factor {corner} {
-    variable spec
-    variable corners
-    switch -- [dict get $corners $corner res] {
-        high {return [expr {1 + [dict get $spec sheet_spread]}]}
-        low {return [expr {1 - [dict get $spec sheet_spread]}]}
-        default {return 1.0}
-    }
+    return [spread $corner res sheet_spread]
 }
 
 # Differential load per output (F) at a corner, with the CM capacitance cm (pF).
