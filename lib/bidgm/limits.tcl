@@ -19,7 +19,8 @@ with open(sys.argv[1], "rb") as handle:
     return $limits
 }
 
-# Returns {NAME {process P vdd V temp T} ...} for every corner of the limits file.
+# Returns {NAME {process P vdd V temp T res R cap C params {...}} ...} for every corner of the
+# limits file. res and cap are typical, high or low, typical where the corner leaves them out.
 proc bidgm::limits::corners {path} {
     set limits [read $path]
     if {![dict exists $limits corner]} {
@@ -37,10 +38,20 @@ proc bidgm::limits::corners {path} {
                 bidgm::fail "$path: corner [dict get $corner name] has a $key that is not a number"
             }
         }
+        foreach key {res cap} {
+            if {![dict exists $corner $key]} {
+                dict set corner $key typical
+            } elseif {[dict get $corner $key] ni {typical high low}} {
+                bidgm::fail "$path: corner [dict get $corner name] has $key '[dict get $corner $key]', not typical, high or low"
+            }
+        }
         dict set corners [dict get $corner name] [dict create \
             process [dict get $corner process] \
             vdd [dict get $corner vdd] \
-            temp [dict get $corner temp]]
+            temp [dict get $corner temp] \
+            res [dict get $corner res] \
+            cap [dict get $corner cap] \
+            params [expr {[dict exists $corner params] ? [dict get $corner params] : {}}]]
     }
     return $corners
 }

@@ -124,17 +124,18 @@ proc bidgm::lut::probes {instance info} {
 }
 
 # RUNS
-# Each corner runs in its own folder, single-threaded; up to jobs corners run at once.
-proc bidgm::lut::run_all {directory plan jobs} {
+# Each run is deck.sp in its own folder, single-threaded; up to jobs run at once. folders is
+# {NAME FOLDER ...}, and the result {NAME {status ok|failed seconds S} ...}.
+proc bidgm::lut::run_all {folders jobs} {
     variable runs
     array unset runs
-    set queue [dict keys $plan]
+    set queue [dict keys $folders]
     set active 0
     set results {}
     while {[llength $queue] || $active} {
         while {$active < $jobs && [llength $queue]} {
             set queue [lassign $queue corner]
-            set folder [file join $directory run $corner]
+            set folder [dict get $folders $corner]
             set command [list sh -c {cd "$1" && exec ngspice -b deck.sp > ngspice.log 2>&1} sh $folder]
             set channel [open |[list env OMP_NUM_THREADS=1 SPICE_USERINIT_DIR=$folder {*}$command] r]
             fconfigure $channel -blocking 0
@@ -302,7 +303,11 @@ proc bidgm::lut::build {arguments} {
         dict set plan $corner $groups
     }
 
-    set results [run_all $directory $plan $jobs]
+    set folders {}
+    foreach corner $corners {
+        dict set folders $corner [file join $directory run $corner]
+    }
+    set results [run_all $folders $jobs]
     set failures {}
     set written 0
     set loading 0.0
