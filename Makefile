@@ -1,7 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all lut layout signoff check hotgain clean bench-lut
+.PHONY: all lut layout signoff check hotgain clean bench-lut predict
 
 all: layout signoff
 
@@ -31,6 +31,10 @@ bench-lut:
 	rm -rf build/bench-lut
 	bash -c 'TIMEFORMAT="bench-lut: %R s wall, %U s user and %S s system CPU"; \
 	    time bin/bidgm lut build $(LUT_ARGS) -dir build/bench-lut'
+
+# Forward table reads, then the predictions of build/ota.par against ngspice at each of its corners.
+predict: lut build/ota.par
+	bin/bidgm predict -par build/ota.par -pending signoff/pending
 
 signoff: layout
 	signoff run signoff/ota.toml

@@ -7,6 +7,7 @@ namespace eval bidgm {
         crosscheck {check bench figures of one corner against a second method and the hand values}
         help       {list the commands}
         lut        {build, read and plot the transistor lookup tables (lut build|lookup|plot)}
+        predict    {compare forward table reads and the predictions of a .par with ngspice}
     }
 }
 
@@ -14,6 +15,7 @@ source [file join $bidgm::dir limits.tcl]
 source [file join $bidgm::dir antenna.tcl]
 source [file join $bidgm::dir crosscheck.tcl]
 source [file join $bidgm::dir lut.tcl]
+source [file join $bidgm::dir predict.tcl]
 source [file join $bidgm::dir worst.tcl]
 
 # Errors meant for the user are raised with -errorcode BIDGM and printed on one line.
