@@ -1,7 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all lut size layout signoff check hotgain clean bench-lut bench-size
+.PHONY: all lut size predict layout signoff check hotgain clean bench-lut bench-size
 
 all: layout signoff
 
@@ -43,6 +43,14 @@ bench-size: lut
 	rm -rf build/bench-size
 	bash -c 'TIMEFORMAT="bench-size: %R s wall, %U s user and %S s system CPU"; \
 	    time bin/bidgm size fdota -spec spec/ctia_ota.tcl -out build/bench-size/ota.par'
+
+# PREDICTIONS
+# The forward table reads come first and stand alone, so that a broken read is named even when
+# sizing cannot run on it; then the .par is compared with ngspice at each of its corners.
+predict: lut
+	bin/bidgm predict -only forward
+	$(MAKE) --no-print-directory size
+	bin/bidgm predict -only block -par build/ota.par -pending signoff/pending
 
 signoff: layout
 	signoff run signoff/ota.toml

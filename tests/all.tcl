@@ -7,5 +7,8 @@ proc tcltest::cleanupTestsHook {} {
     upvar #0 failed failed
     incr failed $numTests(Failed)
 }
-runAllTests
+# runAllTests returns 1 when a test file stopped on an error, which runs none of its later tests.
+if {[runAllTests]} {
+    incr failed
+}
 exit [expr {$failed ? 1 : 0}]

@@ -399,7 +399,7 @@ test regroup-split {a braced list split by the shell is joined again} -body {
 } -result {-dev {nfet_01v8 pfet_01v8} -L 1 -corners tt}
 
 test regroup-open {an unclosed brace is an error} -body {
-    fails {bidgm::regroup {-dev "{nfet_01v8" pfet_01v8}} "*no closing one"
+    fails {bidgm::regroup [list -dev "\{nfet_01v8" pfet_01v8]} "*no closing one"
 } -result failed
 
 cleanupTests
