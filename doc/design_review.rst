@@ -40,8 +40,8 @@ The design review of the plan found nine faults before the first block was drawn
    * - R6
      - The transposed-axes fault makes sizing stop with an out-of-table error instead of a prediction miss.
      - high
-     - ``make predict`` compares forward LUT reads first.
-     - Not built yet. ``bidgm:review:R6`` names ``size fdota`` and ``make predict``.
+     - ``make predict`` compares forward LUT reads with single-device ngspice operating points first, at grid points with VGS unlike VDS at every corner of the limits (within 2%), and only then sizes the OTA and runs the sized netlist.
+     - The ``[[fault]]`` ``lut_axes_transposed`` (tests/faults/lut_axes_transposed.patch) in ``signoff run``: under the patch ``make predict`` stops at the forward reads with the nfet's gm/ID at tt read as 25.8 against 8.69 S/A (+196.8%), and misses gm/ID of both devices at every corner.
    * - R7
      - The reset transmission gate is nearly off at ss, -40 C and 1.62 V, and the LUT has neither L = 0.15 um nor body bias past 0.6 V.
      - medium
@@ -56,7 +56,7 @@ The design review of the plan found nine faults before the first block was drawn
      - gm/ID 15 for the input pair ignores the area floor, and the load budget left out the CM capacitors.
      - medium
      - The hand sizing applies the 40 um2 area floor first (gm/ID 20.7, 16.8 and 23.9 at tt, ss and ff) and counts the CM and sense capacitors in the 5.06 pF load.
-     - ``ac`` and ``loop`` at ss on the extracted netlist with the drawn CM capacitors, in ``signoff run``. The ``make predict`` part is not built yet, ``bidgm:review:R9`` names it.
+     - ``ac`` and ``loop`` at ss on the extracted netlist with the drawn CM capacitors, in ``signoff run``. ``size fdota`` applies the area floor first and takes gm from the final density (step 3 of build/ota_equations.md). ``make predict`` compares the gm of every device group sized from the tables, the DC gain, the unity-gain frequency and the supply current with ngspice on the sized netlist at every corner: 180 comparisons, all within 15% except the gain at ff (18.4% low as a ratio, a listed ``bidgm:predict`` row).
    * - S1
      - The CM correction range leaves out mismatch, and no binding row sees the outputs leave VCM.
      - high

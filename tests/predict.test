@@ -94,6 +94,18 @@ test report-count {report counts failures, listed misses apart} -body {
     set count
 } -output "*gain_db*FAIL\n*ugf_mhz*PASS\n*idd_ua*MISS (listed)\n" -match glob -result 1
 
+# A gain in dB is judged as the ratio of the two gains.
+foreach {name predicted simulated verdict} {
+    gain-high-past 70 68.78 FAIL
+    gain-high-in   70 68.80 PASS
+    gain-low-past  68.58 70 FAIL
+    gain-low-in    68.60 70 PASS
+} {
+    test $name "a gain of $predicted dB against $simulated dB is $verdict" -body {
+        bidgm::predict::report [list tt gain_db $predicted $simulated] 0.15 {}
+    } -output "*gain_db*$verdict\n" -match glob -result [expr {$verdict eq "FAIL"}]
+}
+
 # NGSPICE OUTPUT
 test value-read {a printed value is read, the name in any case} -body {
     set printed "idd_ua = 164.356\n@m.xdut.xcore.xm1_1.msky130_fd_pr__nfet_01v8\[gm\] = 1.286522e-04\n"

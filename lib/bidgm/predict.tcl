@@ -190,7 +190,13 @@ proc bidgm::predict::row {corner figure predicted simulated result} {
 proc bidgm::predict::report {rows limit misses} {
     set failed 0
     foreach {corner figure predicted simulated} $rows {
-        set result [judge $predicted $simulated $limit [expr {"$corner/$figure" in $misses}]]
+        # A gain is judged as a ratio: 15% of 70 dB would let a factor of 3 pass.
+        if {[string match *_db $figure]} {
+            set result [judge [expr {10 ** ($predicted / 20.0)}] [expr {10 ** ($simulated / 20.0)}] \
+                $limit [expr {"$corner/$figure" in $misses}]]
+        } else {
+            set result [judge $predicted $simulated $limit [expr {"$corner/$figure" in $misses}]]
+        }
         puts [row $corner $figure $predicted $simulated $result]
         incr failed [dict get $result failed]
     }

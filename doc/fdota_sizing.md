@@ -156,6 +156,18 @@ The hand total is 0.2% below the simulated one, and the simulated total equals t
 
 Three choices differ from the hand sizing. A 10 um finger of the CMFB pair cannot be brought below about 15 S/A at 5 uA, so its gm is 100 uS against the hand cell's 79 uS. The tool therefore sets the CM loop with a mirror ratio of 2 (10 uA controlled) and 1.13 pF of CM capacitance for at most 15 MHz by the first-order formula, which puts 5.5 pF on each output. The larger load then needs 60 uA in each input device for 24 MHz at ss. The sense resistors are held at twice Rout, where the hand cell had about 2.1 times, which gives 18 segments. The cascode bias diodes XMP2, XMP3 and XMN3 need more gate drive than a 10 um finger gives at 5 uA and keep the hand cell's W = 1 um geometry, so they have no gm prediction.
 
+`make predict` first reads gm/ID, gm/gds and fT of each device type from the tables at one grid point and compares them with a single-device ngspice operating point at every corner (all 30 within 0.01%). It then runs ngspice on build/fdota.spice at every corner in the op and ac set-up of the benches and compares every prediction of the .par (the gm of 27 device groups, the gain as a ratio, the unity-gain frequency and the supply current per corner, 180 comparisons with the forward reads), with 15% allowed.
+
+| corner | gm1 predicted / ngspice (uS) | gain (dB) | UGF (MHz) | supply (uA) |
+|---|---|---|---|---|
+| tt | 1219 / 1202 | 74.94 / 76.22 | 32.5 / 33.8 | 185 / 183.2 |
+| ss | 991 / 976 | 73.13 / 72.60 | 25.7 / 26.5 | 185 / 182.6 |
+| ff | 1409 / 1390 | 75.53 / 77.30 | 38.6 / 40.4 | 185 / 183.8 |
+| sf | 1219 / 1209 | 74.94 / 76.22 | 32.5 / 34.0 | 185 / 183.8 |
+| fs | 1219 / 1194 | 74.94 / 76.21 | 32.5 / 33.6 | 185 / 182.5 |
+
+Every device gm lies within 8.6% of ngspice. The gain at ff is 18.4% low as a ratio and stands as the listed row bidgm:predict:ff/gain_db. The model reads gm/gds at the fixed bias points of the spec, and at ff the operating point of the sized schematic moves furthest from them (XM5 at VDS 0.81 V against 0.5 V, XM9 at 0.21 V against 0.3 V, from an op run of build/fdota.spice). The unity-gain frequency is 3 to 4.5% low, about what the 0.15 pF of wiring and junctions in the load budget (2.7% of 5.49 pF) accounts for on a schematic without layout. These figures are from the schematic without layout; the hand cell measured 71.3 dB, 30.6 MHz and 164 uA at tt on its schematic (`signoff sim ... --schematic`).
+
 ## Results
 
 The layout (layout/fdota.tcl, 78.2 x 119.2 um, 9325 um2) passes DRC and LVS for both cells, and Magic's antenna rules find no violation on either (`make check`, `bin/bidgm antenna`). Both cells are extracted with wire resistance and capacitance (`parasitics = "rc"`, 687 fF and about 5700 resistors of wiring), and `signoff run signoff/ota.toml` ends in SIGNOFF PASS. The figures below are from that run. The sign-off run draws 40 mismatch samples for the offset at tt and, through the own rows offset_corners and offset_output_cm_corners, at ss, ff, sf and fs.
