@@ -27,7 +27,7 @@ bin/bidgm lut plot nfet_01v8 tt -out build/lut/nfet_01v8_tt.png
 bin/bidgm size fdota -spec spec/ctia_ota.tcl -out build/ota.par
 ```
 
-`size fdota` sizes the folded-cascode OTA from the tables and the limits in seven steps (offset area, gm for the unity-gain frequency, current at the area floor, mirrors and cascodes, output and sense resistance, common-mode loop, predictions per corner). It writes build/ota.par, build/ota_equations.md and the sized netlists build/fdota_core.spice and build/fdota.spice. `make size` runs it, and `make bench-size` times it.
+`size fdota` sizes the folded-cascode OTA from the tables and the limits in seven steps (offset area, gm for the unity-gain frequency, current at the area floor, mirrors and cascodes, output and sense resistance, common-mode loop, predictions per corner). It writes build/ota.par, build/ota_equations.md and the sized netlists build/fdota_core.spice and build/fdota.spice. `make size` runs it, and `make bench-size` times it. `make predict` first compares forward table reads with single-device ngspice operating points at every corner, then runs ngspice on the sized netlist at every corner against every prediction of build/ota.par (15% allowed; a miss stands in signoff/pending as `bidgm:predict:CORNER/FIGURE`).
 
 `lut build` runs one ngspice process per corner (process, temperature and supply from signoff/ota.limits.toml) and writes one table per device and corner into build/lut, with VGS, VDS and VSB swept at W = 10 um as set in tech/sky130.tcl. `-switch` adds tables at L = 0.15 um with body bias up to 1.2 V (nfet) and 1.98 V (pfet) for the CTIA reset switch. `lut lookup` reads id_w, gmid, gmgds, ft, cgg_w or vgs at a swept length, from `-vgs` or from `-gmid` on the strong-inversion side of the gm/ID peak. Reads interpolate between grid points (current, gm/gds and fT through their logarithms) and never extrapolate. `make lut` builds the tables with the switch tables, and `make bench-lut` times the build of the full table apart from build/lut.
 
