@@ -529,15 +529,15 @@ proc bidgm::predict::main {arguments} {
     # FORWARD READS FIRST
     # They come before the sized netlist so that a broken table read is named here, whatever
     # happens to the block run.
-    puts [format "predict: forward table reads against one device in ngspice, at most %.0f%% apart" \
-        [expr {100 * $read_limit}]]
-    foreach {device point} $points {
-        dict with point {
-            puts "  $device: L $l um, VGS $vgs V, VDS $vds V, VSB $vsb V (magnitudes)"
-        }
-    }
     set failed 0
     if {${-only} ne "block"} {
+        puts [format "predict: forward table reads against one device in ngspice, at most %.0f%% apart" \
+            [expr {100 * $read_limit}]]
+        foreach {device point} $points {
+            dict with point {
+                puts "  $device: L $l um, VGS $vgs V, VDS $vds V, VSB $vsb V (magnitudes)"
+            }
+        }
         puts [heading]
         set failed [report [forward [dict get $par corners] $known $tables $directory] $read_limit $misses]
         flush stdout
