@@ -166,7 +166,7 @@ Three choices differ from the hand sizing. A 10 um finger of the CMFB pair canno
 | sf | 1219 / 1209 | 74.94 / 76.22 | 32.5 / 34.0 | 185 / 183.8 |
 | fs | 1219 / 1194 | 74.94 / 76.21 | 32.5 / 33.6 | 185 / 182.5 |
 
-Every device gm lies within 8.6% of ngspice. The gain at ff is 18.4% low as a ratio and stands as the listed row bidgm:predict:ff/gain_db. The model reads gm/gds at the fixed drain and bulk voltages of the spec's bias points, which the sized schematic does not hold at every corner; the ff difference has not been broken down by device yet. The unity-gain frequency is 3 to 4.5% low, about what the 0.15 pF of wiring and junctions in the load budget (2.7% of 5.49 pF) accounts for on a schematic without layout. These figures are from the schematic without layout; the hand cell measured 71.3 dB, 30.6 MHz and 164 uA at tt on its schematic (`signoff sim ... --schematic`).
+Every device gm lies within 8.6% of ngspice. The gain at ff is 18.4% low as a ratio and stands as the listed row bidgm:predict:ff/gain_db. The model reads gm/gds at the fixed drain and bulk voltages of the spec's bias points, which the sized schematic does not hold at every corner; the ff difference has not been broken down by device yet. One attempt let the drain voltage of the input pair and the PMOS cascodes follow the supply of each corner; it brought ff to 10.9% but put ss at 20.4% (`make predict`), so the fixed points stay. The unity-gain frequency is 3 to 4.5% low, about what the 0.15 pF of wiring and junctions in the load budget (2.7% of 5.49 pF) accounts for on a schematic without layout. These figures are from the schematic without layout; the hand cell measured 71.3 dB, 30.6 MHz and 164 uA at tt on its schematic (`signoff sim ... --schematic`).
 
 ## Results
 
