@@ -8,6 +8,7 @@ namespace eval bidgm {
         help       {list the commands}
         lut        {build, read and plot the transistor lookup tables (lut build|lookup|plot)}
         predict    {compare forward table reads and the predictions of a .par with ngspice}
+        sch        {write xschem schematics, symbols and benches from a .par (sch PAR ?-out DIR? ?-netlist? ?-svg?)}
         size       {size a block from the lookup tables (size fdota -spec FILE -out FILE.par)}
     }
 }
@@ -19,6 +20,7 @@ source [file join $bidgm::dir lut.tcl]
 source [file join $bidgm::dir predict.tcl]
 source [file join $bidgm::dir worst.tcl]
 source [file join $bidgm::dir size_fdota.tcl]
+source [file join $bidgm::dir schematic.tcl]
 
 # Errors meant for the user are raised with -errorcode BIDGM and printed on one line.
 proc bidgm::fail {message} {

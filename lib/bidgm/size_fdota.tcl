@@ -454,7 +454,8 @@ proc bidgm::size::par_text {specpath names currents nodes predictions} {
 }
 
 # The sized netlists keep the hand cell's topology and port order: each group of cells/fdota_core.spice
-# is written with the sizes of the .par, a MOS finger per instance.
+# is written with the sizes of the .par, a MOS finger per instance. A group drawn as one bare instance
+# in the template keeps its bare name while it has one finger, so that the hand cell's probes still find it.
 proc bidgm::size::netlists {par template} {
     set devices [dict get $par devices]
     if {![file readable $template]} {
@@ -463,7 +464,8 @@ proc bidgm::size::netlists {par template} {
     set handle [open $template]
     set lines [split [read $handle] \n]
     close $handle
-    set core "* fdota_core sized by bidgm size fdota from [dict get $par spec]\n"
+    set source [expr {[dict exists $par spec] ? [dict get $par spec] : "a .par"}]
+    set core "* fdota_core sized by bidgm size fdota from $source\n"
     set written {}
     foreach line $lines {
         if {[regexp {^\.subckt|^\.ends} $line]} {
@@ -509,8 +511,10 @@ proc bidgm::size::netlists {par template} {
                 append core "$group [join $nodes] $model W=[dict get $device w] L=[dict get $device l]\n"
             }
             default {
-                for {set index 1} {$index <= [dict get $device fingers]} {incr index} {
-                    append core "${group}_$index [join $nodes] $model L=[dict get $device l] W=[dict get $device w]\n"
+                set count [dict get $device fingers]
+                for {set index 1} {$index <= $count} {incr index} {
+                    set instance [expr {$count == 1 && $name eq $group ? $group : "${group}_$index"}]
+                    append core "$instance [join $nodes] $model L=[dict get $device l] W=[dict get $device w]\n"
                 }
             }
         }
