@@ -1,7 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all lut size predict layout signoff check hotgain clean bench-lut bench-size
+.PHONY: all lut size predict layout schematics signoff check hotgain clean bench-lut bench-size
 
 all: layout signoff
 
@@ -52,10 +52,20 @@ predict: lut
 	$(MAKE) --no-print-directory size
 	bin/bidgm predict -only block -par build/ota.par -pending signoff/pending
 
-signoff: layout
+# SCHEMATICS
+# xschem views of the hand cell, with the netlists that sign-off holds the layout to and a picture
+# of each. `bin/bidgm sch cells/fdota_hand.par` rewrites the committed views in xschem/.
+schematics: build/xschem/stamp
+
+build/xschem/stamp: bin/bidgm lib/bidgm/schematic.tcl lib/bidgm/size_fdota.tcl cells/fdota_hand.par \
+                    cells/fdota_core.spice $(wildcard benches/*.sp)
+	bin/bidgm sch cells/fdota_hand.par -out build/xschem -netlist -svg
+	touch $@
+
+signoff: layout schematics
 	signoff run signoff/ota.toml
 
-check: layout lut size
+check: layout lut size schematics
 	tclsh tests/all.tcl
 	bin/bidgm antenna -gds build/gds/fdota_core.gds -cell fdota_core
 	bin/bidgm antenna -gds build/gds/fdota.gds -cell fdota
