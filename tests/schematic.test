@@ -178,7 +178,7 @@ test bad-message {the error names the missing device} -body {
 } -result {bidgm sch: the .par has no device XM5}
 
 test bad-bench-element {a bench element without a symbol stops the run} -body {
-    bidgm::sch::bench_sch [file join $cases unknown_element.sp] [bidgm::sch::read_par $hand] $hand $hand
+    bidgm::sch::bench_sch [file join $cases unknown_element.sp] [bidgm::sch::read_par $hand] $hand
 } -returnCodes error -result "[file join $cases unknown_element.sp] line 5: no symbol for 'BSRC out 0 v=1'"
 
 test bad-left-nothing {no temporary file is left behind} -body {

@@ -317,7 +317,7 @@ proc bidgm::sch::core_sch {ports instances source} {
             set size [lmap {key value} $params {string cat $key " " $value}]
             set members [llength [dict get $groups $group]]
             append text [note [expr {$x - 40}] [expr {$y - 110}] \
-                "$group: $members x [string range $model 14 end] [join $size {, }]" 0.4]
+                "$group: $members x [regsub {^sky130_fd_pr__} $model ""] [join $size {, }]" 0.4]
         }
         append text [instance $symbol $pins $x $y $nodes [kit_properties $name $model $params] count]
     }
@@ -400,18 +400,17 @@ proc bidgm::sch::parse_bench {path} {
     return [list $title $elements $notes $cards]
 }
 
-proc bidgm::sch::bench_sch {path par parpath source} {
+proc bidgm::sch::bench_sch {path par parpath} {
     variable symbols
     variable references
     variable replicas
     variable column
     variable row
     lassign [parse_bench $path] title elements notes cards
-    set text [head $source]
+    set text [head $parpath]
     append text [note -200 -200 $title 0.6]
     set count 0
     set index 0
-    set drawn {}
     foreach item $elements {
         lassign $item number line
         set words [regexp -all -inline {\S+} $line]
@@ -590,7 +589,7 @@ proc bidgm::sch::main {arguments} {
         fdota.sch [top_sch $top $parpath] \
         fdota.sym [symbol fdota $topports $parpath]]
     foreach bench $benches {
-        dict set files bench_$bench.sch [bench_sch [file join $root benches $bench.sp] $par $parpath $parpath]
+        dict set files bench_$bench.sch [bench_sch [file join $root benches $bench.sp] $par $parpath]
     }
 
     set folder ${-out}

@@ -29,6 +29,12 @@ bin/bidgm size fdota -spec spec/ctia_ota.tcl -out build/ota.par
 
 `size fdota` sizes the folded-cascode OTA from the tables and the limits in seven steps (offset area, gm for the unity-gain frequency, current at the area floor, mirrors and cascodes, output and sense resistance, common-mode loop, predictions per corner). It writes build/ota.par, build/ota_equations.md and the sized netlists build/fdota_core.spice and build/fdota.spice. `make size` runs it, and `make bench-size` times it. `make predict` first compares forward table reads with single-device ngspice operating points at every corner, then runs ngspice on the sized netlist at every corner against every prediction of build/ota.par (15% allowed; a miss stands in signoff/pending as `bidgm:predict:CORNER/FIGURE`).
 
+```
+bin/bidgm sch cells/fdota_hand.par ?-out xschem? ?-netlist? ?-svg?
+```
+
+`sch` draws xschem 3.4 schematics of `fdota_core` and `fdota`, their symbols and a schematic of each bench (op, ac, loop, offset, rej, noise, swing) from a .par, with the device symbols of sky130A and a MOS finger per instance. The topology is that of cells/fdota_core.spice, as in `size`, and the benches are those of benches/ with the reference current and the op bench's replica taken from the .par. `-netlist` runs xschem in batch for the netlists (the cells as LVS subcircuits, the benches as ngspice decks) and `-svg` writes a picture of each schematic. cells/fdota_hand.par describes the hand cell exactly. The committed views in xschem/ are written from it, and `make schematics` writes them again into build/xschem with their netlists and pictures. Sign-off holds the layout to those netlists.
+
 `lut build` runs one ngspice process per corner (process, temperature and supply from signoff/ota.limits.toml) and writes one table per device and corner into build/lut, with VGS, VDS and VSB swept at W = 10 um as set in tech/sky130.tcl. `-switch` adds tables at L = 0.15 um with body bias up to 1.2 V (nfet) and 1.98 V (pfet) for the CTIA reset switch. `lut lookup` reads id_w, gmid, gmgds, ft, cgg_w or vgs at a swept length, from `-vgs` or from `-gmid` on the strong-inversion side of the gm/ID peak. Reads interpolate between grid points (current, gm/gds and fT through their logarithms) and never extrapolate. `make lut` builds the tables with the switch tables, and `make bench-lut` times the build of the full table apart from build/lut.
 
 ## Tools
@@ -39,8 +45,9 @@ bin/bidgm size fdota -spec spec/ctia_ota.tcl -out build/ota.par
 | python3 3.11 | reads the TOML limits for the Tcl code (tomllib) |
 | gnuplot | lookup-table plots |
 | ngspice 45 | every simulation |
+| xschem 3.4 | schematics, their netlists and pictures |
 | Magic 8.3 | layout from the kit's device generators, extraction |
-| netgen | LVS, run by signoff |
+| netgen | LVS, run by signoff and by the schematic tests |
 | KLayout | DRC, run by signoff |
 | signoff | sign-off of the block: DRC, LVS, extraction, every specification row at every corner |
 
@@ -56,7 +63,8 @@ The sky130A PDK is found under `$PDK_ROOT` (default /opt/pdk).
 |---|---|
 | `bin/bidgm`, `lib/bidgm/` | the command and its Tcl package |
 | `tech/` | device names, model library and lookup-table sweeps of sky130A |
-| `cells/` | hand netlists of `fdota_core` and `fdota` |
+| `cells/` | hand netlists of `fdota_core` and `fdota`, and the hand cell's sizes as a .par |
+| `xschem/` | schematics and symbols written by `bidgm sch` from the hand .par |
 | `layout/` | Magic Tcl that draws both cells into build/gds |
 | `benches/` | ngspice testbenches |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
