@@ -33,7 +33,7 @@ bin/bidgm size fdota -spec spec/ctia_ota.tcl -out build/ota.par
 bin/bidgm sch cells/fdota_hand.par ?-out xschem? ?-netlist? ?-svg?
 ```
 
-`sch` draws xschem 3.4 schematics of `fdota_core` and `fdota`, their symbols and a schematic of each bench (op, ac, loop, offset, rej, noise, swing) from a .par, with the device symbols of sky130A and a MOS finger per instance. The topology is that of cells/fdota_core.spice, as in `size`, and the benches are those of benches/ with the reference current and the op bench's replica taken from the .par. `-netlist` runs xschem in batch for the netlists (the cells as LVS subcircuits, the benches as ngspice decks) and `-svg` writes a picture of each schematic. cells/fdota_hand.par describes the hand cell exactly. The committed views in xschem/ are written from it, and `make schematics` writes them again into build/xschem with their netlists and pictures. Sign-off holds the layout to those netlists.
+`sch` draws xschem 3.4 schematics of `fdota_core` and `fdota`, their symbols and a schematic of each bench (op, ac, loop, offset, rej, noise, swing) from a .par, with the device symbols of sky130A and a MOS finger per instance. The topology is that of cells/fdota_core.spice, as in `size`, and the benches are those of benches/ with the reference current and the op bench's replica taken from the .par. `-netlist` runs xschem in batch for the netlists (the cells as LVS subcircuits, the benches as ngspice decks) and `-svg` writes a picture of each schematic. cells/fdota_hand.par describes the hand cell exactly. The committed views in xschem/ are written from it, and `make schematics` writes them again into build/xschem with their netlists and pictures. Sign-off holds the layout to those netlists and runs the xschem decks of the seven benches; cmload and noise_split stay plain decks in benches/.
 
 `lut build` runs one ngspice process per corner (process, temperature and supply from signoff/ota.limits.toml) and writes one table per device and corner into build/lut, with VGS, VDS and VSB swept at W = 10 um as set in tech/sky130.tcl. `-switch` adds tables at L = 0.15 um with body bias up to 1.2 V (nfet) and 1.98 V (pfet) for the CTIA reset switch. `lut lookup` reads id_w, gmid, gmgds, ft, cgg_w or vgs at a swept length, from `-vgs` or from `-gmid` on the strong-inversion side of the gm/ID peak. Reads interpolate between grid points (current, gm/gds and fT through their logarithms) and never extrapolate. `make lut` builds the tables with the switch tables, and `make bench-lut` times the build of the full table apart from build/lut.
 
