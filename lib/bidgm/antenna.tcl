@@ -194,13 +194,7 @@ proc bidgm::antenna::count_gates {text} {
 }
 
 proc bidgm::antenna::read_file {path} {
-    if {![file readable $path]} {
-        bidgm::fail "cannot read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
+    return [bidgm::read_text $path]
 }
 
 proc bidgm::antenna::describe {cell violation} {

@@ -27,6 +27,16 @@ proc bidgm::fail {message} {
     return -code error -errorcode BIDGM $message
 }
 
+# The text of a file; a missing or unreadable file fails with message, or "cannot read PATH".
+proc bidgm::read_text {path {message ""}} {
+    if {![file readable $path] || [catch {open $path} handle]} {
+        fail [expr {$message eq "" ? "cannot read $path" : $message}]
+    }
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 proc bidgm::root {} {
     variable dir
     return [file dirname [file dirname $dir]]

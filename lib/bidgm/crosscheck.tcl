@@ -25,13 +25,7 @@ proc bidgm::crosscheck::number {text where} {
 }
 
 proc bidgm::crosscheck::read_lines {path} {
-    if {![file readable $path]} {
-        bidgm::fail "cannot read $path"
-    }
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
-    return $lines
+    return [split [bidgm::read_text $path] \n]
 }
 
 # Reads what 'signoff sim CONFIG BENCH --corner C' printed and returns a dict of its figures.

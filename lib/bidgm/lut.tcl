@@ -169,12 +169,7 @@ proc bidgm::lut::finished {channel} {
 
 # Reads one wrdata file of a pass: a row of vector names, then one row per sweep point.
 proc bidgm::lut::read_pass {path count} {
-    if {![file readable $path]} {
-        bidgm::fail "ngspice wrote no $path"
-    }
-    set handle [open $path]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
+    set lines [split [string trim [bidgm::read_text $path "ngspice wrote no $path"]] \n]
     set names [lindex $lines 0]
     set rows [lrange $lines 1 end]
     if {[llength $rows] != $count} {
@@ -362,9 +357,7 @@ proc bidgm::lut::cores {} {
 }
 
 proc bidgm::lut::load_seconds {log} {
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
+    set text [bidgm::read_text $log]
     if {![regexp {Netlist loading time\s*=\s*([0-9.eE+-]+)} $text -> seconds]} {
         bidgm::fail "$log does not give the model loading time"
     }
@@ -379,12 +372,7 @@ proc bidgm::lut::load {directory name corner kind} {
     if {[info exists cache($file)]} {
         return $cache($file)
     }
-    if {![file exists $file]} {
-        bidgm::fail "no table $file (bidgm lut build makes it)"
-    }
-    set handle [open $file]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [split [bidgm::read_text $file "no table $file (bidgm lut build makes it)"] \n]
     set header {}
     set index 0
     foreach line $lines {

@@ -25,12 +25,7 @@ proc bidgm::predict::is_dict {value} {
 # PAR FILE
 proc bidgm::predict::read_par {path} {
     variable block_figures
-    if {![file readable $path]} {
-        bidgm::fail "cannot read $path"
-    }
-    set handle [open $path]
-    set par [read $handle]
-    close $handle
+    set par [bidgm::read_text $path]
     if {![is_dict $par] || ![dict exists $par bidgm-par]} {
         bidgm::fail "$path is not a bidgm-par file"
     }
@@ -231,12 +226,7 @@ proc bidgm::predict::run {decks} {
         if {[dict get $results $name status] ne "ok"} {
             bidgm::fail "ngspice failed at $name, see $log"
         }
-        if {![file readable $values]} {
-            bidgm::fail "ngspice wrote no $values, see $log"
-        }
-        set handle [open $values]
-        dict set printed $name [read $handle]
-        close $handle
+        dict set printed $name [bidgm::read_text $values "ngspice wrote no $values, see $log"]
     }
     return $printed
 }
@@ -324,10 +314,7 @@ proc bidgm::predict::forward {corners settings tables directory} {
 # SIZED NETLIST
 # Instances of the fdota_core subcircuit: {NAME MODEL ...}.
 proc bidgm::predict::instances {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set text [regsub -all {\n\+} $text " "]
+    set text [regsub -all {\n\+} [bidgm::read_text $path] " "]
     set inside 0
     set found 0
     set instances {}

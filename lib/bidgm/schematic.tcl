@@ -29,12 +29,7 @@ namespace eval bidgm::sch {
 
 # PAR FILE
 proc bidgm::sch::read_par {path} {
-    if {![file readable $path]} {
-        bidgm::fail "cannot read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [bidgm::read_text $path]
     if {[catch {dict size $text}] || ![dict exists $text bidgm-par]} {
         bidgm::fail "$path is not a bidgm-par file"
     }
@@ -351,12 +346,7 @@ proc bidgm::sch::top_sch {text source} {
 # A bench deck as elements and the cards after them: {TITLE ELEMENTS NOTES CARDS}. Comments just
 # before an element are notes on the drawing; those before a card stay with the cards.
 proc bidgm::sch::parse_bench {path} {
-    if {![file readable $path]} {
-        bidgm::fail "cannot read the bench $path"
-    }
-    set handle [open $path]
-    set lines [split [string trimright [read $handle]] \n]
-    close $handle
+    set lines [split [string trimright [bidgm::read_text $path "cannot read the bench $path"]] \n]
     set title [lindex $lines 0]
     set elements {}
     set notes {}
@@ -540,9 +530,7 @@ proc bidgm::sch::netlist {folder name cell} {
         file delete $path
         bidgm::fail "xschem wrote no netlist of $name.sch"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [bidgm::read_text $path]
     if {$cell && ![regexp -line "^\\.subckt $name " $text]} {
         file delete $path
         bidgm::fail "the netlist of $name.sch has no subcircuit $name"

@@ -17,12 +17,7 @@ namespace eval bidgm::size {
 proc bidgm::size::read_spec {path} {
     variable keys
     variable nested
-    if {![file readable $path]} {
-        bidgm::fail "cannot read the spec file $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [bidgm::read_text $path "cannot read the spec file $path"]
     set body {}
     foreach line [split $text \n] {
         if {[string match "#*" [string trim $line]]} {
@@ -458,12 +453,7 @@ proc bidgm::size::par_text {specpath names currents nodes predictions} {
 # in the template keeps its bare name while it has one finger, so that the hand cell's probes still find it.
 proc bidgm::size::netlists {par template} {
     set devices [dict get $par devices]
-    if {![file readable $template]} {
-        bidgm::fail "cannot read the template $template"
-    }
-    set handle [open $template]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [split [bidgm::read_text $template "cannot read the template $template"] \n]
     set source [expr {[dict exists $par spec] ? [dict get $par spec] : "a .par"}]
     set core "* fdota_core sized by bidgm size fdota from $source\n"
     set written {}
