@@ -7,15 +7,10 @@ all: layout signoff
 
 layout: build/gds/fdota.gds
 
-# One Magic run per cell, into a scratch folder, so a failed run leaves the last GDS in place.
-build/gds/fdota.gds build/gds/fdota_core.gds: $(wildcard layout/*.tcl) cells/fdota_core.spice
-	rm -rf build/gds.new && mkdir -p build/gds.new build/gds
-	cd build/gds.new && for cell in fdota_core fdota; do \
-	    LAYOUT_CELL=$$cell magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/fdota.tcl </dev/null || exit 1; \
-	    test -s $$cell.gds || { echo "layout: Magic wrote no $$cell.gds" >&2; exit 1; }; \
-	done
-	mv build/gds.new/fdota_core.gds build/gds.new/fdota.gds build/gds/
-	rm -rf build/gds.new
+# bidgm layout draws both cells in a scratch folder and moves them in only when both are clean.
+build/gds/fdota.gds build/gds/fdota_core.gds build/lef/fdota.lef: build/ota.par lib/bidgm/layout.tcl \
+                                                              $(wildcard layout/*.tcl) cells/fdota_core.spice
+	bin/bidgm layout ota -style centroid -par build/ota.par -out build
 
 # LOOKUP TABLES
 LUT_ARGS := -dev {nfet_01v8 pfet_01v8} -L {0.5 1 2} -corners {tt ss ff sf fs}
@@ -53,13 +48,13 @@ predict: lut
 	bin/bidgm predict -only block -par build/ota.par -pending signoff/pending
 
 # SCHEMATICS
-# xschem views of the hand cell, with the netlists that sign-off holds the layout to and a picture
-# of each. `bin/bidgm sch cells/fdota_hand.par` rewrites the committed views in xschem/.
+# xschem views of the tool-sized cell, with the netlists that sign-off holds the layout to and a
+# picture of each. `bin/bidgm sch build/ota.par` rewrites the committed views in xschem/.
 schematics: build/xschem/stamp
 
-build/xschem/stamp: bin/bidgm lib/bidgm/schematic.tcl lib/bidgm/size_fdota.tcl cells/fdota_hand.par \
+build/xschem/stamp: bin/bidgm lib/bidgm/schematic.tcl lib/bidgm/size_fdota.tcl build/ota.par \
                     cells/fdota_core.spice $(wildcard benches/*.sp)
-	bin/bidgm sch cells/fdota_hand.par -out build/xschem -netlist -svg
+	bin/bidgm sch build/ota.par -out build/xschem -netlist -svg
 	touch $@
 
 signoff: layout schematics

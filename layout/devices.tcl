@@ -9,6 +9,7 @@ namespace eval fd {
     variable ntrack 0
     variable column
     variable colnets {}
+    variable placed {}
 }
 
 # GEOMETRY
@@ -135,6 +136,30 @@ proc fd::run {args} {
     return $out
 }
 
+# Two matched devices of n fingers each, in units of two fingers around a drain, in the
+# order ABBA ABBA; an odd finger of each goes to an end, drain outward.
+proc fd::centroid {a b n} {
+    set out {}
+    if {$n % 2} {
+        lappend out [fd::finger $a ds]
+    }
+    for {set i 0} {$i < 2 * ($n / 2)} {incr i} {
+        set dev [expr {$i % 4 == 0 || $i % 4 == 3 ? $a : $b}]
+        lappend out [fd::finger $dev sd] [fd::finger $dev ds]
+    }
+    if {$n % 2} {
+        lappend out [fd::finger $b sd]
+    }
+    return $out
+}
+
+# A finger row with a dummy of the end device's size at each end.
+proc fd::edge {fingers} {
+    set first [fd::basedev [lindex $fingers 0 0]]
+    set last [fd::basedev [lindex $fingers end 0]]
+    return [concat [list [fd::dummy $first]] $fingers [list [fd::dummy $last]]]
+}
+
 proc fd::mirror {fingers} {
     set out {}
     foreach f [lreverse $fingers] {
@@ -212,8 +237,32 @@ proc fd::tier {name type groups bandnames} {
 
 proc fd::add {gname b fingers} {
     variable group
+    variable placed
+    foreach f $fingers {
+        if {![string match dummy:* [lindex $f 0]]} {
+            dict incr placed [lindex $f 0]
+        }
+    }
     foreach isl [fd::islands $fingers] {
         lappend group($gname,$b) $isl
+    }
+}
+
+# Every transistor of the cell is drawn with exactly its number of fingers.
+proc fd::check_placed {} {
+    variable devices
+    variable placed
+    dict for {dev nets} $devices {
+        set want [lindex [fd::size $dev] 2]
+        set got [expr {[dict exists $placed $dev] ? [dict get $placed $dev] : 0}]
+        if {$got != $want} {
+            error "$dev has $want fingers but the floorplan draws $got"
+        }
+    }
+    dict for {dev n} $placed {
+        if {![dict exists $devices $dev]} {
+            error "the floorplan draws $dev, which the cell does not have"
+        }
     }
 }
 
@@ -602,6 +651,7 @@ proc fd::pin {net layer x0 y0 x1 y1} {
     fd::rect $layer $x0 $y0 $x1 $y1
     box values [fd::g $x0]um [fd::g $y0]um [fd::g $x1]um [fd::g $y1]um
     label $net c $layer
+    port make
 }
 
 # Bounding box of a cell in um, taken from a scratch instance.

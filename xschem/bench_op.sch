@@ -1,5 +1,5 @@
 v {xschem version=3.4.7 file_version=1.2
-* Written by bidgm sch from cells/fdota_hand.par
+* Written by bidgm sch from build/ota.par
 }
 G {}
 K {}
@@ -59,7 +59,7 @@ N 520 210 520 190 {lab=vrep}
 C {lab_pin.sym} 520 190 0 1 {name=l21 lab=vrep}
 N 520 270 520 290 {lab=0}
 C {lab_pin.sym} 520 290 0 1 {name=l22 lab=0}
-C {sky130_fd_pr/pfet_01v8.sym} 780 240 0 0 {name=REP_1 L=1 W=5 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 780 240 0 0 {name=REP_1 L=1 W=10 nf=1 model=pfet_01v8 spiceprefix=X}
 N 800 270 800 290 {lab=rep}
 C {lab_pin.sym} 800 290 0 1 {name=l23 lab=rep}
 N 760 240 740 240 {lab=xdut.cmc}
@@ -68,7 +68,7 @@ N 800 210 800 190 {lab=vrep}
 C {lab_pin.sym} 800 190 0 1 {name=l25 lab=vrep}
 N 800 240 840 240 {lab=vrep}
 C {lab_pin.sym} 840 240 0 1 {name=l26 lab=vrep}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 240 0 0 {name=REP_2 L=1 W=5 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 240 0 0 {name=REP_2 L=1 W=10 nf=1 model=pfet_01v8 spiceprefix=X}
 N 1060 270 1060 290 {lab=rep}
 C {lab_pin.sym} 1060 290 0 1 {name=l27 lab=rep}
 N 1020 240 1000 240 {lab=xdut.cmc}
@@ -77,29 +77,20 @@ N 1060 210 1060 190 {lab=vrep}
 C {lab_pin.sym} 1060 190 0 1 {name=l29 lab=vrep}
 N 1060 240 1100 240 {lab=vrep}
 C {lab_pin.sym} 1100 240 0 1 {name=l30 lab=vrep}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 240 0 0 {name=REP_3 L=1 W=5 nf=1 model=pfet_01v8 spiceprefix=X}
-N 1320 270 1320 290 {lab=rep}
-C {lab_pin.sym} 1320 290 0 1 {name=l31 lab=rep}
-N 1280 240 1260 240 {lab=xdut.cmc}
-C {iopin.sym} 1260 240 0 1 {name=l32 lab=xdut.cmc}
-N 1320 210 1320 190 {lab=vrep}
-C {lab_pin.sym} 1320 190 0 1 {name=l33 lab=vrep}
-N 1320 240 1360 240 {lab=vrep}
-C {lab_pin.sym} 1360 240 0 1 {name=l34 lab=vrep}
-C {vcvs.sym} 0 480 0 0 {name=EREP value=1}
-N 0 450 0 430 {lab=repd}
-C {lab_pin.sym} 0 430 0 1 {name=l35 lab=repd}
-N 0 510 0 530 {lab=0}
-C {lab_pin.sym} 0 530 0 1 {name=l36 lab=0}
-N -40 460 -60 460 {lab=xdut.xcore.fp}
-C {iopin.sym} -60 460 0 1 {name=l37 lab=xdut.xcore.fp}
-N -40 500 -60 500 {lab=0}
-C {lab_pin.sym} -60 500 0 0 {name=l38 lab=0}
-C {vsource.sym} 260 480 0 0 {name=VREP value=0}
-N 260 450 260 430 {lab=rep}
-C {lab_pin.sym} 260 430 0 1 {name=l39 lab=rep}
-N 260 510 260 530 {lab=repd}
-C {lab_pin.sym} 260 530 0 1 {name=l40 lab=repd}
+C {vcvs.sym} 1300 240 0 0 {name=EREP value=1}
+N 1300 210 1300 190 {lab=repd}
+C {lab_pin.sym} 1300 190 0 1 {name=l31 lab=repd}
+N 1300 270 1300 290 {lab=0}
+C {lab_pin.sym} 1300 290 0 1 {name=l32 lab=0}
+N 1260 220 1240 220 {lab=xdut.xcore.fp}
+C {iopin.sym} 1240 220 0 1 {name=l33 lab=xdut.xcore.fp}
+N 1260 260 1240 260 {lab=0}
+C {lab_pin.sym} 1240 260 0 0 {name=l34 lab=0}
+C {vsource.sym} 0 480 0 0 {name=VREP value=0}
+N 0 450 0 430 {lab=rep}
+C {lab_pin.sym} 0 430 0 1 {name=l35 lab=rep}
+N 0 510 0 530 {lab=repd}
+C {lab_pin.sym} 0 530 0 1 {name=l36 lab=repd}
 T {* REPLICA OF THE CONTROLLED PMOS SOURCE
 * Same device as XM3C, gate on the strapped CMC line and drain held at the folding node,
 * so its current is the controlled current without probing a device inside the cell.

@@ -1,5 +1,5 @@
 v {xschem version=3.4.7 file_version=1.2
-* Written by bidgm sch from cells/fdota_hand.par
+* Written by bidgm sch from build/ota.par
 }
 G {}
 K {type=subcircuit

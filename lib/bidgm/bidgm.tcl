@@ -6,6 +6,7 @@ namespace eval bidgm {
         antenna    {check the antenna rules of one cell of a GDS with Magic}
         crosscheck {check bench figures of one corner against a second method and the hand values}
         help       {list the commands}
+        layout     {draw a sized block in Magic (layout ota -style centroid ?-par FILE? ?-out DIR?)}
         lut        {build, read and plot the transistor lookup tables (lut build|lookup|plot)}
         predict    {compare forward table reads and the predictions of a .par with ngspice}
         sch        {write xschem schematics, symbols and benches from a .par (sch PAR ?-out DIR? ?-netlist? ?-svg?)}
@@ -21,6 +22,7 @@ source [file join $bidgm::dir predict.tcl]
 source [file join $bidgm::dir worst.tcl]
 source [file join $bidgm::dir size_fdota.tcl]
 source [file join $bidgm::dir schematic.tcl]
+source [file join $bidgm::dir layout.tcl]
 
 # Errors meant for the user are raised with -errorcode BIDGM and printed on one line.
 proc bidgm::fail {message} {

@@ -9,54 +9,56 @@ proc nf {dev} {
 
 # FLOORPLAN
 # Sinks and tail below, input pair and NMOS cascodes in the middle, PMOS
-# sources and cascodes on top.  Rows are mirrored about their centre.
+# sources and cascodes on top.  Matched pairs are common-centroid in units of
+# two fingers, and every row ends in a dummy at each side.
+foreach {a b} {XM1 XM2 XM3F XM4F XM3C XM4C XM5 XM6 XM7 XM8 XM9 XM10 XMC1 XMC2 XMC3 XMC4 XMC3C XMC4C} {
+    if {[nf $a] != [nf $b]} {
+        error "$a and $b must have equal finger counts ([nf $a] and [nf $b])"
+    }
+}
+if {[nf XM1] % 2} {
+    error "the input pair needs an even finger count for its two rows (XM1 has [nf XM1])"
+}
+
 fd::tier sink nfet {sink} {sink_lo sink_hi}
 fd::tier middle nfet {in ncas} {in_lo in_hi}
 fd::tier top pfet {p} {p_lo p_hi}
 
-set tail_hi [expr {[nf XM0] / 4}]
-set tail_lo [expr {([nf XM0] - 2 * $tail_hi) / 2}]
-set tail_lo2 [expr {[nf XM0] - 2 * $tail_hi - $tail_lo}]
-fd::add sink sink_hi [concat [list [fd::dummy XM0]] \
-    [fd::run XM0 $tail_hi XM9 [nf XM9]] \
-    [fd::mirror [fd::run XM0 $tail_hi XM10 [nf XM10]]] \
-    [list [fd::dummy XM0]]]
-fd::add sink sink_lo [concat [list [fd::dummy XM0]] \
-    [fd::run XM0 $tail_lo XMN2 [nf XMN2]] \
-    [fd::mirror [fd::run XMB [nf XMB]]] \
+# tail split over both rows and both ends of each row
+set tail_hi [expr {[nf XM0] / 2}]
+set tail_lo [expr {[nf XM0] - $tail_hi}]
+fd::add sink sink_hi [fd::edge [concat \
+    [fd::run XM0 [expr {$tail_hi / 2}]] \
+    [fd::centroid XM9 XM10 [nf XM9]] \
+    [fd::mirror [fd::run XM0 [expr {$tail_hi - $tail_hi / 2}]]]]]
+fd::add sink sink_lo [fd::edge [concat \
+    [fd::run XM0 [expr {$tail_lo / 2}]] \
+    [fd::run XMN2 [nf XMN2] XMB [nf XMB]] \
     [fd::run XMC0 [nf XMC0] XMN4 [nf XMN4]] \
-    [fd::mirror [fd::run XM0 $tail_lo2]] \
-    [list [fd::dummy XM0]]]
+    [fd::mirror [fd::run XM0 [expr {$tail_lo - $tail_lo / 2}]]]]]
 
-# input pair in two rows, ABBA and BAAB
+# input pair in two rows, ABBA over BAAB
 set half [expr {[nf XM1] / 2}]
-set q1 [expr {$half / 2}]
-set q2 [expr {$half - $q1}]
-fd::add in in_lo [concat [list [fd::dummy XM1]] \
-    [fd::run XM1 $q1 XM2 $q1 XM2 $q2 XM1 $q2] [list [fd::dummy XM1]]]
-fd::add in in_hi [concat [list [fd::dummy XM1]] \
-    [fd::run XM2 $q1 XM1 $q1 XM1 $q2 XM2 $q2] [list [fd::dummy XM1]]]
+fd::add in in_lo [fd::edge [fd::centroid XM1 XM2 $half]]
+fd::add in in_hi [fd::edge [fd::centroid XM2 XM1 $half]]
 
-fd::add ncas in_lo [concat [fd::run XM7 [nf XM7]] [fd::mirror [fd::run XM8 [nf XM8]]]]
-fd::add ncas in_hi [concat [fd::run XMBC [nf XMBC]] [fd::run XMN4C [nf XMN4C]] \
-    [fd::mirror [fd::run XMC1 [nf XMC1]]] [fd::run XMC2 [nf XMC2]] \
-    [fd::run XMN3 [nf XMN3]]]
+fd::add ncas in_lo [fd::edge [concat [fd::centroid XM7 XM8 [nf XM7]] \
+    [fd::run XMN4C [nf XMN4C] XMBC [nf XMBC]]]]
+fd::add ncas in_hi [fd::edge [fd::centroid XMC1 XMC2 [nf XMC1]]]
+fd::add ncas in_hi [fd::edge [fd::run XMN3 [nf XMN3]]]
 
-# PMOS sources: fixed and controlled halves interleaved, bias diodes at the ends
-set rest [expr {[nf XM3F] - 4}]
-set q [expr {2 * (($rest + 2) / 6)}]
-fd::add p p_lo [concat [list [fd::dummy XM3F]] \
-    [fd::run XM3F 2 XM4F 2 XM3C [nf XM3C]] \
-    [fd::mirror [fd::run XM3F 2 XM4F 2 XM4C [nf XM4C]]] \
-    [list [fd::dummy XM3F]]]
-fd::add p p_lo [concat [fd::run XM5 [nf XM5]] [fd::mirror [fd::run XM6 [nf XM6]]] \
-    [fd::run XMC3C [nf XMC3C]] [fd::mirror [fd::run XMC4C [nf XMC4C]]] \
-    [fd::run XMP4C [nf XMP4C]]]
-fd::add p p_hi [concat [list [fd::dummy XM3F]] \
-    [fd::run XMP4 [nf XMP4]] [fd::mirror [fd::run XMC3 [nf XMC3]]] \
-    [fd::run XM3F $q XM4F [expr {$rest - $q}] XM3F [expr {$rest - $q}] XM4F $q] \
-    [fd::run XMC4 [nf XMC4]] [list [fd::dummy XM3F]]]
-fd::add p p_hi [concat [fd::mirror [fd::run XMP2 [nf XMP2]]] [fd::run XMP3 [nf XMP3]]]
+# PMOS sources: fixed parts over both rows, controlled parts and the CMFB
+# loads beside them
+set fixed_lo [expr {([nf XM3F] + 1) / 2}]
+set fixed_hi [expr {[nf XM3F] - $fixed_lo}]
+fd::add p p_lo [fd::edge [concat [fd::centroid XM3F XM4F $fixed_lo] \
+    [fd::centroid XM3C XM4C [nf XM3C]]]]
+fd::add p p_lo [fd::edge [concat [fd::centroid XM5 XM6 [nf XM5]] \
+    [fd::centroid XMC3C XMC4C [nf XMC3C]] [fd::run XMP4C [nf XMP4C]]]]
+fd::add p p_hi [fd::edge [concat [fd::run XMC3 [nf XMC3]] \
+    [fd::centroid XM4F XM3F $fixed_hi] [fd::run XMC4 [nf XMC4] XMP4 [nf XMP4]]]]
+fd::add p p_hi [fd::edge [fd::run XMP2 [nf XMP2] XMP3 [nf XMP3]]]
+fd::check_placed
 
 # CORE CELL
 cellname create fdota_core
@@ -70,56 +72,115 @@ foreach key [array names fd::group *,ringx1] {
 }
 
 # MIM CAPACITORS
-# Units on a grid of four columns above the transistors: OUTN fills columns
-# 0 and 1, OUTP columns 3 and 2, loop units first and sense units on the rows
-# above.  The loop units share one metal3 bottom plate (VSS).
+# Loop units in two rows, ABBA over BAAB, on one metal3 bottom plate (VSS).
+# Top plates of the lower row's OUTN units and the upper row's OUTP units
+# drop straight to a bus below or above the array; the others jog through
+# the space between the rows to a gap between columns.  The sense units sit
+# at opposite ends of the two rows.
 lassign $cap_loop lw ll lunits
 lassign $cap_sense sw sl sunits
+if {$sunits != 1} {
+    error "each output needs one sense capacitor (got $sunits)"
+}
 set loopcell [fd::gencell cap_mim_m3_1 w $lw l $ll nx 1 ny 1]
 set sensecell [fd::gencell cap_mim_m3_1 w $sw l $sl nx 1 ny 1]
 lassign [fd::cellbox $loopcell] lx0 ly0 lx1 ly1
 lassign [fd::cellbox $sensecell] sx0 sy0 sx1 sy1
-set cpx [expr {max($lx1 - $lx0, $sx1 - $sx0) + 1.2}]
-set lpy [expr {$ly1 - $ly0 + 1.2}]
-set spy [expr {$sy1 - $sy0 + 1.5}]
-set lrows [expr {($lunits + 1) / 2}]
-set srows [expr {($sunits + 1) / 2}]
-set yb_outn [expr {$ytop + 1.4}]
-set yb_outp [expr {$ytop + 2.4}]
-set ycap [expr {$ytop + 3.6}]
-set ysense [expr {$ycap + $lrows * $lpy - 1.2 + 1.5}]
-set capright [expr {4 * $cpx - 1.2}]
+set unitw [expr {$lx1 - $lx0}]
+set senseh [expr {$sy1 - $sy0}]
+set rowh [expr {max($ly1 - $ly0, $senseh)}]
+set capgap 1.6                      ;# between loop columns, holds one strap
+set endgap 2.0                      ;# loop array to sense unit
+set cpx [expr {$unitw + $capgap}]
+set yb_outn [expr {$ytop + 1.7}]
+set ycap [expr {$ytop + 2.6}]
+set ycap1 [expr {$ycap + $rowh + 2.4}]
+set yjog_p [expr {$ycap + $rowh + 0.7}]
+set yjog_n [expr {$ycap + $rowh + 1.7}]
+set yb_outp [expr {$ycap1 + $rowh + 0.9}]
+set xloop [expr {$sx1 - $sx0 + $endgap}]
+set loopright [expr {$xloop + $lunits * $cpx - $capgap}]
+set capright [expr {$loopright + $endgap + $sx1 - $sx0}]
 
-# column of unit i of a side, and the centre of each column's top plate
-proc capcol {side i} {
-    return [expr {$side eq "OUTN" ? $i % 2 : 3 - $i % 2}]
+proc capnet {row col} {
+    set first [expr {$col % 4 == 0 || $col % 4 == 3}]
+    return [expr {$first == ($row == 0) ? "OUTN" : "OUTP"}]
 }
-array set ctop {}
-set senseplates {}
-foreach side {OUTN OUTP} {
-    for {set i 0} {$i < $lunits} {incr i} {
-        set col [capcol $side $i]
-        set x [expr {$col * $cpx}]
-        set y [expr {$ycap + ($i / 2) * $lpy}]
+proc gapx {k} {
+    return [expr {$::xloop + $k * $::cpx + $::unitw + $::capgap / 2.0}]
+}
+
+# units and their straps; a strap is {net x y0 y1}
+set straps {}
+set jogs {}
+for {set row 0} {$row < 2} {incr row} {
+    set y [expr {$row == 0 ? $ycap : $ycap1}]
+    for {set col 0} {$col < $lunits} {incr col} {
+        set x [expr {$xloop + $col * $cpx}]
         fd::place $loopcell [expr {$x - $lx0}] [expr {$y - $ly0}]
-        set ctop($col) [expr {$y + 0.2 + $ll / 2.0}]
-    }
-    for {set i 0} {$i < $sunits} {incr i} {
-        set col [capcol $side $i]
-        set x [expr {$col * $cpx}]
-        set y [expr {$ysense + ($i / 2) * $spy}]
-        fd::place $sensecell [expr {$x - $sx0}] [expr {$y - $sy0}]
-        set ctop($col) [expr {$y + 0.2 + $sl / 2.0}]
-        lappend senseplates [list $x [expr {$y + 0.2 + $sl / 2.0}]]
+        set net [capnet $row $col]
+        set xc [expr {$x + 0.2 + $lw / 2.0}]
+        set yc [expr {$y + 0.2 + $ll / 2.0}]
+        if {$row == 0 && $net eq "OUTN"} {
+            lappend straps [list OUTN $xc $yb_outn $yc]
+        } elseif {$row == 1 && $net eq "OUTP"} {
+            lappend straps [list OUTP $xc $yc $yb_outp]
+        } else {
+            set left [expr {$col < $lunits / 2.0}]
+            if {$net eq "OUTP"} {
+                set k [expr {$left ? $col - 1 : $col}]
+                set yjog $yjog_p
+                lappend straps [list OUTP $xc $yc $yjog] [list OUTP [gapx $k] $yjog $yb_outp]
+            } else {
+                set k [expr {$left ? $col : $col - 1}]
+                set yjog $yjog_n
+                lappend straps [list OUTN $xc $yjog $yc] [list OUTN [gapx $k] $yb_outn $yjog]
+            }
+            lappend jogs [list $net $xc [gapx $k] $yjog]
+        }
     }
 }
-fd::rect m3 0 $ycap $capright [expr {$ycap + $lrows * $lpy - 1.2}]
+fd::rect m3 $xloop $ycap $loopright [expr {$ycap1 + $ly1 - $ly0}]
 
-# top plates: metal4 from row to row, then down to a bus per side
-foreach col [array names ctop] {
-    set xc [expr {$col * $cpx + 0.2 + max($lw, $sw) / 2.0}]
-    set ybus [expr {$col < 2 ? $yb_outn : $yb_outp}]
-    fd::rect m4 [expr {$xc - 0.5}] [expr {$ybus - 0.25}] [expr {$xc + 0.5}] $ctop($col)
+# sense units: OUTN at the left of the lower row, OUTP at the right of the upper
+set senseplates {}
+foreach {net x y} [list OUTN 0 $ycap OUTP [expr {$loopright + $endgap}] $ycap1] {
+    fd::place $sensecell [expr {$x - $sx0}] [expr {$y - $sy0}]
+    set xc [expr {$x + 0.2 + $sw / 2.0}]
+    set yc [expr {$y + 0.2 + $sl / 2.0}]
+    if {$net eq "OUTN"} {
+        lappend straps [list OUTN $xc $yb_outn $yc]
+    } else {
+        lappend straps [list OUTP $xc $yc $yb_outp]
+    }
+    lappend senseplates [list $x $yc]
+}
+
+# a gap strap must not cross a jog of the other net
+foreach strap $straps {
+    lassign $strap net x y0 y1
+    foreach jog $jogs {
+        lassign $jog jnet xa xb yj
+        if {$jnet ne $net && $yj > $y0 && $yj < $y1 &&
+            $x > min($xa, $xb) - 0.6 && $x < max($xa, $xb) + 0.6} {
+            error "MiM array of $lunits units per side: a $net strap crosses an $jnet jog"
+        }
+    }
+}
+foreach strap $straps {
+    lassign $strap net x y0 y1
+    fd::rect m4 [expr {$x - 0.3}] [expr {$y0 - 0.3}] [expr {$x + 0.3}] [expr {$y1 + 0.3}]
+}
+foreach jog $jogs {
+    lassign $jog net xa xb y
+    fd::rect m4 [expr {min($xa, $xb) - 0.3}] [expr {$y - 0.3}] [expr {max($xa, $xb) + 0.3}] [expr {$y + 0.3}]
+}
+set busx0 {}
+foreach strap $straps {
+    lassign $strap net x
+    if {![dict exists $busx0 $net] || $x < [dict get $busx0 $net]} {
+        dict set busx0 $net $x
+    }
 }
 
 # RESISTOR ARRAY
@@ -216,7 +277,7 @@ fd::column_request OUTN [list [lindex $gapslots 3]]
 fd::column_reach VSS [expr {$ycap + 1.0}]
 fd::column_reach OUTP $yb_outp
 fd::column_reach OUTN $yb_outn
-fd::rect m3 $capright [expr {$ycap + 0.5}] [lindex $gapslots 0] [expr {$ycap + 1.5}]
+fd::rect m3 $loopright [expr {$ycap + 0.5}] [lindex $gapslots 0] [expr {$ycap + 1.5}]
 
 # BIAS CAPACITORS
 # Stacked over the right end of the sink rows, next to the IBIAS mirrors.  The
@@ -265,7 +326,7 @@ foreach y $biasplates {
 # metal4 buses of the top plates meet their columns
 foreach side {OUTN OUTP} {
     set ybus [expr {$side eq "OUTN" ? $yb_outn : $yb_outp}]
-    set xa [expr {$side eq "OUTN" ? 0 : 2 * $cpx}]
+    set xa [expr {[dict get $busx0 $side] - 0.3}]
     set xc $fd::column($side,x)
     fd::rect m4 $xa [expr {$ybus - 0.25}] [expr {$xc + 0.2}] [expr {$ybus + 0.25}]
     fd::via3 $xc $ybus
@@ -304,6 +365,9 @@ foreach net [lrange $ports 0 7] {
 # WRITE AND CHECK
 load $cell
 gds write $cell.gds
+if {$cell eq "fdota"} {
+    lef write $cell.lef -hide
+}
 drc on
 drc style drc(full)
 select top cell
