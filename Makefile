@@ -69,6 +69,8 @@ check: layout lut size schematics
 	tclsh tests/all.tcl
 	bin/bidgm antenna -gds build/gds/fdota_core.gds -cell fdota_core
 	bin/bidgm antenna -gds build/gds/fdota.gds -cell fdota
+	bin/bidgm guard -gds build/gds/fdota_core.gds -cell fdota_core -pending signoff/pending
+	bin/bidgm guard -gds build/gds/fdota.gds -cell fdota -pending signoff/pending
 	mkdir -p build/check
 	signoff sim signoff/ota.toml ac --corner tt > build/check/ac_tt.txt
 	signoff sim signoff/ota.toml loop --corner tt > build/check/loop_tt.txt

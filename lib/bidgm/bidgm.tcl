@@ -5,6 +5,7 @@ namespace eval bidgm {
     variable commands {
         antenna    {check the antenna rules of one cell of a GDS with Magic}
         crosscheck {check bench figures of one corner against a second method and the hand values}
+        guard      {check the P+ ring of the input pair and the end dummies of every row (guard -gds FILE -cell CELL ?-ports {INP INN}?)}
         help       {list the commands}
         lut        {build, read and plot the transistor lookup tables (lut build|lookup|plot)}
         predict    {compare forward table reads and the predictions of a .par with ngspice}
@@ -16,6 +17,7 @@ namespace eval bidgm {
 source [file join $bidgm::dir limits.tcl]
 source [file join $bidgm::dir antenna.tcl]
 source [file join $bidgm::dir crosscheck.tcl]
+source [file join $bidgm::dir guard.tcl]
 source [file join $bidgm::dir lut.tcl]
 source [file join $bidgm::dir predict.tcl]
 source [file join $bidgm::dir worst.tcl]

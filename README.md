@@ -8,7 +8,7 @@ The first block is sized and drawn by hand (cells/, layout/) so that the topolog
 
 ```
 make            # draw fdota_core and fdota in Magic, then signoff run signoff/ota.toml
-make check      # the project's own tests, the antenna check of both cells and the method cross-checks
+make check      # the project's own tests, the antenna and guard checks of both cells and the method cross-checks
 ```
 
 `make check` is the test command that CI runs. `.ci/run` installs what the flow needs and runs both.
@@ -37,6 +37,14 @@ bin/bidgm sch cells/fdota_hand.par ?-out xschem? ?-netlist? ?-svg?
 
 `lut build` runs one ngspice process per corner (process, temperature and supply from signoff/ota.limits.toml) and writes one table per device and corner into build/lut, with VGS, VDS and VSB swept at W = 10 um as set in tech/sky130.tcl. `-switch` adds tables at L = 0.15 um with body bias up to 1.2 V (nfet) and 1.98 V (pfet) for the CTIA reset switch. `lut lookup` reads id_w, gmid, gmgds, ft, cgg_w or vgs at a swept length, from `-vgs` or from `-gmid` on the strong-inversion side of the gm/ID peak. Reads interpolate between grid points (current, gm/gds and fT through their logarithms) and never extrapolate. `make lut` builds the tables with the switch tables, and `make bench-lut` times the build of the full table apart from build/lut.
 
+```
+bin/bidgm guard -gds build/gds/fdota_core.gds -cell fdota_core ?-ports {INP INN}? ?-pending signoff/pending?
+```
+
+`guard` reads one cell of a GDS with KLayout's Python module and checks the matching around the input pair. The input pair must sit in the hole of a closed P+ tap ring, and every row of transistor fingers and of xhigh_po resistor segments must end in a dummy at both ends. The input pair is found from the gates on the port labels (INP and INN by default), and nets are traced from diffusion and poly up to metal4. The definitions of finger, dummy, segment and row are the rules at the head of lib/bidgm/guard.py. The command prints each tap ring and each row with its two end fingers, then `guard: PASS` or `guard: FAIL` with the counts of rings, rows, dummies and resistor rows and the reasons. `$PYTHON_EXE` names the Python that has the module (CI sets /opt/eda/bin/python3). With `-pending`, a failure is shown in full and exits 0 when a row of the pending list has a key that matches `bidgm:layout:guard/CELL`, patterns such as `bidgm:layout:*` included. A cell listed by exactly that key that passes fails, so that the row is taken out.
+
+The hand layout fails the check (`bin/bidgm guard -gds build/gds/fdota_core.gds -cell fdota_core`). The input pair has its P+ ring and its two rows end in dummies, as do the sink rows, the PMOS source rows and the resistor array. The NMOS and PMOS cascode rows, the bias diodes and the common-mode pair have no end dummies (rows 4, 6, 7, 9 and 11 of its output), so `make check` passes only while the pending list holds `bidgm:layout:*`.
+
 ## Tools
 
 | tool | used for |
@@ -49,6 +57,7 @@ bin/bidgm sch cells/fdota_hand.par ?-out xschem? ?-netlist? ?-svg?
 | Magic 8.3 | layout from the kit's device generators, extraction |
 | netgen | LVS, run by signoff and by the schematic tests |
 | KLayout | DRC, run by signoff |
+| KLayout's Python module (klayout.db 0.30) | the guard-ring and dummy check, run by `$PYTHON_EXE` |
 | signoff | sign-off of the block: DRC, LVS, extraction, every specification row at every corner |
 
 The sky130A PDK is found under `$PDK_ROOT` (default /opt/pdk).
