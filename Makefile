@@ -93,8 +93,10 @@ hotgain: layout
 	mv build/hotgain/gain.txt.new build/hotgain/gain.txt
 	cat build/hotgain/gain.txt
 
-# Device operating points behind the sizing note, e.g. make opinfo CORNER=ss
+# Device operating points behind the sizing note, e.g. make opinfo CORNER=ss. CELLS names
+# another netlist of fdota_core, such as the tool-sized schematic in build/xschem.
 CORNER ?= tt
+CELLS ?= cells/fdota_core.spice
 PROCESS_tt := tt 1.8 27
 PROCESS_ss := ss 1.62 125
 PROCESS_ff := ff 1.98 -40
@@ -104,13 +106,15 @@ PROCESS_fs := fs 1.8 27
 .PHONY: opinfo
 opinfo:
 	@test -n "$(PROCESS_$(CORNER))" || { echo "opinfo: unknown corner '$(CORNER)'"; exit 2; }
+	@test -r "$(CELLS)" || { echo "opinfo: cannot read $(CELLS)"; exit 2; }
 	mkdir -p build/opinfo/$(CORNER)
 	set -- $(PROCESS_$(CORNER)); { \
 	  echo "* opinfo at $(CORNER)"; \
 	  echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $$1"; \
 	  echo ".param vdd=$$2"; echo ".temp $$3"; \
-	  echo ".include $(CURDIR)/cells/fdota_core.spice"; \
+	  echo ".include $(abspath $(CELLS))"; \
 	  sed 1d benches/opinfo.sp; } > build/opinfo/$(CORNER)/run.sp
+	printf 'set ngbehavior=hsa\nset num_threads=1\n' > build/opinfo/$(CORNER)/.spiceinit
 	cd build/opinfo/$(CORNER) && ngspice -b run.sp > run.log 2>&1
 	sed -n '/^device /,/^nodes /p' build/opinfo/$(CORNER)/run.log
 
@@ -124,3 +128,32 @@ noise-split:
 	    || { echo "noise-split: signoff printed no figures for $(CORNER)" >&2; rm -f build/noise_split/$(CORNER).new; exit 1; }
 	mv build/noise_split/$(CORNER).new build/noise_split/$(CORNER).txt
 	sed -n 's/^noise_split $(CORNER): //p' build/noise_split/$(CORNER).txt | tr ',' '\n' | sed 's/^ *//; s/=/ = /'
+
+# Common-mode loop crossing as in the loop bench, then with IBIAS, the input common mode and
+# both held at AC ground, e.g. make cm-split CORNER=tt CELLS=build/xschem/fdota_core.spice.
+# The corner's .lib section keeps the MiM and resistors nominal, unlike sign-off's ss and ff.
+CM_SPLIT_FIGURES := cm_ugf_mhz cm_pm_deg cm_ugf_ibias_held_mhz cm_ugf_inputs_held_mhz cm_ugf_both_held_mhz \
+                    alpha tail_over_out ibias_over_out ibias_phase_deg vbp_over_out vbp_phase_deg
+
+.PHONY: cm-split
+cm-split:
+	@test -n "$(PROCESS_$(CORNER))" || { echo "cm-split: unknown corner '$(CORNER)'" >&2; exit 2; }
+	@test -r "$(CELLS)" || { echo "cm-split: cannot read $(CELLS)" >&2; exit 2; }
+	rm -rf build/cm_split/$(CORNER).new && mkdir -p build/cm_split/$(CORNER).new
+	set -- $(PROCESS_$(CORNER)); { \
+	  echo "* cm-split at $(CORNER)"; \
+	  echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $$1"; \
+	  echo ".param vdd=$$2"; echo ".temp $$3"; \
+	  echo ".include $(abspath $(CELLS))"; \
+	  sed 1d benches/cmsplit.sp; } > build/cm_split/$(CORNER).new/run.sp
+	printf 'set ngbehavior=hsa\nset num_threads=1\n' > build/cm_split/$(CORNER).new/.spiceinit
+	cd build/cm_split/$(CORNER).new && ngspice -b run.sp > run.log 2>&1 \
+	    || { echo "cm-split: ngspice failed, see build/cm_split/$(CORNER).new/run.log" >&2; exit 1; }
+	@! grep -qE '(^|[^A-Za-z])Error:' build/cm_split/$(CORNER).new/run.log \
+	    || { echo "cm-split: ngspice reported an error, see build/cm_split/$(CORNER).new/run.log" >&2; exit 1; }
+	@for figure in $(CM_SPLIT_FIGURES); do \
+	    test "$$(grep -cE "^$$figure = -?[0-9]" build/cm_split/$(CORNER).new/run.log)" = 1 \
+	        || { echo "cm-split: ngspice printed no single $$figure, see build/cm_split/$(CORNER).new/run.log" >&2; exit 1; }; \
+	done
+	rm -rf build/cm_split/$(CORNER) && mv build/cm_split/$(CORNER).new build/cm_split/$(CORNER)
+	@grep -E '^($(shell echo $(CM_SPLIT_FIGURES) | tr ' ' '|')) = ' build/cm_split/$(CORNER)/run.log

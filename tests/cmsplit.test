@@ -1,0 +1,84 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases cmsplit]
+set schematic [file join $root build xschem fdota_core.spice]
+
+proc make_run {args} {
+    global root
+    if {![catch {exec make -s -C $root {*}$args 2>@1} output options]} {
+        return [list 0 $output]
+    }
+    set status [lindex [dict get $options -errorcode] 2]
+    regsub {\nchild process exited abnormally$} $output "" output
+    return [list [expr {$status eq "" ? -1 : $status}] $output]
+}
+
+proc figures {output} {
+    set found [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set found $name $value
+        }
+    }
+    return $found
+}
+
+proc log_of {corner} {
+    global root
+    set handle [open [file join $root build cm_split $corner run.log]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# SPLIT RUN
+test cm-split-1 {the copy as in the loop bench crosses where the loop bench does} -setup {
+    set here [pwd]
+    cd $root
+} -body {
+    lassign [make_run cm-split CORNER=tt CELLS=$schematic] code output
+    set split [figures $output]
+    set bench [exec signoff sim signoff/ota.toml loop --corner tt --schematic 2>@1]
+    regexp {cm_ugf_mhz=([0-9.eE+-]+)} $bench -> ugf
+    list $code [expr {abs([dict get $split cm_ugf_mhz] - $ugf) < 0.01 * $ugf}]
+} -cleanup {
+    cd $here
+} -result {0 1}
+
+test cm-split-2 {every figure is printed once} -body {
+    lassign [make_run cm-split CORNER=tt CELLS=$schematic] code output
+    list $code [lsort [dict keys [figures $output]]]
+} -result {0 {alpha cm_pm_deg cm_ugf_both_held_mhz cm_ugf_ibias_held_mhz cm_ugf_inputs_held_mhz cm_ugf_mhz ibias_over_out ibias_phase_deg tail_over_out vbp_over_out vbp_phase_deg}}
+
+# BAD INPUT
+test cm-split-corner {an unknown corner fails and leaves no run behind} -body {
+    lassign [make_run cm-split CORNER=nokit CELLS=$schematic] code output
+    list $code [lindex [split $output \n] 0] [glob -nocomplain [file join $root build cm_split nokit*]]
+} -result {2 {cm-split: unknown corner 'nokit'} {}}
+
+test cm-split-missing {a missing netlist is named in a one-line error} -body {
+    lassign [make_run cm-split CORNER=tt CELLS=[file join $cases missing.spice]] code output
+    list $code [lindex [split $output \n] 0]
+} -match glob -result {2 {cm-split: cannot read */tests/cases/cmsplit/missing.spice}}
+
+test cm-split-garbled {a garbled netlist fails and the last run stays} -body {
+    set before [log_of tt]
+    lassign [make_run cm-split CORNER=tt CELLS=[file join $cases garbled.spice]] code output
+    list [expr {$code != 0}] [string match "cm-split: *" [lindex [split $output \n] 0]] [expr {[log_of tt] eq $before}]
+} -result {1 1 1}
+
+test cm-split-no-figures {a netlist without the loop's nodes fails instead of printing figures} -body {
+    set before [log_of tt]
+    lassign [make_run cm-split CORNER=tt CELLS=[file join $cases no_tail.spice]] code output
+    list [expr {$code != 0}] [string match "cm-split: *" [lindex [split $output \n] 0]] \
+        [dict size [figures $output]] [expr {[log_of tt] eq $before}]
+} -result {1 1 0 1}
+
+test opinfo-missing {opinfo names a missing netlist in a one-line error} -body {
+    lassign [make_run opinfo CORNER=tt CELLS=[file join $cases missing.spice]] code output
+    list $code [lindex [split $output \n] 0]
+} -match glob -result {2 {opinfo: cannot read */tests/cases/cmsplit/missing.spice}}
+
+cleanupTests
