@@ -206,3 +206,85 @@ Wire resistance costs about 0.5 degrees of DM margin and 0.1 dB of gain and move
 With wire resistance the first Newton step of the DC solution can drive the voltage across an xhigh_po body far out of range, which ngspice reports as an error before it recovers, and `signoff` voids such a run. This happened in 11 of 200 offset samples. The offset and rej benches therefore start the DC solution with gmin stepping (`.option noopiter`).
 
 Extraction costs about 3 degrees of differential phase margin and 0.7 MHz of unity-gain frequency at ss against the schematic. The common-mode loop loses the most, from 15.6 to 12.6 MHz at tt, through the 57 fF of wiring on CMS.
+
+## Hand values of the tool-sized cell
+
+Sign-off moves from the hand cell to the tool-sized cell of `make size` (build/ota.par). Its hand values are in spec/fdota_tool_hand.txt, in the format of spec/fdota_hand.txt, and are worked here for the schematic that `bin/bidgm sch build/ota.par -out build/xschem -netlist` writes. The device figures come from `make opinfo CORNER=C CELLS=build/xschem/fdota_core.spice`. The opinfo run now sets the kit's `ngbehavior=hsa`, as sign-off, the lookup tables and `make predict` do. Without it ngspice read the gds of the tool cell's PMOS cascode 6% low at ss, which is 0.3 dB of gain. The hand cell's figures at ss and ff in the sections above were read without it. Its PMOS cascode's gds moves by 5% at ss and 8% at ff, other figures by 3% or less, and those at tt do not move.
+
+### Common-mode loop
+
+Step 6 of the sizing takes the loop gain as T = (Ictrl/Idiode) (gm_cmfb/2) alpha / (j w Cout) with gm_cmfb from the tables, alpha = 0.946 and Cout = Ccm + 0.17 pF. With the drawn 1.13 pF this crosses unity at 11.5 MHz at tt. The loop bench on the schematic crosses at 7.76 MHz (`signoff sim signoff/ota.toml loop ac op --schematic --corner tt`), 0.67 times that, and the ratio is 0.70 at ss and 0.64 at ff.
+
+We took every factor of the loop gain from the operating point at tt and evaluated it at the crossing. The loop gain per side is
+
+T = M G_cmfb alpha / Y_cm
+
+where M = 2 gm3C / (gm4 + j w C_G) is the mirror from the CMC diode into the controlled sources, G_cmfb is the current of XMC2 per volt on CMS, and Y_cm is the common-mode admittance that the controlled current of one side sees.
+
+| factor | step 6 | tool cell at 7.7 MHz | effect on the crossing |
+|---|---|---|---|
+| mirror M | 2 | 1.96 | -2% |
+| G_cmfb | 49.9 uS | 46.7 uS | -6% |
+| alpha | 0.946 | 0.893 | -6% |
+| load, abs(Y_cm)/w | 1.30 pF | 1.69 pF | -23% |
+| crossing | 11.5 MHz | 7.72 MHz | |
+
+- Mirror. XMC4 (62.6 uS) drives the gates of five pfet fingers of W=10 L=1 (245 fF with overlap) on CMC and CMG, a pole at 41 MHz.
+- CMFB pair. XMC1 and XMC2 carry 5.16 and 4.72 uA at tt, so G_cmfb = (gm2 + gmbs2) gm1 / (gm1 + gmbs1 + gm2 + gmbs2) = 48.8 uS, against gm/2 = 49.9 uS from the tables. The tail XMC0 follows IBIAS (see below), which takes another 2.1 uS.
+- Alpha. The source of XMC1 follows CMS by 0.43, so its gate loads CMS with 0.57 of its 42.7 fF of gate-source capacitance, 7.3 fF to the body and 2.5 fF of overlap to CMD, which swings 0.94 times the other way. Each 15 Mohm resistor is an RC line of 65 fF, whose end admittance sqrt(j w C / R) is 6.7 fF and 0.32 uS at 7.7 MHz. This gives C_CMS = 50 fF where step 6 takes the 24 fF of the hand cell's W=4 gate. The cm-split run reads alpha = 0.892.
+- Load. Step 6 counts the CM capacitors and 0.17 pF. The outputs of the tool cell hold 1.12 pF of MiM (2 fF/um2 over (w + 0.15 um) squared), 23 fF of sense capacitor (Cs (1 - alpha)), 7 fF of resistor end and 10 fF of drains. A fraction k = 0.95 of a current at the folding node reaches the output, so the controlled current sees 1.22 pF. The remaining 0.47 pF of abs(Y_cm)/w comes from the inputs, which follow the outputs in the loop bench's unity-gain feedback.
+
+The inputs load the loop in two ways.
+
+- Tail and input gates. The tail follows the inputs by a_t = gm1 / (gm1 + gmbs1 + gds0 + gds1) = 0.83, and the pair's body effect takes the rest. Each folding node supplies a_t times half of the tail node's 247 fF (24 XM0 drains and 16 pair sources) and of its 24.4 uS. The tail's gds is high because XM0 sits at a VDS of 0.23 V. The input gates add 45 fF per side through their gate-drain and gate-body capacitance. Their gate-source current flows into the tail and is counted there. Together this is 0.15 pF and 10 uS per side.
+- Tail-to-IBIAS coupling. The 24 tail fingers couple the tail into IBIAS through 154 fF of gate-drain capacitance. IBIAS holds 5.0 pF (36 gates of L=2 and the 1.04 pF of XCB1 and XCB2) against the 88 uS of XMB, so it moves by a_t j w C_gd0 / (gm_XMB + j w C_IBIAS), 0.024 of the output at 20 degrees. Every current of the cell is a copy of IBIAS. At each folding node the tail pulls 12 units of it and the fixed sources push back 13 through VBP, while the sinks pull 3 units at the output. These nearly cancel at low frequency. VBP (two diode fingers, 130 uS, against 1.38 pF of 28 gates) has its pole at 15 MHz, however, so at the crossing the sources lag by 27 degrees and leave 0.28 pF and 5.5 uS per side.
+
+At low frequency the tail's conductance sets the loop gain to T0 = M G_cmfb k / (a_t gds0/2) = 9.2 (19.3 dB, 19.6 dB in the loop bench). The loop's first pole therefore sits near 1 MHz instead of at DC, and the crossing still equals the loop's gain-bandwidth to within 1%.
+
+The cm-split run holds IBIAS and the input common mode at AC ground in turn, in four copies of the cell that each carry the loop bench's probe (`make cm-split CORNER=tt CELLS=build/xschem/fdota_core.spice`, benches/cmsplit.sp).
+
+| copy | cm-split (MHz) | hand (MHz) |
+|---|---|---|
+| as in the loop bench | 7.75 | 7.72 |
+| IBIAS held | 9.91 | 9.80 |
+| input common mode held | 10.98 | 11.01 |
+| both held | 11.12 | |
+
+The coupling into IBIAS costs 22% of the crossing and the rest of the input following 11%. On the hand cell the same run (`make cm-split CORNER=tt`) reads 15.6, 18.1, 20.2 and 20.4 MHz, so the gap between its loop bench and its hand value of 18.7 MHz in the common-mode loop section above has the same two causes. At the crossing the run reads the tail at 0.807 of the output, IBIAS at 0.025 and 20 degrees and VBP at 0.034 and -189 degrees. The hand figures are 0.83, 0.024 and 20 degrees, and 0.029 and -187 degrees. The hand loop gain uses no probe and agrees with the loop bench to 0.5%, so the probe's place between CMC and CMG does not cause the gap. The probe sits on CMG, which carries every path from the CMFB amplifier to the controlled sources, and Middlebrook's combination accounts for the diode on one side against the gates on the other.
+
+| corner | loop bench (MHz) | CM phase margin (deg) | step 6 (MHz) | hand (MHz) |
+|---|---|---|---|---|
+| tt | 7.76 | 88.2 | 11.5 | 7.72 |
+| ss | 5.91 | 89.4 | 8.5 | 5.87 |
+| ff | 9.55 | 88.1 | 15.0 | 9.53 |
+
+The loop bench figures are from `signoff sim signoff/ota.toml loop ac op --schematic --corner C`. The hand figures at ss and ff take the MiM capacitance and sheet resistance of those corners (cap and res high at ss, low at ff). The sf and fs corners read 8.25 and 7.10 MHz and have no hand value.
+
+Step 6 leaves out the fold fraction k, the gate of the tool's CMFB device on CMS and the two loads of the input following. With them, 15 MHz at ff needs four units of 8.2 um (0.56 pF per output) where step 6 draws 11.7 um (1.13 pF), and the loop would cross at 12.3 MHz at tt and 14.9 MHz at ff by hand. The sizing code is not changed here.
+
+The hand value in spec/fdota_tool_hand.txt is 7.7 MHz, for the schematic. Wiring of a layout will load the outputs (6% off the crossing per 100 fF on each output), CMS (11% per 50 fF, through alpha) and CMC and CMG (0.5% per 30 fF, through the mirror pole). Capacitance on TAIL (1% per 50 fF) and on VBP (1% per 100 fF) lowers the crossing a little further, and capacitance on IBIAS raises it. With the wiring that extraction found on the hand cell (96 fF per output, 57 fF on CMS, 29 fF on CMC and CMG), the hand value would be 6.3 MHz. The file must take the tool-sized cell's own extracted wiring once that cell has a layout.
+
+### DC gain at 125 C
+
+As for the hand cell, the gain is k gm1 (Rout || Rsense), with the sense resistors' body taken at the kit's temperature coefficient. The fold fraction k = (gm5 + gmbs5 + gds5) / (gm5 + gmbs5 + gds5 + gds1 + gds3) is 0.947 and is worth 0.48 dB, which the hand cell's section left out. The PMOS side of Rout is ro5 + (ro1 || ro3) (1 + (gm5 + gmbs5) ro5), with ro3 for the 13 fixed and 2 controlled fingers, and the NMOS side is ro7 + ro9 (1 + (gm7 + gmbs7) ro7). The device figures are from `make opinfo CORNER=ss CELLS=build/xschem/fdota_core.spice`. ss_low_rc differs from ss only in its passives, so both share them.
+
+Each resistor is 18 segments. The body of a segment is Rs (l - 0.0592) / (w - 0.056 - 0.0672 (0.69 - w)) = 416.5 Rs, which is 958.0 kohm at res high (2300 ohm/sq) and 708.1 kohm at res low (1700 ohm/sq). The two heads add 0.25 and 0.20 kohm. At 125 C the body takes 0.765 and 0.795 of its value and the heads 0.827 of theirs.
+
+| quantity | ss | ss_low_rc |
+|---|---|---|
+| gm1 | 976 uS | 976 uS |
+| PMOS side | 6.78 Mohm | 6.78 Mohm |
+| NMOS side | 91.4 Mohm | 91.4 Mohm |
+| Rout | 6.31 Mohm | 6.31 Mohm |
+| Rsense in ngspice | 17.25 Mohm | 12.75 Mohm |
+| Rsense at 125 C | 13.20 Mohm | 10.14 Mohm |
+| gain by hand, Rsense in ngspice | 72.60 dB | 71.82 dB |
+| gain by hand, Rsense at 125 C | 71.92 dB | 71.11 dB |
+| ac bench, unchanged | 72.60 dB | 71.82 dB |
+| ac bench, body scaled | 71.91 dB | 71.10 dB |
+
+The bench figures are from the hotgain rerun on the schematic. For C in ss and ss_low_rc we ran `signoff sim signoff/ota.toml ac --corner C --schematic --out build/hotgain_sch/sim_C` and then `tclsh benches/hotgain.tcl build/hotgain_sch/sim_C C build/hotgain_sch/C`. `make hotgain` does the same on the extracted layout, which the tool-sized cell does not have yet. By hand and in the bench the temperature coefficient costs 0.7 dB, which leaves 11.1 dB above the 60 dB limit at ss_low_rc.
+
+### Method checks
+
+`bin/bidgm crosscheck -ac A -loop A -hot build/hotgain_sch/gain.txt -hand spec/fdota_tool_hand.txt`, with A the output of the tt run above, passes all seven checks on the schematic. cm_ugf_hand reads 7.76 against 7.7 MHz (0.8% apart), hot_gain_ss 71.91 against 71.9 dB and hot_gain_low_rc 71.10 against 71.1 dB. The listed miss bidgm:miss:crosscheck/cm_ugf_hand in signoff/pending belongs to the hand cell's layout. With `-pending signoff/pending` the check reports that listed miss as passing and fails, so the row must leave the pending list when `make check` moves to the tool-sized cell.
