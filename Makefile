@@ -1,7 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all lut size predict layout schematics signoff check hotgain clean bench-lut bench-size
+.PHONY: all lut size predict layout layout-picture schematics signoff check hotgain clean bench-lut bench-size
 
 all: layout signoff
 
@@ -11,6 +11,10 @@ layout: build/gds/fdota.gds
 build/gds/fdota.gds build/gds/fdota_core.gds build/lef/fdota.lef: build/ota.par lib/bidgm/layout.tcl \
                                                               $(wildcard layout/*.tcl) cells/fdota_core.spice
 	bin/bidgm layout ota -style centroid -par build/ota.par -out build
+
+# The layout picture in doc/fdota_sizing.md.
+layout-picture: build/gds/fdota.gds
+	$${PYTHON_EXE:?set PYTHON_EXE to a Python with the klayout module} layout/picture.py build/gds/fdota.gds fdota doc/fdota_layout.png 1000
 
 # LOOKUP TABLES
 LUT_ARGS := -dev {nfet_01v8 pfet_01v8} -L {0.5 1 2} -corners {tt ss ff sf fs}
@@ -53,8 +57,9 @@ predict: lut
 schematics: build/xschem/stamp
 
 build/xschem/stamp: bin/bidgm lib/bidgm/schematic.tcl lib/bidgm/size_fdota.tcl build/ota.par \
-                    cells/fdota_core.spice $(wildcard benches/*.sp)
+                    cells/fdota_core.spice $(wildcard benches/*.sp) benches/noise_split.tcl
 	bin/bidgm sch build/ota.par -out build/xschem -netlist -svg
+	tclsh benches/noise_split.tcl benches/noise_split.sp build/xschem/fdota_core.spice build/xschem/noise_split.spice
 	touch $@
 
 signoff: layout schematics
@@ -71,7 +76,7 @@ check: layout lut size schematics
 	signoff sim signoff/ota.toml loop --corner tt > build/check/loop_tt.txt
 	$(MAKE) --no-print-directory hotgain
 	bin/bidgm crosscheck -ac build/check/ac_tt.txt -loop build/check/loop_tt.txt \
-	    -hot build/hotgain/gain.txt -hand spec/fdota_hand.txt -pending signoff/pending
+	    -hot build/hotgain/gain.txt -hand spec/fdota_tool_hand.txt -pending signoff/pending
 
 clean:
 	rm -rf build
@@ -117,7 +122,7 @@ opinfo:
 
 # Output noise by device group on the schematic, e.g. make noise-split CORNER=ss
 .PHONY: noise-split
-noise-split:
+noise-split: schematics
 	mkdir -p build/noise_split
 	signoff sim signoff/ota.toml noise_split --corner $(CORNER) --schematic > build/noise_split/$(CORNER).new \
 	    || { cat build/noise_split/$(CORNER).new; rm -f build/noise_split/$(CORNER).new; exit 1; }

@@ -1,6 +1,7 @@
 * fdota output noise by device group in unity-gain feedback (schematic only)
 * The set-up is that of the noise bench. The summary names each device by its schematic
 * instance, so the deck runs with --schematic only; a missing name is an ngspice error.
+* benches/noise_split.tcl fills in the instances of each group from the cell netlist.
 
 VDD vdd 0 {vdd}
 VCM vcm 0 dc 0.9 ac 1
@@ -27,41 +28,47 @@ foreach g pair tail fixed controlled pcascode ncascode sink bias cmfb
   let {$g}_flicker = 0
 end
 
-foreach k 1 2 3 4 5 6 7 8
-  let pair = pair + {$dev}.xm1_{$k}.{$nf}^2 + {$dev}.xm2_{$k}.{$nf}^2
-  let pair_flicker = pair_flicker + {$dev}.xm1_{$k}.{$nf}.1overf^2 + {$dev}.xm2_{$k}.{$nf}.1overf^2
+foreach d @pair@
+  let pair = pair + {$dev}.{$d}.{$nf}^2
+  let pair_flicker = pair_flicker + {$dev}.{$d}.{$nf}.1overf^2
 end
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
-  let tail = tail + {$dev}.xm0_{$k}.{$nf}^2
-  let tail_flicker = tail_flicker + {$dev}.xm0_{$k}.{$nf}.1overf^2
+foreach d @tail@
+  let tail = tail + {$dev}.{$d}.{$nf}^2
+  let tail_flicker = tail_flicker + {$dev}.{$d}.{$nf}.1overf^2
 end
-foreach k 1 2 3 4 5 6 7 8 9 10
-  let fixed = fixed + {$dev}.xm3f_{$k}.{$pf}^2 + {$dev}.xm4f_{$k}.{$pf}^2
-  let fixed_flicker = fixed_flicker + {$dev}.xm3f_{$k}.{$pf}.1overf^2 + {$dev}.xm4f_{$k}.{$pf}.1overf^2
+foreach d @fixed@
+  let fixed = fixed + {$dev}.{$d}.{$pf}^2
+  let fixed_flicker = fixed_flicker + {$dev}.{$d}.{$pf}.1overf^2
 end
-foreach k 1 2 3
-  let controlled = controlled + {$dev}.xm3c_{$k}.{$pf}^2 + {$dev}.xm4c_{$k}.{$pf}^2
-  let controlled_flicker = controlled_flicker + {$dev}.xm3c_{$k}.{$pf}.1overf^2 + {$dev}.xm4c_{$k}.{$pf}.1overf^2
-  let pcascode = pcascode + {$dev}.xm5_{$k}.{$pf}^2 + {$dev}.xm6_{$k}.{$pf}^2
-  let pcascode_flicker = pcascode_flicker + {$dev}.xm5_{$k}.{$pf}.1overf^2 + {$dev}.xm6_{$k}.{$pf}.1overf^2
-  let ncascode = ncascode + {$dev}.xm7_{$k}.{$nf}^2 + {$dev}.xm8_{$k}.{$nf}^2
-  let ncascode_flicker = ncascode_flicker + {$dev}.xm7_{$k}.{$nf}.1overf^2 + {$dev}.xm8_{$k}.{$nf}.1overf^2
-  let sink = sink + {$dev}.xm9_{$k}.{$nf}^2 + {$dev}.xm10_{$k}.{$nf}^2
-  let sink_flicker = sink_flicker + {$dev}.xm9_{$k}.{$nf}.1overf^2 + {$dev}.xm10_{$k}.{$nf}.1overf^2
+foreach d @controlled@
+  let controlled = controlled + {$dev}.{$d}.{$pf}^2
+  let controlled_flicker = controlled_flicker + {$dev}.{$d}.{$pf}.1overf^2
 end
-foreach d xmb xmbc xmn2 xmn3 xmn4_1 xmn4_2 xmn4c_1 xmn4c_2
+foreach d @pcascode@
+  let pcascode = pcascode + {$dev}.{$d}.{$pf}^2
+  let pcascode_flicker = pcascode_flicker + {$dev}.{$d}.{$pf}.1overf^2
+end
+foreach d @ncascode@
+  let ncascode = ncascode + {$dev}.{$d}.{$nf}^2
+  let ncascode_flicker = ncascode_flicker + {$dev}.{$d}.{$nf}.1overf^2
+end
+foreach d @sink@
+  let sink = sink + {$dev}.{$d}.{$nf}^2
+  let sink_flicker = sink_flicker + {$dev}.{$d}.{$nf}.1overf^2
+end
+foreach d @bias_n@
   let bias = bias + {$dev}.{$d}.{$nf}^2
   let bias_flicker = bias_flicker + {$dev}.{$d}.{$nf}.1overf^2
 end
-foreach d xmp2 xmp3 xmp4_1 xmp4_2 xmp4c_1 xmp4c_2
+foreach d @bias_p@
   let bias = bias + {$dev}.{$d}.{$pf}^2
   let bias_flicker = bias_flicker + {$dev}.{$d}.{$pf}.1overf^2
 end
-foreach d xmc1 xmc2 xmc0_1 xmc0_2
+foreach d @cmfb_n@
   let cmfb = cmfb + {$dev}.{$d}.{$nf}^2
   let cmfb_flicker = cmfb_flicker + {$dev}.{$d}.{$nf}.1overf^2
 end
-foreach d xmc3 xmc3c xmc4 xmc4c
+foreach d @cmfb_p@
   let cmfb = cmfb + {$dev}.{$d}.{$pf}^2
   let cmfb_flicker = cmfb_flicker + {$dev}.{$d}.{$pf}.1overf^2
 end
@@ -69,9 +76,8 @@ end
 * The body of res_xhigh_po is a behavioural resistor, which carries no noise in ngspice.
 * Only the two head resistors of each segment appear here.
 let resistor = 0
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12
-  let resistor = resistor + onoise_total_r.xdut.xcore.xrsp{$k}.x0.rend1^2 + onoise_total_r.xdut.xcore.xrsp{$k}.x0.rend2^2
-  let resistor = resistor + onoise_total_r.xdut.xcore.xrsn{$k}.x0.rend1^2 + onoise_total_r.xdut.xcore.xrsn{$k}.x0.rend2^2
+foreach d @resistor@
+  let resistor = resistor + onoise_total_r.xdut.xcore.{$d}.x0.rend1^2 + onoise_total_r.xdut.xcore.{$d}.x0.rend2^2
 end
 
 let grouped = 0
@@ -100,14 +106,14 @@ set dev = onoise.m.xdut.xcore
 let pair = 0
 let fixed = 0
 let sink = 0
-foreach k 1 2 3 4 5 6 7 8
-  let pair = pair + {$dev}.xm1_{$k}.{$nf}.1overf[60]^2 + {$dev}.xm2_{$k}.{$nf}.1overf[60]^2
+foreach d @pair@
+  let pair = pair + {$dev}.{$d}.{$nf}.1overf[60]^2
 end
-foreach k 1 2 3 4 5 6 7 8 9 10
-  let fixed = fixed + {$dev}.xm3f_{$k}.{$pf}.1overf[60]^2 + {$dev}.xm4f_{$k}.{$pf}.1overf[60]^2
+foreach d @fixed@
+  let fixed = fixed + {$dev}.{$d}.{$pf}.1overf[60]^2
 end
-foreach k 1 2 3
-  let sink = sink + {$dev}.xm9_{$k}.{$nf}.1overf[60]^2 + {$dev}.xm10_{$k}.{$nf}.1overf[60]^2
+foreach d @sink@
+  let sink = sink + {$dev}.{$d}.{$nf}.1overf[60]^2
 end
 let f = frequency[60]
 echo "flicker_at_hz = $&f"

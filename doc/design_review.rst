@@ -16,7 +16,7 @@ The design review of the plan found nine faults before the first block was drawn
      - A common-mode probe at the OTA ports breaks only the outer loop through the input pair, which never crosses unity, so the CM phase margin is undefined.
      - high
      - Core cell ``fdota_core`` with the break pins CMC and CMG, strapped in metal in ``fdota``. The CM probe of the loop bench sits between CMC and CMG.
-     - ``loop`` bench at all 17 corners and crossings in ``signoff run`` (a missing crossing is a failed measure and voids the run). ``cm_ugf_hand`` in ``make check`` compares the tt unity-gain frequency of the extracted layout with the hand value within 15%. With wire resistance it reads 12.6 MHz against 15.0 MHz (16.0%), a listed miss, ``bidgm:miss:crosscheck/cm_ugf_hand`` (doc/fdota_sizing.md, common-mode loop and results).
+     - ``loop`` bench at all 17 corners and crossings in ``signoff run`` (a missing crossing is a failed measure and voids the run). ``cm_ugf_hand`` in ``make check`` compares the tt unity-gain frequency of the extracted layout with the hand value within 15%. On the tool-drawn cell it reads 5.84 MHz against 6.1 MHz by hand (spec/fdota_tool_hand.txt), which counts the load of the inputs that follow the outputs, the tail-to-IBIAS coupling and the extracted wiring (doc/fdota_sizing.md, hand values of the tool-sized cell). The hand cell read 12.6 MHz against 15.0 MHz, a miss of 16.0% that those two loads explain.
    * - R2
      - An NMOS CMFB pair with diode loads cannot set the current of controlled NMOS sinks, and the output common mode lands near 1.09 V at ss.
      - high

@@ -1,4 +1,3 @@
-"""Draw a cell of a GDS to PNG with KLayout in batch: picture.py GDS CELL PNG [WIDTH]."""
 import sys
 
 import klayout.db as db

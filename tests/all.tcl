@@ -1,6 +1,7 @@
 package require tcltest
 namespace import ::tcltest::*
-configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 {*}$argv
+# tcltest skips files named l*.test unless told otherwise.
+configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 -notfile {} {*}$argv
 set failed 0
 proc tcltest::cleanupTestsHook {} {
     variable numTests

@@ -55,13 +55,15 @@ C {lab_pin.sym} 260 190 0 1 {name=l19 lab=outp}
 N 260 270 260 290 {lab=outn}
 C {lab_pin.sym} 260 290 0 1 {name=l20 lab=outn}
 C {code_shown.sym} 0 380 0 0 {name=title only_toplevel=false value="* fdota input offset in unity-gain feedback, one mismatch sample per run"}
-C {code_shown.sym} 0 440 0 0 {name=cards only_toplevel=false value="* The extracted netlist can settle on a false DC solution with the outputs above VDD,
-* at some corners and mismatch samples. The nodesets start Newton near the real one.
+C {code_shown.sym} 0 440 0 0 {name=cards only_toplevel=false value="* signoff runs this deck through benches/dcop.tcl, which tries Newton from these nodesets
+* (the schematic's operating point at tt) first, then gmin stepping, then source stepping.
 .nodeset v(outp)=0.9 v(outn)=0.9 v(inp)=0.9 v(inn)=0.9
 
-* With wire resistance the first Newton pass can drive the xhigh_po body expression out of
-* range, which ngspice reports as an error though it recovers; start from gmin stepping.
-.option noopiter
+.nodeset v(xdut.xcore.cms)=0.904 v(xdut.xcore.tail)=0.231 v(xdut.xcore.fp)=1.479 v(xdut.xcore.fn)=1.479
+
+.nodeset v(xdut.xcore.xp)=0.256 v(xdut.xcore.xn)=0.256 v(xdut.xcore.vbp)=0.688 v(xdut.xcore.vbpc)=0.376
+
+.nodeset v(xdut.xcore.vbnc)=0.990 v(ibias)=0.631 v(xdut.cmc)=0.692 v(xdut.xcore.cmd)=0.685 v(xdut.xcore.cmt)=0.234
 
 .control
 set num_threads=1
@@ -72,6 +74,6 @@ echo \\"vos_mv = $&vos\\"
 echo \\"vocm_err_mv = $&vocm\\"
 .endc"}
 L 4 -300 -260 1660 -260 {}
-L 4 1660 -260 1660 860 {}
-L 4 1660 860 -300 860 {}
-L 4 -300 860 -300 -260 {}
+L 4 1660 -260 1660 900 {}
+L 4 1660 900 -300 900 {}
+L 4 -300 900 -300 -260 {}

@@ -96,9 +96,15 @@ T {* REPLICA OF THE CONTROLLED PMOS SOURCE
 * so its current is the controlled current without probing a device inside the cell.
 * It has its own supply to keep it out of idd_ua.} 0 620 0 0 0.3 0.3 {}
 C {code_shown.sym} 0 760 0 0 {name=title only_toplevel=false value="* fdota operating point in unity-gain feedback at VCM"}
-C {code_shown.sym} 0 820 0 0 {name=cards only_toplevel=false value="* The extracted netlist can settle on a false DC solution with the outputs above VDD,
-* at some corners and mismatch samples. The nodesets start Newton near the real one.
+C {code_shown.sym} 0 820 0 0 {name=cards only_toplevel=false value="* signoff runs this deck through benches/dcop.tcl, which tries Newton from these nodesets
+* (the schematic's operating point at tt) first, then gmin stepping, then source stepping.
 .nodeset v(outp)=0.9 v(outn)=0.9 v(inp)=0.9 v(inn)=0.9
+
+.nodeset v(xdut.xcore.cms)=0.904 v(xdut.xcore.tail)=0.231 v(xdut.xcore.fp)=1.479 v(xdut.xcore.fn)=1.479
+
+.nodeset v(xdut.xcore.xp)=0.256 v(xdut.xcore.xn)=0.256 v(xdut.xcore.vbp)=0.688 v(xdut.xcore.vbpc)=0.376
+
+.nodeset v(xdut.xcore.vbnc)=0.990 v(ibias)=0.631 v(xdut.cmc)=0.692 v(xdut.xcore.cmd)=0.685 v(xdut.xcore.cmt)=0.234
 
 .control
 set num_threads=1
@@ -113,6 +119,6 @@ echo \\"vocm_err_mv = $&vocm\\"
 echo \\"ictrl_ua = $&ictrl\\"
 .endc"}
 L 4 -300 -260 1660 -260 {}
-L 4 1660 -260 1660 1240 {}
-L 4 1660 1240 -300 1240 {}
-L 4 -300 1240 -300 -260 {}
+L 4 1660 -260 1660 1360 {}
+L 4 1660 1360 -300 1360 {}
+L 4 -300 1360 -300 -260 {}

@@ -1,0 +1,2 @@
+* no transistors here
+CLOAD outp outn 2p

@@ -1,0 +1,2 @@
+XM1_1 FN INP TAIL VSS sky130_fd_pr__nfet_01v8 L=0.5 W=10
+XM2_1 FP INN TAIL VSS sky130_fd_pr__nfet_01v8 L=0.5 W=10

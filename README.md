@@ -2,12 +2,12 @@
 
 bidgm is a gm/ID sizing tool for analog blocks on the open sky130A PDK, written in Tcl 8.6. It drives ngspice, xschem and Magic, and hands every block to the sign-off command `signoff`. The tool is proved on one product, a fully differential CTIA photodiode readout for a small space payload. Its central block is `fdota`, a folded-cascode fully differential OTA.
 
-The first block is sized and drawn by hand (cells/, layout/) so that the topology, the testbenches and the sign-off flow are proven before the tool writes them. The sizing is explained in doc/fdota_sizing.md, and the design-review findings with the run that covers each are in doc/design_review.rst.
+The first block was sized and drawn by hand so that the topology, the testbenches and the sign-off flow were proven before the tool wrote them. The tool now sizes it, draws its schematics and its layout, and sign-off judges that tool-drawn block. The hand sizing (cells/fdota_hand.par) and the tool's sizing are explained in doc/fdota_sizing.md, and the design-review findings with the run that covers each are in doc/design_review.rst.
 
 ## Set-up
 
 ```
-make            # draw fdota_core and fdota in Magic, then signoff run signoff/ota.toml
+make            # tables, sizing, schematics and layout of fdota, then signoff run signoff/ota.toml
 make check      # the project's own tests, the antenna and guard checks of both cells and the method cross-checks
 ```
 
@@ -33,7 +33,13 @@ bin/bidgm size fdota -spec spec/ctia_ota.tcl -out build/ota.par
 bin/bidgm sch cells/fdota_hand.par ?-out xschem? ?-netlist? ?-svg?
 ```
 
-`sch` draws xschem 3.4 schematics of `fdota_core` and `fdota`, their symbols and a schematic of each bench (op, ac, loop, offset, rej, noise, swing) from a .par, with the device symbols of sky130A and a MOS finger per instance. The topology is that of cells/fdota_core.spice, as in `size`, and the benches are those of benches/ with the reference current and the op bench's replica taken from the .par. `-netlist` runs xschem in batch for the netlists (the cells as LVS subcircuits, the benches as ngspice decks) and `-svg` writes a picture of each schematic. cells/fdota_hand.par describes the hand cell exactly. The committed views in xschem/ are written from it, and `make schematics` writes them again into build/xschem with their netlists and pictures. Sign-off holds the layout to those netlists and runs the xschem decks of the seven benches; cmload and noise_split stay plain decks in benches/.
+`sch` draws xschem 3.4 schematics of `fdota_core` and `fdota`, their symbols and a schematic of each bench (op, ac, loop, offset, rej, noise, swing) from a .par, with the device symbols of sky130A and a MOS finger per instance. The topology is that of cells/fdota_core.spice, as in `size`, and the benches are those of benches/ with the reference current and the op bench's replica taken from the .par. `-netlist` runs xschem in batch for the netlists (the cells as LVS subcircuits, the benches as ngspice decks) and `-svg` writes a picture of each schematic. cells/fdota_hand.par describes the hand cell exactly. The committed views in xschem/ are written from build/ota.par, and `make schematics` writes them again into build/xschem with their netlists and pictures. Sign-off holds the layout to those netlists and runs the xschem decks of the seven benches; cmload stays a plain deck in benches/, and `make schematics` fills the device groups of benches/noise_split.sp from the cell netlist (benches/noise_split.tcl).
+
+```
+bin/bidgm layout ota -style centroid ?-par build/ota.par? ?-out build?
+```
+
+`layout` writes a Magic Tcl script (build/layout/fdota.tcl) with the sizes of the .par and the nets of cells/fdota_core.spice, and runs Magic in batch with the sky130A rc file, once per cell. The floorplan in layout/centroid.tcl draws the input pair as a common-centroid array (ABBA over BAAB) inside its own P+ guard ring, interleaves every other matched pair in units of two fingers about a shared drain, and ends every finger row in a dummy at each side. The sense resistors are series segments of res_xhigh_po_0p35 side by side with a dummy at each end, and the CM capacitors are MiM units in two rows, ABBA over BAAB. Both cells are drawn into a scratch folder and moved to build/gds only when Magic's full DRC finds nothing in either, with the LEF of `fdota` in build/lef (committed as lef/fdota.lef). `centroid` is the only style. `make layout` runs it.
 
 `lut build` runs one ngspice process per corner (process, temperature and supply from signoff/ota.limits.toml) and writes one table per device and corner into build/lut, with VGS, VDS and VSB swept at W = 10 um as set in tech/sky130.tcl. `-switch` adds tables at L = 0.15 um with body bias up to 1.2 V (nfet) and 1.98 V (pfet) for the CTIA reset switch. `lut lookup` reads id_w, gmid, gmgds, ft, cgg_w or vgs at a swept length, from `-vgs` or from `-gmid` on the strong-inversion side of the gm/ID peak. Reads interpolate between grid points (current, gm/gds and fT through their logarithms) and never extrapolate. `make lut` builds the tables with the switch tables, and `make bench-lut` times the build of the full table apart from build/lut.
 
@@ -54,10 +60,10 @@ The hand layout fails the check (`bin/bidgm guard -gds build/gds/fdota_core.gds 
 | gnuplot | lookup-table plots |
 | ngspice 45 | every simulation |
 | xschem 3.4 | schematics, their netlists and pictures |
-| Magic 8.3 | layout from the kit's device generators, extraction |
+| Magic 8.3 | layout from the kit's device generators, LEF, extraction |
 | netgen | LVS, run by signoff and by the schematic tests |
 | KLayout | DRC, run by signoff |
-| KLayout's Python module (klayout.db 0.30) | the guard-ring and dummy check, run by `$PYTHON_EXE` |
+| KLayout's Python module (klayout.db 0.30) | the guard-ring and dummy check and the layout pictures (layout/picture.py), run by `$PYTHON_EXE` |
 | signoff | sign-off of the block: DRC, LVS, extraction, every specification row at every corner |
 
 The sky130A PDK is found under `$PDK_ROOT` (default /opt/pdk).
@@ -66,15 +72,18 @@ The sky130A PDK is found under `$PDK_ROOT` (default /opt/pdk).
 
 `signoff run signoff/ota.toml` judges the block. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its figure and reason. The specification's limits are in the locked signoff/ota.limits.toml and are never edited here. signoff/ota.toml adds the benches, the cells, the corner crossings and the project's own rows.
 
+The op and offset benches run as command benches through benches/dcop.tcl. On the RC-extracted cell, Newton and gmin stepping can carry a segment of the sense resistors past about 800 V, where the kit's xhigh_po body turns negative. ngspice then reports an error from the body expression, or settles on a solution with the resistor chain at kilovolts and the outputs beyond the rails. The script runs the deck's operating point by Newton from the deck's nodesets, then by gmin stepping, then by source stepping, and prints the figures of the first run whose log holds no error and whose node voltages all lie within 0.5 V of the rails. A run that no way brings to such a point fails.
+
 ## Repository
 
 | path | contents |
 |---|---|
 | `bin/bidgm`, `lib/bidgm/` | the command and its Tcl package |
 | `tech/` | device names, model library and lookup-table sweeps of sky130A |
-| `cells/` | hand netlists of `fdota_core` and `fdota`, and the hand cell's sizes as a .par |
-| `xschem/` | schematics and symbols written by `bidgm sch` from the hand .par |
-| `layout/` | Magic Tcl that draws both cells into build/gds |
+| `cells/` | netlist templates of `fdota_core` and `fdota` (hand sizes), and the hand cell's sizes as a .par |
+| `xschem/` | schematics and symbols written by `bidgm sch` from build/ota.par |
+| `layout/` | the Magic Tcl floorplan that `bidgm layout` drives, and the picture script |
+| `lef/` | the LEF abstract of `fdota`, written by `bidgm layout` |
 | `benches/` | ngspice testbenches |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `spec/` | hand values that the method checks compare with |

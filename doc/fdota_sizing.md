@@ -168,6 +168,24 @@ Three choices differ from the hand sizing. A 10 um finger of the CMFB pair canno
 
 Every device gm lies within 8.6% of ngspice. The gain at ff is 18.4% low as a ratio and stands as the listed row bidgm:predict:ff/gain_db. The model reads gm/gds at the fixed drain and bulk voltages of the spec's bias points, which the sized schematic does not hold at every corner; the ff difference has not been broken down by device yet. One attempt let the drain voltage of the input pair and the PMOS cascodes follow the supply of each corner; it brought ff to 10.9% but put ss at 20.4% (`make predict`), so the fixed points stay. The unity-gain frequency is 3 to 4.5% low, about what the 0.15 pF of wiring and junctions in the load budget (2.7% of 5.49 pF) accounts for on a schematic without layout. These figures are from the schematic without layout; the hand cell measured 71.3 dB, 30.6 MHz and 164 uA at tt on its schematic (`signoff sim ... --schematic`).
 
+## Layout
+
+`bin/bidgm layout ota -style centroid` draws the tool-sized cell (`make layout`). It writes build/layout/fdota.tcl with the finger counts and lengths of build/ota.par and the nets of cells/fdota_core.spice, and runs the floorplan of layout/centroid.tcl in Magic with the kit's device generators, one run per cell. The picture below is `fdota` from that run, drawn by layout/picture.py with KLayout in batch.
+
+![fdota, centroid layout](fdota_layout.png)
+
+- The transistors sit in three tiers. The NMOS mirrors of IBIAS (tail, sinks and bias legs) are at the bottom, the input pair and the NMOS cascodes with the CMFB pair in the middle, and the PMOS sources, cascodes and CMFB loads in an n-well on top. Each group of rows has its own tap ring.
+- The input pair is two rows of eight fingers, ABBA over BAAB in units of two fingers about a shared drain, inside its own P+ ring.
+- Every other matched pair (sinks, fixed and controlled sources, both cascodes, the CMFB pair and its loads) is interleaved in the same ABBA order along its row. A pair with an odd finger count puts one finger of each side at opposite ends, drain outward.
+- Every row of fingers ends in a dummy at each side, of the size of the finger next to it, with gate, source and drain on the rail. A dummy beside a finger whose outer strip is not the rail gets its own diffusion 0.3 um away.
+- The sense resistors are 38 segments of res_xhigh_po_0p35 (L = 113 um) side by side, the two chains of 18 with a dummy segment at each end tied to the ring.
+- The CM capacitors are eight MiM units of 11.7 um in two rows, OUTN OUTP OUTP OUTN over OUTP OUTN OUTN OUTP, on one metal3 bottom plate at VSS. The sense capacitors sit at opposite ends of the two rows.
+- Each net with more than one track gets a metal3 column, and the columns of INP and INN, FN and FP, and XP and XN run side by side.
+
+The cell is 124.0 x 119.0 um, 14794 um2 against the 20000 um2 of the area row, and the tall resistor array sets its height. Magic's full rules find no error in either cell, sign-off's DRC, LVS (127 transistors with 22 dummies) and LEF checks pass, and Magic's antenna rules find no violation. The area figure is from `signoff run signoff/ota.toml`.
+
+`bin/bidgm guard` (KLayout Python) finds five tap rings, ten rows of fingers with 22 dummies and one resistor row with two, and the input pair's 16 fingers with their four dummies inside a closed P+ ring. The same counts follow from build/ota.par and the floorplan: the pair's 8 + 8 fingers in two rows, eleven rows as the floorplan builds them (sinks 2, input pair 2, NMOS cascodes and CMFB pair 3, PMOS 4), of which the PMOS source row and the PMOS cascode row beside it count as one, because they share a width and no tap separates them, which gives 10 rows and 2 x 11 dummies, and one row of 2 x 18 + 2 resistor segments.
+
 ## Results
 
 The layout (layout/fdota.tcl, 78.2 x 119.2 um, 9325 um2) passes DRC and LVS for both cells, and Magic's antenna rules find no violation on either (`make check`, `bin/bidgm antenna`). Both cells are extracted with wire resistance and capacitance (`parasitics = "rc"`, 687 fF and about 5700 resistors of wiring), and `signoff run signoff/ota.toml` ends in SIGNOFF PASS. The figures below are from that run. The sign-off run draws 40 mismatch samples for the offset at tt and, through the own rows offset_corners and offset_output_cm_corners, at ss, ff, sf and fs.
@@ -262,7 +280,9 @@ The loop bench figures are from `signoff sim signoff/ota.toml loop ac op --schem
 
 Step 6 leaves out the fold fraction k, the gate of the tool's CMFB device on CMS and the two loads of the input following. With them, 15 MHz at ff needs four units of 8.2 um (0.56 pF per output) where step 6 draws 11.7 um (1.13 pF), and the loop would cross at 12.3 MHz at tt and 14.9 MHz at ff by hand. The sizing code is not changed here.
 
-The hand value in spec/fdota_tool_hand.txt is 7.7 MHz, for the schematic. Wiring of a layout will load the outputs (6% off the crossing per 100 fF on each output), CMS (11% per 50 fF, through alpha) and CMC and CMG (0.5% per 30 fF, through the mirror pole). Capacitance on TAIL (1% per 50 fF) and on VBP (1% per 100 fF) lowers the crossing a little further, and capacitance on IBIAS raises it. With the wiring that extraction found on the hand cell (96 fF per output, 57 fF on CMS, 29 fF on CMC and CMG), the hand value would be 6.3 MHz. The file must take the tool-sized cell's own extracted wiring once that cell has a layout.
+The hand value in spec/fdota_tool_hand.txt is 7.7 MHz, for the schematic. Wiring of a layout will load the outputs (6% off the crossing per 100 fF on each output), CMS (11% per 50 fF, through alpha) and CMC and CMG (0.5% per 30 fF, through the mirror pole). Capacitance on TAIL (1% per 50 fF) and on VBP (1% per 100 fF) lowers the crossing a little further, and capacitance on IBIAS raises it. With the wiring that extraction found on the hand cell (96 fF per output, 57 fF on CMS, 29 fF on CMC and CMG), the hand value would be 6.3 MHz.
+
+The centroid layout of the tool-sized cell puts 94 fF of wiring from each output to nodes that do not follow it (89 fF of it to VSS), 43 fF from CMS to VSS, 35 fF on CMC and CMG, 84 fF on TAIL and 77 fF on VBP, and couples TAIL to IBIAS through another 24 fF. These are sums of the wiring capacitors of the extracted fdota_core in the sign-off run, grouped by net. The factors above then give 7.72 x 0.944 (outputs) x 0.905 (CMS) x 0.994 (CMC and CMG) x 0.983 (TAIL) x 0.992 (VBP) x 0.966 (TAIL to IBIAS) x 1.008 (178 fF more on IBIAS) = 6.1 MHz, which is the value in spec/fdota_tool_hand.txt. The loop bench on the extracted layout reads 5.84 MHz at tt, 4.5% lower.
 
 ### DC gain at 125 C
 
