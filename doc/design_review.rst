@@ -80,20 +80,20 @@ The design review of the plan found nine faults before the first block was drawn
    * - L3
      - Wire resistance was not extracted, so no row saw it.
      - medium
-     - Both cells are extracted with ``parasitics = "rc"``. The offset and rej benches start the DC solution with gmin stepping, because the first Newton step on the RC netlist drove an xhigh_po body out of range in 11 of 200 offset samples, and the rej bench has a 1 pA/V shunt on every node against a false DC solution in one sample.
-     - ``signoff run`` at every corner and crossing; doc/fdota_sizing.md, results, compares every row with the C-only run. ``cm_ugf_hand`` became a listed miss (16.0%).
+     - Both cells are extracted with ``parasitics = "rc"``. On the RC netlist Newton and gmin stepping can carry an xhigh_po segment past about 800 V, where the kit's body turns negative, which gives an ngspice error or a false solution with the chain at kilovolts. The op and offset benches run through benches/dcop.tcl, which tries Newton from inner nodesets, then gmin stepping, then source stepping, and keeps the first run without an error and with every node within 0.5 V of the rails. The rej bench starts with gmin stepping and has a 1 pA/V shunt on every node.
+     - ``signoff run`` at every corner and crossing: 210 of 217 op and offset runs took Newton and 7 took gmin stepping. tests/dcop.test holds the order of the ways, the rails just past and inside 0.5 V, and garbled and missing results (doc/fdota_sizing.md, DC operating point on the extracted cell).
    * - L4
      - The antenna rules were not run, and the input gates hang on metal2 and metal3 routes.
      - medium
      - ``bin/bidgm antenna`` runs Magic's antennacheck with the sky130A rules on the GDS of each cell and fails on a violation, a missing or unparsed report, or a layout with no transistor.
-     - ``make check`` on both cells: 0 violations on 114 transistors. tests/antenna.test draws a gate whose metal2 wire is just past the 400 ratio (fails), just inside it (passes) and cut by a metal3 jump (passes), and holds the report parser to garbled, cut and empty reports. No jump or diode was needed.
+     - ``make check`` on both cells: 0 violations on 127 transistors of the tool-drawn cell. tests/antenna.test draws a gate whose metal2 wire is just past the 400 ratio (fails), just inside it (passes) and cut by a metal3 jump (passes), and holds the report parser to garbled, cut and empty reports. No jump or diode was needed.
    * - L5
      - ngspice does not apply the temperature coefficient of the xhigh_po body, so the gain at 125 C was simulated with a resistor about 22% too high.
      - medium
      - A second simulation reruns the ac deck of ss and ss_low_rc with every segment shortened so that its body takes the kit's coefficient (0.765 at res high, 0.795 at res low, tnom 25 C).
-     - ``make hotgain`` in ``make check``: 67.43 dB at ss and 66.56 dB at ss_low_rc, within 1 dB of the hand values 67.3 and 66.5 dB (``hot_gain_ss``, ``hot_gain_low_rc``).
+     - ``make hotgain`` in ``make check``: 71.91 dB at ss and 71.10 dB at ss_low_rc on the tool-drawn cell, within 1 dB of the hand values 71.9 and 71.1 dB (``hot_gain_ss``, ``hot_gain_low_rc``).
    * - L6
      - The hand noise estimate left 40% of the output noise power unexplained.
      - low
      - The split bench divides the output noise at tt by device group, and the hand calculation uses the kit's gamma, the current division at the folding nodes and the nfet flicker exponent.
-     - ``make noise-split`` (schematic, tt): 5367 uV^2 simulated against 5359 uV^2 by hand; tests/noise_split.test holds every device in a group and the split total equal to the noise bench.
+     - ``make noise-split`` (schematic, tt): 5367 uV^2 simulated against 5359 uV^2 by hand on the hand cell. benches/noise_split.tcl now fills the groups from the cell netlist, so the split runs on the tool-sized cell (5282 uV^2, equal to the noise bench); its hand estimate belongs to the first release. tests/noise_split.test holds every device in a group and the split total equal to the noise bench.

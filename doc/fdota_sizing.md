@@ -188,25 +188,37 @@ The cell is 124.0 x 119.0 um, 14794 um2 against the 20000 um2 of the area row, a
 
 ## Results
 
-The layout (layout/fdota.tcl, 78.2 x 119.2 um, 9325 um2) passes DRC and LVS for both cells, and Magic's antenna rules find no violation on either (`make check`, `bin/bidgm antenna`). Both cells are extracted with wire resistance and capacitance (`parasitics = "rc"`, 687 fF and about 5700 resistors of wiring), and `signoff run signoff/ota.toml` ends in SIGNOFF PASS. The figures below are from that run. The sign-off run draws 40 mismatch samples for the offset at tt and, through the own rows offset_corners and offset_output_cm_corners, at ss, ff, sf and fs.
+The tool-drawn layout passes DRC, LVS, LEF and extraction with wire resistance and capacitance for both cells, and `signoff run signoff/ota.toml` ends in SIGNOFF PASS, with both layout faults caught. The figures below are from that run. The sign-off run draws 40 mismatch samples for the offset at tt and, through the own rows offset_corners and offset_output_cm_corners, at ss, ff, sf and fs.
 
 | row | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| DC gain (dB) | at least 60 | 71.28 | 68.17 | 72.14 | 71.19 | 71.35 |
-| unity-gain frequency (MHz) | at least 20 | 29.71 | 23.48 | 35.11 | 29.85 | 29.52 |
-| DM phase margin (deg) | at least 60 | 82.45 | 82.91 | 82.30 | 82.48 | 82.44 |
-| CM phase margin (deg) | at least 45 | 78.25 | 81.53 | 76.13 | 75.31 | 82.83 |
-| offset, mean + 3 sigma (mV) | within 9 | 3.38 | 3.43 | 3.42 | 3.37 | 3.39 |
-| supply current (uA) | at most 200 | 164.40 | 163.67 | 165.16 | 165.05 | 163.56 |
-| CMS minus VCM (mV, own row) | within 10 | -0.46 | -0.22 | -1.08 | -1.82 | 0.94 |
+| DC gain (dB) | at least 60 | 76.20 | 72.60 | 77.28 | 76.21 | 76.20 |
+| unity-gain frequency (MHz) | at least 20 | 32.31 | 25.34 | 38.58 | 32.49 | 32.11 |
+| DM phase margin (deg) | at least 60 | 79.47 | 80.13 | 79.38 | 79.38 | 79.59 |
+| CM phase margin (deg) | at least 45 | 90.43 | 91.32 | 90.89 | 88.91 | 92.66 |
+| offset, mean - 3 sigma (mV) | within 9 | -3.35 | -3.13 | -3.26 | -3.11 | -3.14 |
+| supply current (uA) | at most 200 | 183.10 | 182.49 | 183.72 | 183.73 | 182.35 |
+| CMS minus VCM (mV, own row) | within 10 | 0.75 | 3.17 | -1.28 | -2.13 | 4.01 |
 
-The offset spread is centred, and mean - 3 sigma is -3.39 mV at its worst. Over the twelve crossings the worst figures are 67.32 dB of gain (ss_low_rc), 24.07 MHz (fs_low_hot), 82.19 degrees of DM margin (fs_low_cold), 74.99 degrees of CM margin (sf_high_cold), 165.23 uA (sf_high_cold) and -3.57 mV of CMS error (sf_low_cold). The output common mode of the 200 offset samples stays between -23.5 and +28.4 mV of VCM (limit 50 mV, own rows). The stretch rows read 64.9 to 86.8 uV of output noise and 2.65 V of swing or more. CMRR and PSRR come from `signoff sim signoff/ota.toml rej --corner tt --samples 40`, 69.9 dB and 86.7 dB in the worst sample, after the rej bench was given a shunt conductance against a false DC solution (the sign-off run before that change found one sample at -6 dB).
+The offset spread is centred, and mean + 3 sigma is 3.23 mV at tt. Over the twelve crossings the worst figures are 71.81 dB of gain (ss_low_rc), 26.15 MHz (fs_low_hot), 79.23 degrees of DM margin (sf_low_cold), 89.11 degrees of CM margin (sf_high_hot), 183.91 uA (sf_high_hot) and 4.85 mV of CMS error (fs_high_hot). The stretch rows read 65.2 to 86.0 uV of output noise, 2.67 V of swing or more (ss_low_rc), CMRR of 66.1 dB and PSRR of 93.2 dB in the worst of 40 samples at tt, and an area of 14794 um2.
 
-At 125 C the temperature coefficient of the sense resistors, which ngspice leaves out, lowers the DC gain to 67.43 dB at ss and 66.56 dB at ss_low_rc (`make hotgain`, see DC gain).
+The output common mode of the 200 offset samples lies between -27.4 and +49.8 mV of VCM, against the 50 mV of the own rows. Sample 37 sits high at every corner (43.5 to 49.8 mV) and leaves 0.2 mV at fs. The hand cell's worst sample was 28.4 mV. The tool-sized CM loop has a low-frequency gain of only 19.6 dB (hand values of the tool-sized cell, common-mode loop), so mismatch in the CMFB pair and the mirrors reaches the output common mode with little reduction.
+
+At 125 C the temperature coefficient of the sense resistors lowers the DC gain to 71.91 dB at ss and 71.10 dB at ss_low_rc (`make hotgain`), within 0.01 dB of the hand values. `make check` compares the loop probe with the ac bench at tt (79.47 against 78.69 degrees, 32.31 against 30.53 MHz) and the CM unity-gain frequency with its hand value (5.84 against 6.1 MHz).
+
+### DC operating point on the extracted cell
+
+On the RC-extracted tool-drawn cell, the operating point of the op and offset benches went wrong in 7 of 217 runs of the first sign-off run on it. Five runs were voided for an ngspice error from the xhigh_po body expression ("out of range for ^"). Two offset samples settled on a false solution with the resistor chain at up to 13.6 kV and the outputs at -0.91 V and 2.50 V (-3.4 V of offset). The kit's body resistance falls with the voltage across a segment and turns negative near 800 V, so Newton and gmin stepping can cross into that region from a bad iterate, and a chain of negative segments then holds a solution. We reran the decks of that run with other aids, outside the repository. Source stepping first failed in 20 of the first 29 decks, all at ff. Gmin stepping from nodesets on the inner nets failed in 4 of 136, Newton from those nodesets in 8 of 217, and anchors of 100 and 10 Mohm from the outputs to VCM in 5 of 171 and 3 of 217. KLU failed in 3 of 217, one of them a solution that was wrong without any error. A larger gmin and a larger pivot threshold (pivrel) were tried on the failing decks only and failed on some of them. A transient operating point (optran) had not settled the output common mode after 10 us, and a sweep of the supply from zero failed at low supply and took 285 s a run.
+
+The op and offset benches therefore run as command benches through benches/dcop.tcl. It runs Newton from nodesets on the inner nets (the schematic's tt operating point) first, then gmin stepping, then source stepping, and takes the first run whose log holds no error and whose node voltages all lie within 0.5 V of the rails. In the sign-off run above, 210 of the 217 runs took Newton (11 iterations, about 2 s instead of 15 s with gmin stepping), and 7 offset samples at ff had an error under Newton and took gmin stepping. On the voided runs of the first sign-off run, every method that ended cleanly gave the same offset to within 3 uV.
+
+### Hand layout
+
+The hand layout (layout/fdota.tcl of revision b16220d, 78.2 x 119.2 um, 9325 um2) is retired. Its sign-off run gave 71.28 dB of gain and 29.71 MHz at tt, 67.32 dB at ss_low_rc, 82.19 degrees of DM margin and 74.99 degrees of CM margin at worst, 3.37 to 3.43 mV of offset (mean + 3 sigma) and at most 165.23 uA. The wire-resistance comparison below is from that layout.
 
 ### Wire resistance
 
-The table compares the run with resistance and capacitance against the earlier sign-off run with capacitance only (the previous revision of this note, same layout and benches).
+The table compares the run of the hand layout with resistance and capacitance against the earlier sign-off run with capacitance only (same layout and benches).
 
 | figure | capacitance only | with wire resistance |
 |---|---|---|
