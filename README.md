@@ -13,6 +13,13 @@ make check      # the project's own tests, the antenna and guard checks of both 
 
 `make check` is the test command that CI runs. `.ci/run` installs what the flow needs and runs both.
 
+```
+make va         # models/fdota.va from the tt figures of the last sign-off run, compiled by OpenVAF
+make va-check   # the model in the sign-off bench set-ups at tt against that run's figures
+```
+
+The note "fdota Verilog-A model" in doc/ describes the model and its comparison with the extracted layout. CI runs `make va-check` after the sign-off run, whose figures it reads.
+
 ## The tool
 
 `bin/bidgm help` lists the commands. Each step reads only what the step before it wrote.
@@ -59,6 +66,7 @@ The hand layout fails the check (`bin/bidgm guard -gds build/gds/fdota_core.gds 
 | python3 3.11 | reads the TOML limits for the Tcl code (tomllib) |
 | gnuplot | lookup-table plots |
 | ngspice 45 | every simulation |
+| OpenVAF | compiles the Verilog-A model for ngspice |
 | xschem 3.4 | schematics, their netlists and pictures |
 | Magic 8.3 | layout from the kit's device generators, LEF, extraction |
 | netgen | LVS, run by signoff and by the schematic tests |
@@ -85,7 +93,8 @@ The op and offset benches run as command benches through benches/dcop.tcl. On th
 | `layout/` | the Magic Tcl floorplan that `bidgm layout` drives, and the picture script |
 | `lef/` | the LEF abstract of `fdota`, written by `bidgm layout` |
 | `benches/` | ngspice testbenches |
+| `models/` | the Verilog-A model of `fdota`, its generator and its check |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `spec/` | hand values that the method checks compare with |
-| `doc/` | sizing note and design-review table |
+| `doc/` | sizing note, design-review table and the Verilog-A model's note |
 | `tests/` | tcltest suites and their cases |
