@@ -82,18 +82,22 @@ clean:
 	rm -rf build
 
 # VERILOG-A MODEL
-# models/fdota.va is written from the tt figures of the last sign-off run, and va-check runs
-# it in the ac, loop, op and swing set-ups against that run's figures (10% allowed).
+# `make va` writes models/fdota.va from the tt figures of the last sign-off run. va-check
+# compiles the committed model and runs it in the ac, loop, op and swing set-ups against the
+# figures of the last sign-off run (10% allowed).
 SIGNOFF_SPEC := build/signoff/ota/spec
 
 .PHONY: va va-check
 va:
 	tclsh models/fdota_va.tcl $(SIGNOFF_SPEC) models/fdota.va
+	$(MAKE) --no-print-directory build/models/fdota.osdi
+
+build/models/fdota.osdi: models/fdota.va
 	mkdir -p build/models
 	openvaf models/fdota.va -o build/models/fdota.osdi.new || { rm -f build/models/fdota.osdi.new; exit 1; }
 	mv build/models/fdota.osdi.new build/models/fdota.osdi
 
-va-check: va
+va-check: build/models/fdota.osdi
 	tclsh models/va_check.tcl -spec $(SIGNOFF_SPEC) -osdi build/models/fdota.osdi -out build/va
 
 # DC gain at 125 C with the sense resistors shortened by their temperature coefficient,

@@ -33,6 +33,8 @@ meas ac gain_1k_db find gdb at=1k
 meas ac ugf_hz when gdb=0 fall=1
 meas ac ph_ugf find gph at=ugf_hz
 let ugf_mhz = ugf_hz/1e6
+* frequency, gain in dB and phase in degrees for the datasheet's Bode plot
+wrdata bode.txt gdb gph
 let pm = 180 + ph_ugf
 echo "ugf_mhz = $&ugf_mhz"
 echo "ac_pm_deg = $&pm"

@@ -95,11 +95,13 @@ meas ac gain_1k_db find gdb at=1k
 meas ac ugf_hz when gdb=0 fall=1
 meas ac ph_ugf find gph at=ugf_hz
 let ugf_mhz = ugf_hz/1e6
+* frequency, gain in dB and phase in degrees for the datasheet's Bode plot
+wrdata bode.txt gdb gph
 let pm = 180 + ph_ugf
 echo \\"ugf_mhz = $&ugf_mhz\\"
 echo \\"ac_pm_deg = $&pm\\"
 .endc"}
 L 4 -300 -260 1660 -260 {}
-L 4 1660 -260 1660 1320 {}
-L 4 1660 1320 -300 1320 {}
-L 4 -300 1320 -300 -260 {}
+L 4 1660 -260 1660 1360 {}
+L 4 1660 1360 -300 1360 {}
+L 4 -300 1360 -300 -260 {}
