@@ -1,7 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all lut size predict layout layout-picture schematics signoff check hotgain clean bench-lut bench-size
+.PHONY: all lut size predict layout layout-picture datasheet-figures schematics signoff check hotgain clean bench-lut bench-size
 
 all: layout signoff
 
@@ -15,6 +15,10 @@ build/gds/fdota.gds build/gds/fdota_core.gds build/lef/fdota.lef: build/ota.par 
 # The layout picture in doc/fdota_sizing.md.
 layout-picture: build/gds/fdota.gds
 	$${PYTHON_EXE:?set PYTHON_EXE to a Python with the klayout module} layout/picture.py build/gds/fdota.gds fdota doc/fdota_layout.png 1000
+
+# The datasheet's Bode plot and offset histogram, from the last sign-off run.
+datasheet-figures:
+	tclsh doc/figures.tcl build/signoff/ota/spec doc
 
 # LOOKUP TABLES
 LUT_ARGS := -dev {nfet_01v8 pfet_01v8} -L {0.5 1 2} -corners {tt ss ff sf fs}

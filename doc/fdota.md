@@ -193,7 +193,7 @@ The model holds at tt and at the nominal 5 uA reference only. It has no noise, o
 | figure | run |
 |---|---|
 | specification, typical performance, crossings | `signoff run signoff/ota.toml` on the tool-drawn layout (build/signoff/ota/spec/table.md and values.csv) |
-| Bode plot and offset histogram | `tclsh doc/figures.tcl` on the spec folder of that run |
+| Bode plot and offset histogram | `make datasheet-figures` (doc/figures.tcl) on the spec folder of that run |
 | gain at 125 C | `make hotgain` |
 | layout picture | `make layout-picture` |
 | table plots | `bin/bidgm lut plot nfet_01v8 tt -out doc/lut_nfet_01v8_tt.png`, and the same for pfet_01v8 |
