@@ -4,6 +4,7 @@ namespace eval bidgm {
     variable dir [file dirname [info script]]
     variable commands {
         antenna    {check the antenna rules of one cell of a GDS with Magic}
+        bench      {run every bench that a row uses and print the margins (bench all -corners {tt ss ff} -mc 40 -seed 7 ?-config FILE? ?-out DIR? ?-jobs N?); exit 1 on a failed measurement}
         crosscheck {check bench figures of one corner against a second method and the hand values}
         guard      {check the P+ ring of the input pair and the end dummies of every row (guard -gds FILE -cell CELL ?-ports {INP INN}?)}
         help       {list the commands}
@@ -11,12 +12,14 @@ namespace eval bidgm {
         lut        {build, read and plot the transistor lookup tables (lut build|lookup|plot)}
         predict    {compare forward table reads and the predictions of a .par with ngspice}
         sch        {write xschem schematics, symbols and benches from a .par (sch PAR ?-out DIR? ?-netlist? ?-svg?)}
+        signoff    {run signoff on a block and print its verdict and the pending list (signoff ota ?-config FILE?)}
         size       {size a block from the lookup tables (size fdota -spec FILE -out FILE.par)}
     }
 }
 
 source [file join $bidgm::dir limits.tcl]
 source [file join $bidgm::dir antenna.tcl]
+source [file join $bidgm::dir bench.tcl]
 source [file join $bidgm::dir crosscheck.tcl]
 source [file join $bidgm::dir guard.tcl]
 source [file join $bidgm::dir lut.tcl]
@@ -25,6 +28,7 @@ source [file join $bidgm::dir worst.tcl]
 source [file join $bidgm::dir size_fdota.tcl]
 source [file join $bidgm::dir schematic.tcl]
 source [file join $bidgm::dir layout.tcl]
+source [file join $bidgm::dir signoff.tcl]
 
 # Errors meant for the user are raised with -errorcode BIDGM and printed on one line.
 proc bidgm::fail {message} {

@@ -1,0 +1,58 @@
+namespace eval bidgm::signoff {
+    variable usage {signoff ota ?-config signoff/ota.toml? ?-pending signoff/pending?}
+}
+
+proc bidgm::signoff::main {arguments} {
+    variable usage
+    lassign [bidgm::options $arguments {-config "" -pending signoff/pending}] options words
+    if {[llength $words] != 1} {
+        bidgm::fail "name one block (usage: $usage)"
+    }
+    set block [lindex $words 0]
+    if {![regexp {^[A-Za-z0-9_]+$} $block]} {
+        bidgm::fail "'$block' is not a block name"
+    }
+    set config [dict get $options -config]
+    if {$config eq ""} {
+        set config [file join signoff $block.toml]
+    }
+    if {![file readable $config]} {
+        bidgm::fail "cannot read $config"
+    }
+    if {[auto_execok signoff] eq ""} {
+        bidgm::fail "signoff is not on the PATH"
+    }
+
+    # RUN
+    # The whole text goes to a file beside signoff's own folder, which each run empties.
+    set log [file join build signoff $block.txt]
+    file mkdir [file dirname $log]
+    puts stderr "signoff run $config (its text goes to $log)"
+    set code [catch {exec -ignorestderr -- signoff run $config > $log.new 2>@1} message details]
+    set status 0
+    if {$code} {
+        set errorcode [dict get $details -errorcode]
+        if {[lindex $errorcode 0] ne "CHILDSTATUS"} {
+            bidgm::fail "cannot run signoff: $message"
+        }
+        set status [lindex $errorcode 2]
+    }
+    file rename -force $log.new $log
+    set lines [split [string trim [bidgm::read_text $log]] \n]
+    set verdict [string trim [lindex $lines end]]
+    if {![regexp {^SIGNOFF (PASS|OPEN|PARTIAL|FAIL|ERROR)\M} $verdict]} {
+        puts stderr "bidgm signoff: signoff run ended without its verdict (exit $status): $verdict (see $log)"
+        return [expr {$status ? $status : 2}]
+    }
+    puts $verdict
+
+    # PENDING LIST
+    set pending [dict get $options -pending]
+    puts "--- $pending"
+    if {[file exists $pending]} {
+        puts -nonewline [bidgm::read_text $pending]
+    } else {
+        puts "(there is no pending list)"
+    }
+    return $status
+}

@@ -51,6 +51,18 @@ bin/bidgm guard -gds build/gds/fdota_core.gds -cell fdota_core ?-ports {INP INN}
 
 The hand layout fails the check (`bin/bidgm guard -gds build/gds/fdota_core.gds -cell fdota_core`). The input pair has its P+ ring and its two rows end in dummies, as do the sink rows, the PMOS source rows and the resistor array. The NMOS and PMOS cascode rows, the bias diodes and the common-mode pair have no end dummies (rows 4, 6, 7, 9 and 11 of its output), so `make check` passes only while the pending list holds `bidgm:layout:*`.
 
+```
+bin/bidgm bench all -corners {tt ss ff} -mc 40 -seed 7 ?-config signoff/ota.toml? ?-out build/bench? ?-jobs 4?
+```
+
+`bench all` runs every bench that a row of the configuration uses through `signoff sim` on the extracted layout, once per corner, and prints one table per corner. Each binding, stretch and own row gets a line with its figure, limit, worst value, margin and unit. A row without samples is read from the nominal run. A row with samples is read from the values that `signoff sim` writes to values.csv under the row's statistic (every sample, or the mean less and plus three sigma for `3sigma`). Only the benches of such rows (offset and rej) run with the `-mc` samples drawn from `-seed`, and the others run once. With `-mc 0` every bench runs once and every row takes its nominal value. The worst value is the one with the least margin, the first sample listed on a tie. The margin is the distance inside the nearer limit, negative past it. The table judges nothing, because only `signoff run` signs off, and a missed row (on which `signoff sim` exits 1) is shown with its negative margin and is no error. The area row is a figure of the layout and has no value here, since no bench prints it. `signoff sim --corner` holds every row at the named corner, so a row such as offset_corners is printed at tt as well. The text of each run and its folder are kept in build/bench/CORNER, and the tables in build/bench/table.txt. Bad options and a corner that the configuration does not hold exit 2. A bench that fails, a printed line that cannot be read and a row figure that no run printed exit 1. `-jobs` is the number of cores that `signoff sim` may use.
+
+```
+bin/bidgm signoff ota ?-config signoff/ota.toml? ?-pending signoff/pending?
+```
+
+`signoff ota` runs `signoff run signoff/ota.toml`, keeps its whole text in build/signoff/ota.txt, prints the verdict line and then the pending list, and exits with the status of `signoff`. A run that ends without a verdict line fails, with exit 2 where `signoff` itself exited 0.
+
 ## Tools
 
 | tool | used for |
