@@ -68,6 +68,19 @@ The plot is the ac bench at tt: the inputs are driven through 1 F and the DC bia
 
 The histogram holds the 40 offset samples of the offset bench at tt (unity-gain feedback, the kit's mismatch models). The mean is -0.06 mV and sigma 1.10 mV, so the mean -/+ 3 sigma lies within -3.35 and 3.23 mV.
 
+## Mismatch at the corners
+
+The sign-off run draws the offset and output-CM samples at every corner and the CMRR and PSRR samples at tt. `bin/bidgm bench all -corners {tt ss ff} -mc 40 -seed 7` draws 40 other samples (seed 7) at tt, ss and ff for every bench that a mismatch row uses.
+
+| figure, 40 samples from seed 7 | limit | tt | ss | ff |
+|---|---|---|---|---|
+| offset, mean -/+ 3 sigma (mV) | within 9 | -2.99 | -2.93 | -2.96 |
+| CMRR at 10 kHz, worst sample (dB, stretch) | at least 60 | 68.10 | 68.54 | 67.19 |
+| PSRR at 10 kHz, worst sample (dB, stretch) | at least 60 | 78.02 | 82.64 | 94.26 |
+| output CM minus VCM, worst sample (mV, own row) | within 50 | -26.11 | -23.70 | -29.35 |
+
+The worst CMRR comes from the same sample at all three corners, so it is set by mismatch rather than by the corner. These samples place the output common mode within 30 mV of VCM, while sample 37 of the sign-off run's seeds comes to within 0.2 mV of the 50 mV bar.
+
 ## Crossings
 
 The five corners leave out combinations of supply, temperature and passives. signoff/ota.toml holds twelve of them as corners of every row, so each one runs every bench in CI rather than once on the shortest bench. None fails.
@@ -194,6 +207,7 @@ The model holds at tt and at the nominal 5 uA reference only. It has no noise, o
 |---|---|
 | specification, typical performance, crossings | `signoff run signoff/ota.toml` on the tool-drawn layout (build/signoff/ota/spec/table.md and values.csv) |
 | Bode plot and offset histogram | `make datasheet-figures` (doc/figures.tcl) on the spec folder of that run |
+| mismatch at tt, ss and ff with seed 7 | `bin/bidgm bench all -corners {tt ss ff} -mc 40 -seed 7 -jobs 3` (1655 s wall, 4240 s CPU) |
 | gain at 125 C | `make hotgain` |
 | layout picture | `make layout-picture` |
 | table plots | `bin/bidgm lut plot nfet_01v8 tt -out doc/lut_nfet_01v8_tt.png`, and the same for pfet_01v8 |
