@@ -96,7 +96,8 @@ hotgain: layout
 	cat build/hotgain/gain.txt
 
 # Device operating points behind the sizing note, e.g. make opinfo CORNER=ss. CELLS names
-# another netlist of fdota_core, such as the tool-sized schematic in build/xschem.
+# another netlist of fdota_core, such as the tool-sized schematic in build/xschem. The
+# crossings at 1.62 V of signoff/ota.toml run under their own names with nominal passives.
 CORNER ?= tt
 CELLS ?= cells/fdota_core.spice
 PROCESS_tt := tt 1.8 27
@@ -104,6 +105,12 @@ PROCESS_ss := ss 1.62 125
 PROCESS_ff := ff 1.98 -40
 PROCESS_sf := sf 1.8 27
 PROCESS_fs := fs 1.8 27
+PROCESS_ss_cold := ss 1.62 -40
+PROCESS_ff_hot_low := ff 1.62 125
+PROCESS_sf_low_cold := sf 1.62 -40
+PROCESS_sf_low_hot := sf 1.62 125
+PROCESS_fs_low_cold := fs 1.62 -40
+PROCESS_fs_low_hot := fs 1.62 125
 
 .PHONY: opinfo
 opinfo:
@@ -159,3 +166,29 @@ cm-split:
 	done
 	rm -rf build/cm_split/$(CORNER) && mv build/cm_split/$(CORNER).new build/cm_split/$(CORNER)
 	@grep -E '^($(shell echo $(CM_SPLIT_FIGURES) | tr ' ' '|')) = ' build/cm_split/$(CORNER)/run.log
+
+# Output ends and linear range of the swing bench on the extracted layout at every 1.62 V corner.
+# Each corner's signoff deck is rerun with its waveforms kept (benches/swing_ends.tcl).
+SWING_CORNERS := ss ss_low_rc ss_cold ff_hot_low sf_low_cold sf_low_hot fs_low_cold fs_low_hot
+
+.PHONY: swing-ends
+swing-ends: layout schematics
+	mkdir -p build/swing_ends
+	for corner in $(SWING_CORNERS); do \
+	    signoff sim signoff/ota.toml swing --corner $$corner > build/swing_ends/$$corner.signoff.txt || exit 1; \
+	    tclsh benches/swing_ends.tcl build/signoff/ota.sim.swing $$corner build/swing_ends/$$corner || exit 1; \
+	done > build/swing_ends/ends.txt.new
+	mv build/swing_ends/ends.txt.new build/swing_ends/ends.txt
+	cat build/swing_ends/ends.txt
+
+# Output noise of the extracted layout by transistor gate net and by wiring net, e.g.
+# make noise-layout CORNER=tt (benches/noise_layout.tcl).
+.PHONY: noise-layout
+noise-layout: layout schematics
+	mkdir -p build/noise_layout
+	signoff sim signoff/ota.toml noise --corner $(CORNER) > build/noise_layout/$(CORNER).signoff.txt \
+	    || { cat build/noise_layout/$(CORNER).signoff.txt; exit 1; }
+	tclsh benches/noise_layout.tcl build/signoff/ota.sim.noise $(CORNER) build/noise_layout/$(CORNER) \
+	    > build/noise_layout/$(CORNER).txt.new
+	mv build/noise_layout/$(CORNER).txt.new build/noise_layout/$(CORNER).txt
+	cat build/noise_layout/$(CORNER).txt

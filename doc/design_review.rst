@@ -36,7 +36,7 @@ The design review of the plan found nine faults before the first block was drawn
      - A CTIA reset that leaves both outputs at VCM allows only half of the 2 V swing.
      - medium
      - The output stacks are budgeted for 0.6 V of saturation voltage, and the swing bench presets the outputs to opposite ends.
-     - The ``swing`` bench presets the outputs through the reset circuit of S3 and reads 3.04 V at tt and 2.68 V at ss on the schematic. The hand headroom at 1.62 V in doc/fdota_sizing.md finds 0.66 V of saturation voltage, above the budget, and a linear range of 0.45 to 1.25 V. The comparison of the bench's output limits with the hand limits belongs to the first release, ``bidgm:review:R5``.
+     - The ``swing`` bench presets the outputs through the reset circuit of S3 and reads 3.03 V at tt and 2.67 to 2.71 V at the 1.62 V corners on the tool-drawn cell (``signoff run``). By hand the four saturation voltages of the tool-sized cell add up to 0.53 V at worst (``make opinfo`` at ss and at the 1.62 V crossings), inside the budget, where the hand cell had 0.66 V. The cascode bias keeps each output in saturation only from 0.46 to 1.12 V at ss, however (fdota hand sizing, swing and noise of the tool-sized cell). ``make swing-ends`` reruns the bench at the eight 1.62 V corners. The gain stays above 60 dB until the higher output reaches the hand top limit (within 33 mV), which leaves 0.88 to 0.93 V of differential swing at 125 C and 1.50 to 1.55 V at -40 C. The bench's lowest and highest outputs, 4 mV and 1.59 V, are the rails after the loop has opened. ``bidgm:review:R5`` holds the short linear swing at 1.62 V open. tests/swing_ends.test holds the range reading to edges in both orders, a gain just above and just below 60 dB, and missing or garbled runs.
    * - R6
      - The transposed-axes fault makes sizing stop with an out-of-table error instead of a prediction miss.
      - high
@@ -96,4 +96,4 @@ The design review of the plan found nine faults before the first block was drawn
      - The hand noise estimate left 40% of the output noise power unexplained.
      - low
      - The split bench divides the output noise at tt by device group, and the hand calculation uses the kit's gamma, the current division at the folding nodes and the nfet flicker exponent.
-     - ``make noise-split`` (schematic, tt): 5367 uV^2 simulated against 5359 uV^2 by hand on the hand cell. benches/noise_split.tcl now fills the groups from the cell netlist, so the split runs on the tool-sized cell (5282 uV^2, equal to the noise bench); its hand estimate belongs to the first release. tests/noise_split.test holds every device in a group and the split total equal to the noise bench.
+     - ``make noise-split`` (schematic, tt): 5367 uV^2 simulated against 5359 uV^2 by hand on the hand cell. On the tool-sized cell the split reads 5282 uV^2 (72.68 uV, equal to the noise bench) against 5213 uV^2 (72.20 uV) by hand, which leaves out the cascodes' 48 uV^2 (fdota hand sizing, swing and noise of the tool-sized cell). The extracted layout reads 5451 uV^2 (73.83 uV). ``make noise-layout CORNER=tt`` splits it by gate net and wiring net: the wiring resistance adds 245 uV^2, 150 of it on the input routes, and the transistors lose 76 uV^2. tests/noise_split.test holds every device in a group and the split total equal to the noise bench. tests/noise_layout.test holds the layout split to a divider of known noise, to groups just inside and just past 0.1% of the total, and to missing or garbled decks, netlists and raw files.

@@ -81,4 +81,29 @@ test opinfo-missing {opinfo names a missing netlist in a one-line error} -body {
     list $code [lindex [split $output \n] 0]
 } -match glob -result {2 {opinfo: cannot read */tests/cases/cmsplit/missing.spice}}
 
+test opinfo-corner {opinfo names an unknown corner in a one-line error} -body {
+    lassign [make_run opinfo CORNER=nokit CELLS=$schematic] code output
+    list $code [lindex [split $output \n] 0]
+} -result {2 {opinfo: unknown corner 'nokit'}}
+
+# The crossings at 1.62 V take the process, supply and temperature of signoff/ota.toml.
+test opinfo-crossings {each crossing at 1.62 V sets its process, supply and temperature} -body {
+    set found {}
+    foreach corner {ss_cold ff_hot_low sf_low_cold sf_low_hot fs_low_cold fs_low_hot} {
+        set plan [exec make -n -C $root opinfo CORNER=$corner CELLS=$schematic]
+        regexp {set -- (\S+ \S+ \S+);} $plan -> process
+        lappend found $corner $process
+    }
+    set found
+} -result {ss_cold {ss 1.62 -40} ff_hot_low {ff 1.62 125} sf_low_cold {sf 1.62 -40} sf_low_hot {sf 1.62 125} fs_low_cold {fs 1.62 -40} fs_low_hot {fs 1.62 125}}
+
+test opinfo-crossing-run {opinfo at a crossing prints the device table of its own deck} -body {
+    lassign [make_run opinfo CORNER=ss_cold CELLS=$schematic] code output
+    set handle [open [file join $root build opinfo ss_cold run.sp]]
+    set deck [read $handle]
+    close $handle
+    list $code [regexp -line {^device id_ua } $output] [regexp -line {^xm9_1 } $output] \
+        [regexp -line {^\.lib \S+ ss$} $deck] [regexp -line {^\.param vdd=1\.62$} $deck] [regexp -line {^\.temp -40$} $deck]
+} -result {0 1 1 1 1 1}
+
 cleanupTests

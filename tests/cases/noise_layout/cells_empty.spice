@@ -1,0 +1,3 @@
+* no devices
+.subckt fdota OUTP VSS
+.ends

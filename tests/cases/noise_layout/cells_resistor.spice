@@ -1,0 +1,4 @@
+* a resistor without its value
+.subckt fdota OUTP VSS
+Rw0 OUTP
+.ends

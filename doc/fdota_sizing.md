@@ -320,3 +320,88 @@ The bench figures are from the hotgain rerun on the schematic. For C in ss and s
 ### Method checks
 
 `bin/bidgm crosscheck -ac A -loop A -hot build/hotgain_sch/gain.txt -hand spec/fdota_tool_hand.txt`, with A the output of the tt run above, passes all seven checks on the schematic. cm_ugf_hand reads 7.76 against 7.7 MHz (0.8% apart), hot_gain_ss 71.91 against 71.9 dB and hot_gain_low_rc 71.10 against 71.1 dB. The listed miss bidgm:miss:crosscheck/cm_ugf_hand in signoff/pending belongs to the hand cell's layout. With `-pending signoff/pending` the check reports that listed miss as passing and fails, so the row must leave the pending list when `make check` moves to the tool-sized cell.
+
+## Swing and noise of the tool-sized cell
+
+The device figures in this section come from `make opinfo CORNER=C CELLS=build/xschem/fdota_core.spice` in the kit's hsa mode, as in the sections above. The opinfo target also takes the six crossings at 1.62 V of signoff/ota.toml by their names (ss_cold, ff_hot_low, sf_low_cold, sf_low_hot, fs_low_cold and fs_low_hot), with their process, supply and temperature. It keeps the passives nominal, which set none of these operating points. ss_low_rc differs from ss only in its passives and shares its device figures.
+
+### Output limits at 1.62 V
+
+An output stays in saturation from the drain of its sink plus the VDSAT of the NMOS cascode (bottom limit) up to the folding node less the VDSAT of the PMOS cascode (top limit). The sink's drain sits at VBNC less the VGS of XM7, and the folding node at VDD less the VSD of the PMOS source, so the cascode bias sets both limits. With the sources and sinks held at exactly their VDSAT, the limits would be VDSAT9 + VDSAT7 and VDD - VDSAT3F - VDSAT5.
+
+The table gives one finger of each device in volts. The last column is the differential output at which the first output reaches its limit while both swing about VCM = 0.9 V.
+
+| corner | VDSAT XM3F | VDSAT XM5 | VDSAT XM7 | VDSAT XM9 | sum | VSD XM3F | VDS XM9 | bottom | top | vd at the first limit |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss | 0.147 | 0.119 | 0.145 | 0.123 | 0.534 | 0.384 | 0.312 | 0.457 | 1.117 | 0.43 |
+| ss_cold | 0.106 | 0.086 | 0.090 | 0.075 | 0.356 | 0.264 | 0.222 | 0.312 | 1.270 | 0.74 |
+| ff_hot_low | 0.145 | 0.116 | 0.143 | 0.122 | 0.526 | 0.376 | 0.286 | 0.429 | 1.128 | 0.46 |
+| sf_low_cold | 0.105 | 0.085 | 0.089 | 0.075 | 0.354 | 0.257 | 0.204 | 0.293 | 1.278 | 0.76 |
+| sf_low_hot | 0.146 | 0.118 | 0.144 | 0.123 | 0.530 | 0.379 | 0.292 | 0.435 | 1.124 | 0.45 |
+| fs_low_cold | 0.105 | 0.085 | 0.089 | 0.075 | 0.354 | 0.265 | 0.219 | 0.308 | 1.270 | 0.74 |
+| fs_low_hot | 0.146 | 0.117 | 0.144 | 0.122 | 0.530 | 0.381 | 0.305 | 0.449 | 1.122 | 0.44 |
+
+The four saturation voltages add up to 0.534 V at worst (ss) and to 0.354 V at -40 C, so the 0.6 V budget of the output stacks holds at every 1.62 V corner. The bias does not use that budget, however. At ss the sources sit 0.24 V and the sinks 0.19 V above their VDSAT, and each output is in saturation over 0.66 V (0.46 to 1.12 V), where the saturation voltages alone would leave 1.09 V (0.27 to 1.36 V). The stacks take 0.92 to 0.96 V of the supply at 125 C and 0.64 to 0.66 V at -40 C. VCM lies 0.11 V above the middle of the range at ss, so the top limit is reached first, at a differential output of 2 (1.117 - 0.9) = 0.43 V.
+
+The swing bench presets the outputs through the reset of S3. In reset each input is joined to its output, and the output plates of the feedback capacitors are held at VDD - 0.2 V on the OUTP side and 0.2 V on the OUTN side. When the plates are switched to the outputs, OUTP is driven towards the top and OUTN towards the bottom, and the balanced input current then ramps OUTP down and OUTN up at about 0.5 V/us each until both stop. vd_max is therefore read during the preset with OUTP high and OUTN low, and vd_min at the end of the run with OUTP low and OUTN high. The single-ended ends follow as vd_max = OUTP high - OUTN low and vd_min = OUTP low - OUTN high. The differential figures alone do not give them, because the output common mode is not at VCM at either instant.
+
+`make swing-ends` runs `signoff sim signoff/ota.toml swing --corner C` on the extracted layout at each 1.62 V corner, then reruns that deck with the four waveforms kept (benches/swing_ends.tcl). It prints the outputs at the two instants. It also reads the ramp's gain, vd over the input difference across chords of 20 mV of vd, and finds the two ends of the range over which that gain stays above the 60 dB of the dc_gain row. Its vd figures equal those of the sign-off run.
+
+| corner | vd_max (V) | OUTP, OUTN at vd_max | vd_min (V) | OUTP, OUTN at vd_min | gain at vd = 0 (dB) | vd above 60 dB (V) | higher output at those ends, OUTP and OUTN | hand top |
+|---|---|---|---|---|---|---|---|---|
+| ss | 1.097 | 1.394, 0.297 | -1.587 | 0.004, 1.592 | 72.5 | -0.471 to 0.411 | 1.098, 1.135 | 1.117 |
+| ss_low_rc | 1.084 | 1.378, 0.294 | -1.587 | 0.004, 1.592 | 71.6 | -0.488 to 0.390 | 1.088, 1.145 | 1.117 |
+| ss_cold | 1.112 | 1.414, 0.302 | -1.593 | 0.004, 1.597 | 76.7 | -0.763 to 0.741 | 1.259, 1.281 | 1.270 |
+| ff_hot_low | 1.085 | 1.377, 0.292 | -1.588 | 0.004, 1.592 | 71.9 | -0.517 to 0.412 | 1.095, 1.156 | 1.128 |
+| sf_low_cold | 1.109 | 1.394, 0.285 | -1.593 | 0.004, 1.597 | 78.6 | -0.789 to 0.756 | 1.261, 1.290 | 1.278 |
+| sf_low_hot | 1.094 | 1.378, 0.285 | -1.588 | 0.004, 1.592 | 73.1 | -0.497 to 0.420 | 1.099, 1.145 | 1.124 |
+| fs_low_cold | 1.108 | 1.400, 0.292 | -1.593 | 0.004, 1.598 | 79.0 | -0.766 to 0.734 | 1.255, 1.284 | 1.270 |
+| fs_low_hot | 1.092 | 1.381, 0.290 | -1.588 | 0.004, 1.592 | 73.2 | -0.486 to 0.407 | 1.096, 1.143 | 1.122 |
+
+- The bench's lowest output is 4 mV and its highest 1.59 to 1.60 V at every corner, both at vd_min. By then the input current has carried the inputs to -0.31 and 1.55 V (ss, in the waveform that `make swing-ends` keeps in build/swing_ends/ss/swing_ends.txt), so the loop is open and the outputs sit at the rails. These ends lie 0.29 to 0.45 V below the hand bottom limits and 0.32 to 0.48 V above the hand top limits.
+- At vd_max OUTP is at 1.38 to 1.41 V and OUTN at 0.28 to 0.30 V while the preset is still settling. Both lie outside the hand limits too, and on the ramp that follows the gain first reaches 60 dB at vd = 0.39 to 0.76 V.
+- On the ramp the gain stays above 60 dB until the higher output reaches the hand top limit. The two readings (OUTP at the start of the ramp, OUTN at its end) straddle the hand value by up to 33 mV, and their mean lies within 3 mV of it at every corner. The lower output is then at 0.50 to 0.70 V, above the hand bottom limit, so the bench does not reach the bottom limit while the OTA holds its gain.
+
+The budget of 0.6 V of saturation voltage holds, but the ctia_swing row meets its 2 V only by counting the outputs at the rails, as the headroom section noted for the hand cell. At 1.62 V the OTA keeps 60 dB over 0.88 to 0.93 V of differential swing at 125 C and 1.50 to 1.55 V at -40 C. Two things set this. The cascode bias holds the sources and sinks about 0.43 V above their VDSAT together, and VCM lies above the middle of the linear range. Held 50 mV above their VDSAT, the sources and sinks would give 0.32 to 1.30 V at ss and 1.62 V peak to peak of differential swing about VCM = 0.9 V. The sizing and the bias network are not changed here.
+
+### Output noise at tt
+
+The noise bench reads 72.68 uV at tt on the schematic (`signoff sim signoff/ota.toml noise --corner tt --schematic`) and 73.83 uV on the extracted layout, in the sign-off run and in `make noise-layout CORNER=tt`. We worked the hand estimate as in the output noise section of the hand cell, with the device figures of `make opinfo CORNER=tt CELLS=build/xschem/fdota_core.spice`.
+
+- Each output carries 4.00 pF of load, 1.12 pF of CM capacitors, 0.21 pF of sense capacitor, 0.18 pF of input gates (8 fingers of 22.7 fF, which the output drives in the bench's unity-gain feedback) and about 15 fF of drains and resistor end, 5.53 pF in all. This gives 2kT/C = 1499 uV^2 at 27 C.
+- The PMOS cascode takes gm5 + gmbs5 + gds5 = 283.8 uS (three fingers) against 14.9 uS of output conductance of the pair and the sources on the folding node, so k = 0.950. With gm1 = 1202 uS the closed-loop pole is k gm1 / (2 pi C) = 32.9 MHz and the noise bandwidth 51.6 MHz.
+- Gamma from the model cards is 1.54 for the pair, 0.93 for both PMOS sources and 2.09 for the sinks.
+- The split bench gives flicker densities at 1 kHz of 193.2 nV/sqrt(Hz) for the pair, 33.1 for the fixed sources and 35.4 for the sinks. With fp = 32.9 MHz the nfet integral is 94.5 and the pfet integral ln(fp / 1 Hz) = 17.3. The controlled sources take the fixed sources' flicker times 2 gm3C^2 / (13 gm3F^2) = 0.142.
+
+The simulated figures come from `make noise-split CORNER=tt` on the schematic.
+
+| group | instances | simulated (uV^2) | of it flicker | hand (uV^2) | of it flicker | hand against simulated |
+|---|---|---|---|---|---|---|
+| input pair | XM1, XM2 | 3407.6 | 1182.9 | 3362.6 | 1167.2 | -1.3% |
+| fixed PMOS sources | XM3F, XM4F | 933.1 | 19.1 | 952.6 | 19.0 | +2.1% |
+| controlled PMOS sources | XM3C, XM4C | 137.2 | 2.7 | 140.0 | 2.7 | +2.0% |
+| sinks | XM9, XM10 | 755.5 | 39.8 | 758.2 | 39.1 | +0.4% |
+| PMOS cascodes | XM5, XM6 | 18.8 | 0.04 | left out | | |
+| NMOS cascodes | XM7, XM8 | 29.5 | 0.5 | left out | | |
+| tail, bias network, CMFB amplifier | | below 1e-18 | | 0 | | |
+| sense resistors | XRSP, XRSN | 0.0002 | | 0.09 | | |
+| total | | 5281.7 (72.68 uV) | 1245.0 | 5213.5 (72.20 uV) | 1228.0 | -1.3% |
+
+The hand total is 68 uV^2 (1.3%, 0.47 uV) below the schematic. The cascodes, which the hand figures leave out, hold 48 uV^2 of that, and the remaining groups agree within 2.1%. The pair comes out 1.3% low and the sources 2% high by hand, which we have not traced further. The sense resistor row holds the resistor heads in the simulation and the two 15 Mohm bodies, 2kT / (R k gm1 C), by hand. The first estimate of the hand cell's section, 2kT (1 + nf) / C with nf = (gm3F + gm3C + gm9) / gm1 = 1.03, gives 55.1 uV and leaves out 43% of the power.
+
+Against the extracted layout the hand total is 237 uV^2 (4.4%, 1.63 uV) low. `make noise-layout CORNER=tt` runs `signoff sim signoff/ota.toml noise --corner tt`, reruns that deck with ngspice's noise summary, and adds up the integrated contribution of every device of the extracted netlist (benches/noise_layout.tcl). It groups the transistors by type and gate net and the wiring resistors by net, and its groups add up to the bench total. A gate-net group also holds the bias devices on that net, whose noise cancels in the differential output.
+
+| group | schematic (uV^2) | extracted layout (uV^2) |
+|---|---|---|
+| input pair (gates on INP, INN) | 3407.6 | 3332.4 |
+| fixed sources (gates on VBP) | 933.1 | 896.1 |
+| controlled sources (gates on CMC) | 137.2 | 137.1 |
+| sinks (gates on IBIAS) | 755.5 | 765.0 |
+| cascodes (gates on VBPC, VBNC) | 48.3 | 75.3 |
+| wiring of INP and INN | | 149.8 |
+| wiring of OUTP and OUTN | | 53.8 |
+| wiring of VBP | | 21.4 |
+| other wiring | | 19.8 |
+| total | 5281.7 | 5450.8 |
+
+The layout adds 169 uV^2, and the wiring resistance is its cause. Its thermal noise adds 245 uV^2, of which 150 uV^2 lies on the input routes, where it sits in series with the gates like the pair's own noise. Over the 51.6 MHz noise bandwidth this equals about 90 ohm in series with each input. The transistors' noise falls by 76 uV^2 (1.4%), most of it the pair's, about as much as the 94 fF of wiring on each output (hand values of the tool-sized cell, common-mode loop) narrows the noise bandwidth. The cascodes gain 27 uV^2. Their noise reaches the outputs through the capacitance of the folding nodes, which the wiring raises. The hand estimate counts none of the wiring, so it follows the schematic, and the layout's extra 1.2 uV is the resistance of the input and output routes.
