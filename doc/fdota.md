@@ -68,6 +68,12 @@ The plot is the ac bench at tt: the inputs are driven through 1 F and the DC bia
 
 The histogram holds the 40 offset samples of the offset bench at tt (unity-gain feedback, the kit's mismatch models). The mean is -0.06 mV and sigma 1.10 mV, so the mean -/+ 3 sigma lies within -3.35 and 3.23 mV.
 
+## Swing and noise
+
+The ctia_swing row reads 2.67 V or more at every corner, but it counts the outputs up to the rails after the loop has opened. By hand, the four saturation voltages of the output stacks add up to 0.53 V at worst (ss), inside the 0.6 V budget. The cascode bias holds the PMOS sources 0.24 V and the NMOS sinks 0.19 V above saturation, however, so each output stays in saturation only from 0.46 to 1.12 V at ss. A rerun of the swing bench that follows the gain along the ramp (`make swing-ends`) finds more than 60 dB over only 0.88 to 0.93 V of differential swing at 125 C and 1.50 to 1.55 V at -40 C, at the eight 1.62 V corners. This linear range is short of the 2 V that the CTIA needs and stays open in signoff/pending (bidgm:review:R5). The derivation is in doc/fdota_sizing.md, swing and noise of the tool-sized cell.
+
+The integrated output noise at tt is 73.83 uV on the extracted layout, 72.68 uV on the schematic and 72.20 uV by hand from the input pair, the sources and the sinks with their flicker noise (5214 uV^2 by hand against 5282 uV^2 in `make noise-split`). The cascodes, which the hand method leaves out, account for most of the schematic's excess, and the wiring resistance of the extracted layout (about 90 ohm in series with each input) for the rest (`make noise-layout CORNER=tt`).
+
 ## Mismatch at the corners
 
 The sign-off run draws the offset and output-CM samples at every corner and the CMRR and PSRR samples at tt. `bin/bidgm bench all -corners {tt ss ff} -mc 40 -seed 7` draws 40 other samples (seed 7) at tt, ss and ff for every bench that a mismatch row uses.
@@ -207,6 +213,8 @@ The model holds at tt and at the nominal 5 uA reference only. It has no noise, o
 |---|---|
 | specification, typical performance, crossings | `signoff run signoff/ota.toml` on the tool-drawn layout (build/signoff/ota/spec/table.md and values.csv) |
 | Bode plot and offset histogram | `make datasheet-figures` (doc/figures.tcl) on the spec folder of that run |
+| swing limits at 1.62 V | `make opinfo` at ss and the 1.62 V crossings, `make swing-ends` |
+| noise breakdown | `make noise-split CORNER=tt`, `make noise-layout CORNER=tt` |
 | mismatch at tt, ss and ff with seed 7 | `bin/bidgm bench all -corners {tt ss ff} -mc 40 -seed 7 -jobs 3` (1655 s wall, 4240 s CPU) |
 | gain at 125 C | `make hotgain` |
 | layout picture | `make layout-picture` |
