@@ -18,7 +18,7 @@ make va         # models/fdota.va from the tt figures of the last sign-off run, 
 make va-check   # the model in the sign-off bench set-ups at tt against that run's figures
 ```
 
-The note "fdota Verilog-A model" in doc/ describes the model and its comparison with the extracted layout. CI runs `make va-check` after the sign-off run, whose figures it reads.
+The datasheet (doc/fdota.md, section "Verilog-A model") describes the model and its comparison with the extracted layout. CI runs `make va-check` after the sign-off run, whose figures it reads.
 
 ## The tool
 
@@ -108,5 +108,5 @@ The op and offset benches run as command benches through benches/dcop.tcl. On th
 | `models/` | the Verilog-A model of `fdota`, its generator and its check |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `spec/` | hand values that the method checks compare with |
-| `doc/` | sizing note, design-review table and the Verilog-A model's note |
+| `doc/` | datasheet of `fdota` with its figures and their script, sizing note and design-review table |
 | `tests/` | tcltest suites and their cases |
