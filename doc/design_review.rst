@@ -56,7 +56,7 @@ The design review of the plan found nine faults before the first block was drawn
      - gm/ID 15 for the input pair ignores the area floor, and the load budget left out the CM capacitors.
      - medium
      - The hand sizing applies the 40 um2 area floor first (gm/ID 20.7, 16.8 and 23.9 at tt, ss and ff) and counts the CM and sense capacitors in the 5.06 pF load.
-     - ``ac`` and ``loop`` at ss on the extracted netlist with the drawn CM capacitors, in ``signoff run``. ``size fdota`` applies the area floor first and takes gm from the final density (step 3 of build/ota_equations.md). ``make predict`` compares the gm of every device group sized from the tables, the DC gain, the unity-gain frequency and the supply current with ngspice on the sized netlist at every corner: 180 comparisons, all within 15% except the gain at ff (18.4% low as a ratio, a listed ``bidgm:predict`` row).
+     - ``ac`` and ``loop`` at ss on the extracted netlist with the drawn CM capacitors, in ``signoff run``. ``size fdota`` applies the area floor first and takes gm from the final density (step 3 of build/ota_equations.md). ``make predict`` compares the gm of every device group sized from the tables, the DC gain, the unity-gain frequency and the supply current with ngspice on the sized netlist at every corner: 180 comparisons, all within 15%. The gain takes bias points per corner, the cascodes' body effect and the fold fraction (the gain at ff is 8.1% high as a ratio).
    * - S1
      - The CM correction range leaves out mismatch, and no binding row sees the outputs leave VCM.
      - high

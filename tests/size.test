@@ -118,4 +118,101 @@ test kept {a failed run leaves an earlier .par as it was} -body {
     list [lindex [size_in $folder] 0] [expr {[file mtime [file join $folder ota.par]] == $before}]
 } -result {2 1}
 
+# GAIN PREDICTION
+# The sizing state of the clean run, for the procedures of step 7.
+proc sized {} {
+    global root scratch
+    bidgm::lut::tech
+    set bidgm::size::spec [bidgm::size::read_spec [file join $root spec ctia_ota.tcl]]
+    lassign [bidgm::size::read_limits [file join $root signoff ota.limits.toml]] \
+        bidgm::size::corners bidgm::size::rows
+    set bidgm::size::tables [file join $root build lut]
+    set handle [open [file join $scratch clean ota.par]]
+    set bidgm::size::devices [dict get [read $handle] devices]
+    close $handle
+}
+
+# Runs script with the pair's VGS stubbed to 0.7 V plus swing, in alternate signs from pass to pass.
+proc swinging {swing script} {
+    rename bidgm::size::at_density real_at_density
+    set ::pass 0
+    proc bidgm::size::at_density {group corner {points {}}} [string map [list SWING $swing] {
+        incr ::pass
+        dict create vgs [expr {0.7 + SWING * ($::pass % 2 ? 1 : -1)}]
+    }]
+    try {
+        uplevel 1 $script
+    } finally {
+        rename bidgm::size::at_density {}
+        rename real_at_density bidgm::size::at_density
+    }
+}
+
+test points-follow {the cascode's VSD follows the supply and the tail sits one VGS1 below the common mode} -body {
+    sized
+    set ff [bidgm::size::corner_points ff 0.9]
+    set ss [bidgm::size::corner_points ss 0.9]
+    set vgs [dict get [bidgm::size::at_density XM1 ff $ff] vgs]
+    list [format %.3f [expr {[dict get $ff pcascode vds] - [dict get $ss pcascode vds]}]] \
+        [format %.3f [expr {[dict get $ff input vds] + [dict get $ff input vsb]}]] \
+        [expr {abs(0.9 - $vgs - [dict get $ff input vsb]) < 1e-4}] \
+        [lmap value [dict values [dict get $ff ncascode]] {format %.3f $value}] [dict get $ff source]
+} -result {0.360 1.630 1 {0.600 0.300} {vds 0.35 vsb 0}}
+
+test points-settled {a tail that moves 0.9e-4 V in the last pass is taken} -body {
+    sized
+    swinging 0.45e-4 {format %.4f [dict get [bidgm::size::corner_points tt 0.9] input vsb]}
+} -result 0.2000
+
+test points-unsettled {a tail that moves 1.1e-4 V in the last pass is an error} -body {
+    sized
+    swinging 0.55e-4 {catch {bidgm::size::corner_points tt 0.9} message}
+    set message
+} -result {the tail voltage at tt still moves by 0.00011 V after six passes}
+
+test points-outside {a common mode that puts the tail below the table is an error} -body {
+    sized
+    list [catch {bidgm::size::corner_points tt 0.4} message] $message
+} -result {1 {VSB -0.* V is outside the table (0 to 0.6 V)}} -match glob
+
+test body {the cascodes' gmbs lies between 0.1 and 0.35 of their gm at every corner} -body {
+    sized
+    set outside {}
+    foreach corner {tt ss ff sf fs} {
+        set points [bidgm::size::corner_points $corner 0.9]
+        foreach group {XM5 XM7} {
+            set ratio [expr {[bidgm::size::body $group $corner $points]
+                / [dict get [bidgm::size::at_density $group $corner $points] gm]}]
+            if {$ratio < 0.1 || $ratio > 0.35} {
+                lappend outside $corner/$group
+            }
+        }
+    }
+    set outside
+} -result {}
+
+test body-single {a table with one VSB gives no body effect and is an error} -body {
+    sized
+    set points [bidgm::size::corner_points tt 0.9]
+    rename bidgm::lut::table real_table
+    proc bidgm::lut::table {directory name corner length} {
+        list [dict create vsb {0}] $length
+    }
+    try {
+        list [catch {bidgm::size::body XM5 tt $points} message] $message
+    } finally {
+        rename bidgm::lut::table {}
+        rename real_table bidgm::lut::table
+    }
+} -result {1 {the pfet_01v8 table at tt has a single VSB, so the body effect of XM5 cannot be read}}
+
+test output {k lies below one and the PMOS side of Rout sets it, at every corner} -body {
+    sized
+    lmap corner {tt ss ff sf fs} {
+        set stage [bidgm::size::output $corner [bidgm::size::corner_points $corner 0.9]]
+        expr {[dict get $stage k] > 0.9 && [dict get $stage k] < 1
+            && [dict get $stage up] < [dict get $stage down] && [dict get $stage rout] < [dict get $stage up]}
+    }
+} -result {1 1 1 1 1}
+
 cleanupTests

@@ -107,20 +107,29 @@ proc bidgm::size::f {value {digits 3}} {
 # LOOKUPS
 proc bidgm::size::read_lut {device corner role figure args} {
     variable spec
+    return [read_at $device $corner [dict get $spec points $role] $figure {*}$args]
+}
+
+proc bidgm::size::read_at {device corner point figure args} {
     variable tables
-    set point [dict get $spec points $role]
     return [bidgm::lut::lookup $device $corner -dir $tables {*}$args \
         -vds [dict get $point vds] -vsb [dict get $point vsb] $figure]
 }
 
-# gm/ID, gm/gds and VGS of a group at its current density.
-proc bidgm::size::at_density {group corner} {
+# gm/ID, gm/gds and VGS of a group at its current density, at the spec's bias points or at
+# points given by role.
+proc bidgm::size::at_density {group corner {points {}}} {
     variable devices
+    variable spec
+    if {$points eq ""} {
+        set points [dict get $spec points]
+    }
     set device [dict get $devices $group]
+    set point [dict get $points [dict get $device role]]
     set density [expr {[dict get $device id] / ([dict get $device w] * [dict get $device fingers])}]
     set result {}
     foreach figure {gmid gmgds vgs} {
-        dict set result $figure [read_lut [dict get $device type] $corner [dict get $device role] $figure \
+        dict set result $figure [read_at [dict get $device type] $corner $point $figure \
             -L [dict get $device l] -idw $density]
     }
     dict set result gm [expr {[dict get $result gmid] * [dict get $device id]}]
@@ -173,6 +182,76 @@ proc bidgm::size::rout {corner} {
     set up [expr {[dict get $m5 gmgds] / ([dict get $m1 gds] + [dict get $m3f gds] + [dict get $m3c gds])}]
     set down [expr {[dict get $m7 gmgds] / [dict get $m9 gds]}]
     return [list [expr {$up * $down / ($up + $down)}] $up $down]
+}
+
+# Bias points of the gain prediction at a corner. The folding nodes sit one source VSD below
+# the supply and both the inputs and outputs at the common mode, so the pair's drain and the
+# PMOS cascodes follow the supply. The source VSD and the sink VDS are set by the bias diodes,
+# which are outside the tables, and keep the spec's values. The tail is found by a few passes
+# over the pair's VGS, because that VGS depends on the tail through the body.
+proc bidgm::size::corner_points {corner common} {
+    variable spec
+    variable corners
+    set points [dict get $spec points]
+    set source [dict get $points source vds]
+    set sink [dict get $points sink vds]
+    set fold [expr {[dict get $corners $corner vdd] - $source}]
+    set tail [dict get $points input vsb]
+    for {set pass 0} {$pass < 6} {incr pass} {
+        dict set points input [dict create vds [expr {$fold - $tail}] vsb $tail]
+        set next [expr {$common - [dict get [at_density XM1 $corner $points] vgs]}]
+        set moved [expr {abs($next - $tail)}]
+        set tail $next
+    }
+    if {$moved > 1e-4} {
+        bidgm::fail [format "the tail voltage at %s still moves by %.2g V after six passes" $corner $moved]
+    }
+    dict set points input [dict create vds [expr {$fold - $tail}] vsb $tail]
+    dict set points pcascode [dict create vds [expr {$fold - $common}] vsb $source]
+    dict set points ncascode [dict create vds [expr {$common - $sink}] vsb $sink]
+    return $points
+}
+
+# gmbs of a group, from ln(id) across the cell of the table's VSB axis that holds the group's
+# point, at the group's VGS. The cells are 0.3 V wide, so this is a chord and not a tangent.
+proc bidgm::size::body {group corner points} {
+    variable devices
+    variable tables
+    set device [dict get $devices $group]
+    set type [dict get $device type]
+    set point [dict get $points [dict get $device role]]
+    lassign [bidgm::lut::table $tables $type $corner [dict get $device l]] table
+    set axis [dict get $table vsb]
+    if {[llength $axis] < 2} {
+        bidgm::fail "the $type table at $corner has a single VSB, so the body effect of $group cannot be read"
+    }
+    set vgs [dict get [at_density $group $corner $points] vgs]
+    set index [lindex [bidgm::lut::locate $axis [dict get $point vsb] VSB] 0]
+    set low [lindex $axis $index]
+    set high [lindex $axis [expr {$index + 1}]]
+    set near [read_at $type $corner [dict create vds [dict get $point vds] vsb $low] id_w \
+        -L [dict get $device l] -vgs $vgs]
+    set far [read_at $type $corner [dict create vds [dict get $point vds] vsb $high] id_w \
+        -L [dict get $device l] -vgs $vgs]
+    return [expr {[dict get $device id] * log($near / $far) / ($high - $low)}]
+}
+
+# Output resistance and fold fraction of step 7 at given bias points, with the body effect of
+# both cascodes and the drain resistance of each cascode in series.
+proc bidgm::size::output {corner points} {
+    foreach group {XM1 XM3F XM3C XM5 XM7 XM9} {
+        set figures [at_density $group $corner $points]
+        set gm($group) [dict get $figures gm]
+        set gds($group) [dict get $figures gds]
+    }
+    set gmbs5 [body XM5 $corner $points]
+    set gmbs7 [body XM7 $corner $points]
+    set fold [expr {$gds(XM1) + $gds(XM3F) + $gds(XM3C)}]
+    set up [expr {1 / $gds(XM5) + (1 + ($gm(XM5) + $gmbs5) / $gds(XM5)) / $fold}]
+    set down [expr {1 / $gds(XM7) + (1 + ($gm(XM7) + $gmbs7) / $gds(XM7)) / $gds(XM9)}]
+    set cascode [expr {$gm(XM5) + $gmbs5 + $gds(XM5)}]
+    return [dict create rout [expr {$up * $down / ($up + $down)}] up $up down $down \
+        k [expr {$cascode / ($cascode + $fold)}] gm1 $gm(XM1) gmbs5 $gmbs5 gmbs7 $gmbs7]
 }
 
 # STEPS
@@ -384,10 +463,28 @@ proc bidgm::size::size {} {
     }
 
     # 7. predictions per corner
+    set vcm 0.9
     set supply [expr {2 * ($input + $branch) + 2 * $reference + $pbias + $cmfb + $reference}]
     note "## 7. Predictions\n"
-    note "Each device's gm is gm/ID at its density times its current, which the mirrors hold at every corner. The gain and the unity-gain frequency follow steps 3 and 5 with the drawn CM capacitors and the sheet resistance of the corner as ngspice has it (no temperature coefficient). The supply current is 2 (ID + Ibranch) + two bias branches + VBP branch + CMFB + reference = [f [expr {$supply * 1e6}] 4] uA at every corner.\n"
-    note "| corner | gm1 (uS) | Rout (Mohm) | Rs (Mohm) | gain (dB) | C (pF) | UGF (MHz) |"
+    note "Each device's gm is gm/ID at its density times its current, which the mirrors hold at every corner. The unity-gain frequency follows step 3 with the drawn CM capacitors. The supply current is 2 (ID + Ibranch) + two bias branches + VBP branch + CMFB + reference = [f [expr {$supply * 1e6}] 4] uA at every corner.\n"
+    note "The gain is k gm1 (Rout || Rs) with the sense resistors at the sheet resistance of the corner as ngspice has it (no temperature coefficient). Unlike step 5, it reads the pair and the cascodes at the bias points of each corner, with the folding nodes [dict get $spec points source vds] V below VDD, the inputs and outputs at $vcm V and the tail one VGS1 below them. The cascodes' body effect (gmbs from the tables' VSB steps) enters Rout and the fold fraction:\n"
+    note "- Rout = \[ro5 + (ro1 || ro3) (1 + (gm5 + gmbs5) ro5)\] || \[ro7 + ro9 (1 + (gm7 + gmbs7) ro7)\]"
+    note "- k = (gm5 + gmbs5 + gds5) / (gm5 + gmbs5 + gds5 + gds1 + gds3)\n"
+    note "| corner | VDS1 | VSB1 | VSD5 | VBS5 | VDS7 | VSB7 | gm1 (uS) | gmbs5 (uS) | gmbs7 (uS) | k |"
+    note "|---|---|---|---|---|---|---|---|---|---|---|"
+    set stages {}
+    foreach corner $names {
+        set points [corner_points $corner $vcm]
+        set stage [output $corner $points]
+        dict set stages $corner $stage
+        set row "| $corner |"
+        foreach role {input pcascode ncascode} {
+            append row " [format %.3f [dict get $points $role vds]] | [format %.3f [dict get $points $role vsb]] |"
+        }
+        note "$row [f [expr {[dict get $stage gm1] * 1e6}] 4] | [f [expr {[dict get $stage gmbs5] * 1e6}]] | [f [expr {[dict get $stage gmbs7] * 1e6}]] | [format %.3f [dict get $stage k]] |"
+    }
+    note ""
+    note "| corner | Rout (Mohm) | Rs (Mohm) | gain (dB) | gm1, spec point (uS) | C (pF) | UGF (MHz) |"
     note "|---|---|---|---|---|---|---|"
     set predictions {}
     foreach corner $names {
@@ -398,20 +495,20 @@ proc bidgm::size::size {} {
             }
         }
         set gm1 [dict get $gms XM1]
-        set resistance [lindex [rout $corner] 0]
+        set stage [dict get $stages $corner]
+        set resistance [dict get $stage rout]
         set rs [expr {$segments * $segment * [sheet_factor $corner]}]
         set parallel [expr {$resistance * $rs / ($resistance + $rs)}]
-        set gaindb [expr {20 * log10($gm1 * $parallel)}]
+        set gaindb [expr {20 * log10([dict get $stage k] * [dict get $stage gm1] * $parallel)}]
         set capacitance [load $corner $cm]
         set ugf [expr {$fold * $gm1 / (2 * acos(-1) * $capacitance)}]
         dict set predictions $corner [dict create gm $gms gain_db [format %.4g $gaindb] \
             ugf_mhz [format %.4g [expr {$ugf / 1e6}]] idd_ua [format %.4g [expr {$supply * 1e6}]]]
-        note "| $corner | [f [expr {$gm1 * 1e6}] 4] | [f [expr {$resistance / 1e6}]] | [f [expr {$rs / 1e6}]] | [f $gaindb 4] | [f [expr {$capacitance * 1e12}]] | [f [expr {$ugf / 1e6}]] |"
+        note "| $corner | [f [expr {$resistance / 1e6}]] | [f [expr {$rs / 1e6}]] | [f $gaindb 4] | [f [expr {$gm1 * 1e6}] 4] | [f [expr {$capacitance * 1e12}]] | [f [expr {$ugf / 1e6}]] |"
     }
     note ""
 
     set nodes {}
-    set vcm 0.9
     set vgs1 [dict get [at_density XM1 tt] vgs]
     dict set nodes TAIL [format %.3f [expr {$vcm - $vgs1}]]
     dict set nodes VBP [format %.3f [expr {[dict get $corners tt vdd] - [dict get [at_density XM3F tt] vgs]}]]

@@ -160,13 +160,57 @@ Three choices differ from the hand sizing. A 10 um finger of the CMFB pair canno
 
 | corner | gm1 predicted / ngspice (uS) | gain (dB) | UGF (MHz) | supply (uA) |
 |---|---|---|---|---|
-| tt | 1219 / 1202 | 74.94 / 76.22 | 32.5 / 33.8 | 185 / 183.2 |
-| ss | 991 / 976 | 73.13 / 72.60 | 25.7 / 26.5 | 185 / 182.6 |
-| ff | 1409 / 1390 | 75.53 / 77.30 | 38.6 / 40.4 | 185 / 183.8 |
-| sf | 1219 / 1209 | 74.94 / 76.22 | 32.5 / 34.0 | 185 / 183.8 |
-| fs | 1219 / 1194 | 74.94 / 76.21 | 32.5 / 33.6 | 185 / 182.5 |
+| tt | 1219 / 1202 | 76.36 / 76.22 | 32.5 / 33.8 | 185 / 183.2 |
+| ss | 991 / 976 | 72.77 / 72.60 | 25.7 / 26.5 | 185 / 182.6 |
+| ff | 1409 / 1390 | 77.97 / 77.30 | 38.6 / 40.4 | 185 / 183.8 |
+| sf | 1219 / 1209 | 76.37 / 76.22 | 32.5 / 34.0 | 185 / 183.8 |
+| fs | 1219 / 1194 | 76.36 / 76.21 | 32.5 / 33.6 | 185 / 182.5 |
 
-Every device gm lies within 8.6% of ngspice. The gain at ff is 18.4% low as a ratio and stands as the listed row bidgm:predict:ff/gain_db. The model reads gm/gds at the fixed drain and bulk voltages of the spec's bias points, which the sized schematic does not hold at every corner; the ff difference has not been broken down by device yet. One attempt let the drain voltage of the input pair and the PMOS cascodes follow the supply of each corner; it brought ff to 10.9% but put ss at 20.4% (`make predict`), so the fixed points stay. The unity-gain frequency is 3 to 4.5% low, about what the 0.15 pF of wiring and junctions in the load budget (2.7% of 5.49 pF) accounts for on a schematic without layout. These figures are from the schematic without layout; the hand cell measured 71.3 dB, 30.6 MHz and 164 uA at tt on its schematic (`signoff sim ... --schematic`).
+Every device gm lies within 8.6% of ngspice and every gain within 8.1% as a ratio. The unity-gain frequency is 3 to 4.5% low, about what the 0.15 pF of wiring and junctions in the load budget (2.7% of 5.49 pF) accounts for on a schematic without layout. These figures are from the schematic without layout; the hand cell measured 71.3 dB, 30.6 MHz and 164 uA at tt on its schematic (`signoff sim ... --schematic`).
+
+### Gain prediction at ff
+
+Step 7 first predicted the gain as gm1 (Rout || Rs) with Rout from step 5, every gm/gds read at the spec's fixed bias points. This gave 74.94 dB at tt, 73.13 dB at ss and 75.53 dB at ff, against 76.22, 72.60 and 77.30 dB in ngspice. The ff gain was 18.4% low as a ratio and stood as the listed row bidgm:predict:ff/gain_db.
+
+We broke the ff difference down with `make opinfo CORNER=ff CELLS=build/fdota_core.spice`, which reads the operating point of the sized netlist in the kit's hsa mode. The figures below are per device group (one finger times the finger count). The opinfo run keeps the passives nominal, so Rsense is taken at res low (12.75 Mohm) as in the deck of `make predict`. With them, k gm1 (Rout || Rsense) and the Rout terms of the section on the DC gain at 125 C give 77.31 dB against the ac bench's 77.30 dB, so the formula holds and the difference lies in the figures that step 7 fed it.
+
+| device | figure | step 7 at ff | ngspice at ff |
+|---|---|---|---|
+| XM1 (8 fingers) | VDS, VSB | 1.0 V, 0.3 V | 1.500 V, 0.208 V |
+| | gm, gds | 1409 uS, 10.92 uS | 1390 uS, 9.65 uS |
+| XM3F and XM3C (15 fingers) | VSD | 0.35 V | 0.272 V |
+| | gds | 5.79 uS | 8.14 uS |
+| XM5 (3 fingers) | VSD, VBS | 0.5 V, 0 V | 0.805 V, 0.272 V |
+| | gm, gds, gmbs | 277.0 uS, 2.36 uS, not taken | 281.8 uS, 1.76 uS, 60.9 uS |
+| XM7 (1 finger) | VDS, VSB | 0.55 V, 0.3 V | 0.689 V, 0.213 V |
+| | gm, gds, gmbs | 271.9 uS, 1.68 uS, not taken | 269.6 uS, 1.51 uS, 56.5 uS |
+| XM9 (3 fingers) | VDS, gds | 0.3 V, 2.42 uS | 0.213 V, 3.40 uS |
+| output | PMOS side, NMOS side | 7.02 Mohm, 66.9 Mohm | 11.59 Mohm, 64.7 Mohm |
+| | Rout, Rsense | 6.35 Mohm, 12.75 Mohm | 9.83 Mohm, 12.75 Mohm |
+| | k | not taken (1) | 0.951 |
+
+Replacing the step 7 figures by those of ngspice one at a time, in the order of the table below, moves the gain as follows. The steps depend somewhat on the order.
+
+| figure replaced | gain (dB) | against the ac bench | step |
+|---|---|---|---|
+| none (step 7) | 75.53 | -18.4% | |
+| gm1 | 75.41 | -19.5% | -1.4% |
+| fold fraction k | 74.97 | -23.5% | -4.9% |
+| gm5 and gds5 | 76.51 | -8.7% | +19.3% |
+| gmbs5 | 77.36 | +0.8% | +10.3% |
+| ro5 in series with the cascode | 77.58 | +3.3% | +2.5% |
+| gds1 | 77.88 | +6.9% | +3.5% |
+| gds3 | 77.33 | +0.4% | -6.1% |
+| NMOS side | 77.31 | +0.1% | -0.3% |
+
+The 18.4% is therefore the PMOS side of Rout. XM5 sits at 0.81 V instead of 0.5 V, because the folding node follows the 1.98 V supply while the output stays at 0.9 V, and its gds is 26% below the table's at 0.5 V (+19.3%). The body effect of XM5, at a VBS of 0.27 V, adds a fifth to its gm (+10.3%). The pair's gds at 1.5 V (+3.5%) and ro5 in series (+2.5%) add to this. The missing fold fraction (-4.9%) and the sources' gds at 0.27 V instead of 0.35 V (-6.1%) pull the other way. gm1 and the NMOS side matter little.
+
+Two attempts were made at the model. Each changed step 7 only and kept the sizes of steps 1 to 6.
+
+1. The drain voltage of the input pair and the PMOS cascodes followed the supply of each corner. This brought ff to 10.9% but put ss at 20.4% (`make predict`), and was reverted. It left out the body effect and the fold fraction, which the breakdown shows to be worth about +10% and -5% at ff.
+2. Step 7 reads the pair and the cascodes at bias points worked out per corner from the tables, and takes the cascodes' body effect and the fold fraction. The folding nodes sit 0.35 V (the spec's source VSD) below VDD and the inputs and outputs at 0.9 V. The tail is one VGS1 below the inputs, found from the tables in a few passes, because VGS1 depends on the tail through the body. XM5 then sits at VSD = VDD - 1.25 V with VBS = 0.35 V, XM7 at VDS = 0.6 V with VSB = 0.3 V (the spec's sink VDS). gmbs is read from the tables' VSB steps at the device's VGS. Rout and k follow the formulas of the section on the DC gain at 125 C. `make predict` then reads 76.36 / 76.22 dB at tt (+1.63%), 72.77 / 72.60 dB at ss (+1.96%), 77.97 / 77.30 dB at ff (+8.06%), 76.37 / 76.22 dB at sf (+1.73%) and 76.36 / 76.21 dB at fs (+1.71%). The other 175 comparisons did not change. The devices part of build/ota.par is identical to the one before the change (a diff after `make size`). This attempt is kept. The gm rows of the .par and the unity-gain frequency still read the spec's fixed points.
+
+What remains at ff comes from the source VSD and the sink VDS. They are set by the bias diodes XMP2 and XMN3, which are outside the tables, so step 7 keeps the spec's 0.35 V and 0.3 V where ngspice has 0.27 V and 0.21 V. This puts the PMOS side at 12.9 Mohm and the NMOS side at 85.7 Mohm (ngspice 11.6 and 64.7 Mohm). With every gain within 15%, `make predict` reports the listed row bidgm:predict:ff/gain_db as no longer a miss, so the row must leave the pending list. Until it does, `make predict` fails on that row.
 
 ## Layout
 
