@@ -87,7 +87,7 @@ The sign-off run draws the offset and output-CM samples at every corner and the 
 
 The worst CMRR comes from the same sample at all three corners, so it is set by mismatch rather than by the corner. These samples place the output common mode within 30 mV of VCM, while sample 37 of the sign-off run's seeds comes to within 0.2 mV of the 50 mV bar.
 
-The same draw at sf and fs (`bin/bidgm bench all -corners {sf fs} -mc 40 -seed 7 -jobs 8`, 473 s) gives offsets of -2.91 and -2.94 mV and output CM errors of -29.5 and -22.2 mV. At fs the worst CMRR is 66.11 dB and the worst PSRR 62.09 dB. At sf the rej bench reads a CMRR of 27.5 dB in one sample and a PSRR of -40.5 dB in another. The second of these is a false operating point, with CMS at 10.6 MV and both outputs at -0.9 V, because the rej bench finds its operating point by ngspice alone and not through benches/dcop.tcl. The first was not examined. Neither is a figure of the cell, and both stand in signoff/pending as bidgm:bench:rej_dc.
+The same draw at sf and fs (`bin/bidgm bench all -corners {sf fs} -mc 40 -seed 7 -jobs 8`, 473 s) gives offsets of -2.91 and -2.94 mV and output CM errors of -29.5 and -22.2 mV. At fs the worst CMRR is 66.11 dB and the worst PSRR 62.09 dB. At sf the rej bench reads a CMRR of 27.5 dB in one sample and a PSRR of -40.5 dB in another. Both are false operating points, with CMS at 15.1 and 10.6 MV and both outputs at -0.9 V, because the rej bench finds its operating point by ngspice alone and not through benches/dcop.tcl. Neither is a figure of the cell, and both stand in signoff/pending as bidgm:bench:rej_dc.
 
 ## Crossings
 
