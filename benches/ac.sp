@@ -22,6 +22,7 @@ VACN acn 0 dc 0 ac 0.5 180
 
 .control
 set num_threads=1
+op
 ac dec 50 0.1 1G
 let vd = v(outp) - v(outn)
 let vi = v(inp) - v(inn)

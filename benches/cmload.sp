@@ -29,6 +29,7 @@ IN2 0 outn2 dc 0 ac 1
 
 .control
 set num_threads=1
+op
 ac lin 1 15e6 15e6
 let yfb = 2/(v(outp1) + v(outn1))
 let yheld = 2/(v(outp2) + v(outn2))

@@ -22,6 +22,7 @@ ICP 0 cmg dc 0 ac 0
 
 .control
 set num_threads=1
+op
 
 * DM voltage then current injection, antisymmetric halves
 alter VDP acmag=0.5

@@ -15,6 +15,7 @@ CLOAD outp outn {cload}
 
 .control
 set num_threads=1
+op
 noise v(outp,outn) VCM dec 20 1 1G 1
 
 * INTEGRATED, 1 HZ TO 1 GHZ

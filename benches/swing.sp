@@ -33,6 +33,7 @@ IINN inp 0 pwl(0 0 1.1u 0 1.2u 100n)
 
 .control
 set num_threads=1
+op
 tran 20n 9u
 let vd = v(outp) - v(outn)
 meas tran vd_max max vd from=1.05u to=9u

@@ -84,6 +84,7 @@ C {code_shown.sym} 0 800 0 0 {name=cards only_toplevel=false value="* The extrac
 
 .control
 set num_threads=1
+op
 ac dec 50 0.1 1G
 let vd = v(outp) - v(outn)
 let vi = v(inp) - v(inn)
@@ -102,6 +103,6 @@ echo \\"ugf_mhz = $&ugf_mhz\\"
 echo \\"ac_pm_deg = $&pm\\"
 .endc"}
 L 4 -300 -260 1660 -260 {}
-L 4 1660 -260 1660 1360 {}
-L 4 1660 1360 -300 1360 {}
-L 4 -300 1360 -300 -260 {}
+L 4 1660 -260 1660 1380 {}
+L 4 1660 1380 -300 1380 {}
+L 4 -300 1380 -300 -260 {}

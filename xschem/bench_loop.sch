@@ -88,6 +88,7 @@ C {code_shown.sym} 0 800 0 0 {name=cards only_toplevel=false value="* The extrac
 
 .control
 set num_threads=1
+op
 
 * DM voltage then current injection, antisymmetric halves
 alter VDP acmag=0.5
@@ -142,6 +143,6 @@ echo \\"cm_pm_deg = $&cm_pm\\"
 echo \\"cm_ugf_mhz = $&cm_ugf\\"
 .endc"}
 L 4 -300 -260 1660 -260 {}
-L 4 1660 -260 1660 2080 {}
-L 4 1660 2080 -300 2080 {}
-L 4 -300 2080 -300 -260 {}
+L 4 1660 -260 1660 2100 {}
+L 4 1660 2100 -300 2100 {}
+L 4 -300 2100 -300 -260 {}

@@ -62,12 +62,13 @@ C {code_shown.sym} 0 520 0 0 {name=cards only_toplevel=false value="* The extrac
 
 .control
 set num_threads=1
+op
 noise v(outp,outn) VCM dec 20 1 1G
 setplot noise2
 let vn = onoise_total*1e6
 echo \\"vn_out_uv = $&vn\\"
 .endc"}
 L 4 -300 -260 1660 -260 {}
-L 4 1660 -260 1660 840 {}
-L 4 1660 840 -300 840 {}
-L 4 -300 840 -300 -260 {}
+L 4 1660 -260 1660 860 {}
+L 4 1660 860 -300 860 {}
+L 4 -300 860 -300 -260 {}

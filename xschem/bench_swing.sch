@@ -152,6 +152,7 @@ C {code_shown.sym} 0 1080 0 0 {name=cards only_toplevel=false value=".model swit
 
 .control
 set num_threads=1
+op
 tran 20n 9u
 let vd = v(outp) - v(outn)
 meas tran vd_max max vd from=1.05u to=9u
@@ -160,6 +161,6 @@ let pp = vd_max - vd_min
 echo \\"vout_pp_v = $&pp\\"
 .endc"}
 L 4 -300 -260 1660 -260 {}
-L 4 1660 -260 1660 1480 {}
-L 4 1660 1480 -300 1480 {}
-L 4 -300 1480 -300 -260 {}
+L 4 1660 -260 1660 1500 {}
+L 4 1660 1500 -300 1500 {}
+L 4 -300 1500 -300 -260 {}

@@ -2,7 +2,6 @@
 * stub newton=ok gmin=ok source=ok
 VDD vdd 0 dc {vdd} ac 0
 XDUT vdd 0 inp inn outp outn vcm ibias fdota
-.nodeset v(xdut.xcore.cms)=0.9
 .nodeset v(outp)=0.9
 
 .control
@@ -11,10 +10,7 @@ ac lin 1 10k 10k
 set dm = $curplot
 alter VDD acmag=1
 ac lin 1 10k 10k
-echo "vos_mv = $&vos"
+meas ac gain_db find vdb(outp) at=10k
+echo "psrr_db = $&psrr"
 .endc
-
-.subckt fdota VDD VSS INP INN OUTP OUTN VCM IBIAS
-XCORE VDD VSS INP INN OUTP OUTN VCM IBIAS CMC CMC fdota_core
-.ends
 .end

@@ -1,10 +1,10 @@
-* dcop deck with an ac run before its op
-VDD vdd 0 dc {vdd} ac 1
-R1 vdd mid 1k
-R2 mid 0 1k
+* dcop test bench with a bad control section
+VDD vdd 0 {vdd}
+XDUT vdd 0 inp inn outp outn vcm ibias fdota
 
 .control
 ac lin 1 10k 10k
 op
+echo "vos_mv = $&vos"
 .endc
 .end

@@ -8,6 +8,7 @@ XDUT vdd 0 inp inn outp outn vcm ibias fdota
 .control
 op
 echo "vos_mv = $&vos"
+echo "vocm_err_mv = $&vocm"
 .endc
 
 .subckt fdota VDD VSS INP INN OUTP OUTN VCM IBIAS

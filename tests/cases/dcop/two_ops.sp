@@ -1,11 +1,10 @@
-* dcop deck with two ops
+* dcop test bench with a bad control section
 VDD vdd 0 {vdd}
-R1 vdd mid 1k
-R2 mid 0 1k
+XDUT vdd 0 inp inn outp outn vcm ibias fdota
 
 .control
 op
-alter VDD dc=1
 op
+echo "vos_mv = $&vos"
 .endc
 .end
