@@ -82,7 +82,7 @@ proc tiny_table {name curve} {
         }
     }
     set handle [open [file join $folder nfet_01v8_tt.lut] w]
-    puts $handle "bidgm-lut 1\ndevice nfet_01v8\nmodel sky130_fd_pr__nfet_01v8\ncorner tt\nprocess tt"
+    puts $handle "bidgm-lut 2\ndevice nfet_01v8\nmodel sky130_fd_pr__nfet_01v8\ncorner tt\nprocess tt"
     puts $handle "temp 27\nvdd 1.8\nw 10\nl 1\nvgs 0 0.1 0.2 0.3 0.4\nvds 0.05 0.1\nvsb 0"
     puts $handle "columns l vsb vds vgs id gm gds cgg gmid gmgds ft\ndata 10\n[join $rows \n]\nend"
     close $handle
@@ -107,7 +107,8 @@ proc spoilt_table {name device corner edit} {
 # SECOND SIMULATION
 # One operating point per device off every grid line (VGS unlike VDS), a switch point at VSB 0.9 V,
 # a weak-inversion point and a diode-like point of each narrow table, simulated alone at tt and
-# ss against the interpolated tables.
+# ss against the interpolated tables. The gate capacitance is cgg with the overlap, as in the
+# tables, so that these cases see the interpolation alone.
 set points {
     nfet_01v8 {l 1    w 10 vgs 0.7137 vds 0.8625 vsb 0.1537}
     pfet_01v8 {l 2    w 10 vgs 0.8213 vds 0.6375 vsb 0.4312}
@@ -142,7 +143,7 @@ proc operating_points {corner} {
                 "vg_$name g_$name 0 [expr {$sign * $vgs}]" "vd_$name d_$name 0 [expr {$sign * $vds}]" \
                 "vb_$name b_$name 0 [expr {-$sign * $vsb}]"
         }
-        foreach quantity {id gm gds cgg} {
+        foreach quantity {id gm gds cgg cgso cgdo cgbo} {
             lappend probes "@m.x$name.[dict get $info inner]\[$quantity\]"
         }
     }
@@ -158,13 +159,18 @@ proc operating_points {corner} {
     foreach {name point} $points {
         set device [device_of $name]
         set inner [dict get [bidgm::lut::device $device] inner]
-        foreach quantity {id gm gds cgg} {
+        foreach quantity {id gm gds cgg cgso cgdo cgbo} {
             set pattern "@m\\.x$name\\.$inner\\\[$quantity\\\] = (\\S+)"
             if {![regexp -nocase $pattern $log -> value]} {
                 error "no $quantity of $name in the ngspice output"
             }
             dict set values $name $quantity [expr {abs($value)}]
         }
+        set gate 0.0
+        foreach quantity {cgg cgso cgdo cgbo} {
+            set gate [expr {$gate + [dict get $values $name $quantity]}]
+        }
+        dict set values $name cgg $gate
     }
     return $values
 }
@@ -192,11 +198,98 @@ foreach corner {tt ss} {
 }
 
 # HAND CALCULATION
-# ngspice op of one nfet W 10 L 1 at tt, VGS 0.7 V, VDS 0.6 V, VSB 0: gm = 288.792 uS and
-# cgg = 52.3509 fF, so fT = 288.792e-6 / (2 pi 52.3509e-15) = 877.97 MHz.
-test hand-ft {fT in the table is gm / (2 pi cgg) at a grid point} -body {
-    near [lookup nfet_01v8 tt -L 1 -vgs 0.7 -vds 0.6 -vsb 0 ft] 877.97e6 0.01
+# ngspice op of one nfet W 10 L 1 at tt, VGS 0.7 V, VDS 0.6 V, VSB 0: gm = 288.792 uS, cgg =
+# 52.3509 fF, cgso = cgdo = 2.46314 fF and cgbo = 0.0001 fF, so the gate sees 57.2772 fF and
+# fT = 288.792e-6 / (2 pi 57.2772e-15) = 802.46 MHz (877.97 MHz without the overlap).
+test hand-ft {fT in the table is gm / (2 pi cgg) with the overlap at a grid point} -body {
+    near [lookup nfet_01v8 tt -L 1 -vgs 0.7 -vds 0.6 -vsb 0 ft] 802.46e6 0.01
 } -result 1
+
+test hand-cgg {cgg_w in the table holds the overlap at a grid point} -body {
+    near [expr {10 * [lookup nfet_01v8 tt -L 1 -vgs 0.7 -vds 0.6 -vsb 0 cgg_w]}] 57.2772e-15 0.001
+} -result 1
+
+# GATE CAPACITANCE BY AC
+# The table's gate capacitance against the gate current of 1 V AC at 1 MHz on the gate, with the
+# drain, source and body held by sources (bidgm::predict::point_deck), at tt on grid points.
+# The op's cgg alone, which leaves out the overlap, must miss.
+set gate_limit 0.03
+set gate_points {
+    nfet_l05 {device nfet_01v8 l 0.5 vgs 0.8 vds 0.6 vsb 0.15}
+    nfet_l1  {device nfet_01v8 l 1   vgs 0.8 vds 0.6 vsb 0.15}
+    pfet_l05 {device pfet_01v8 l 0.5 vgs 1.0 vds 0.6 vsb 0.15}
+    pfet_l1  {device pfet_01v8 l 1   vgs 1.0 vds 0.6 vsb 0.15}
+}
+
+proc gate_verdict {table measured} {
+    global gate_limit
+    dict get [bidgm::predict::judge $table $measured $gate_limit 0] verdict
+}
+
+proc gate_run {} {
+    global root scratch gate_points gate_printed
+    if {![info exists gate_printed]} {
+        set setting [dict get [bidgm::limits::corners [file join $root signoff ota.limits.toml]] tt]
+        set deck [bidgm::predict::point_deck tt $setting $gate_points]
+        set gate_printed [dict get [bidgm::predict::run [list tt [list [file join $scratch gate] $deck]]] tt]
+    }
+    return $gate_printed
+}
+
+foreach {name point} $gate_points {
+    test gate-$name "cgg of $name in the table within 3% of the AC gate current at tt" -body {
+        set measured [dict get [bidgm::predict::measure [gate_run] $name $point tt/gate] cgg]
+        dict with point {
+            set table [expr {$::tech::width * [lookup $device tt -L $l -vgs $vgs -vds $vds -vsb $vsb cgg_w]}]
+        }
+        judge gate-$name [expr {[gate_verdict $table $measured] eq "PASS"}] \
+            [format "%.4g fF against %.4g fF, %+.2f%%" [expr {1e15 * $table}] [expr {1e15 * $measured}] \
+                [expr {100 * ($table / $measured - 1)}]]
+    } -result ok
+}
+
+test gate-intrinsic {the op's cgg without the overlap misses the AC gate current at both lengths} -body {
+    lmap name [dict keys $gate_points] {
+        set measured [bidgm::predict::measure [gate_run] $name [dict get $gate_points $name] tt/gate]
+        gate_verdict [dict get $measured cgg_op] [dict get $measured cgg]
+    }
+} -result {FAIL FAIL FAIL FAIL}
+
+test gate-limit {3.01% on either side of the AC figure fails, 2.99% passes} -body {
+    list [gate_verdict 1.0301 1] [gate_verdict 1.0299 1] [gate_verdict 0.9699 1] [gate_verdict 0.9701 1]
+} -result {FAIL PASS FAIL PASS}
+
+# The difference is taken relative to the AC figure, so a pair in the two orders differs.
+test gate-order {a pair in both orders, relative to the AC figure} -body {
+    list [gate_verdict 1 1.0305] [gate_verdict 1.0305 1] [gate_verdict 1 0.9705] [gate_verdict 0.9705 1]
+} -result {PASS FAIL FAIL PASS}
+
+test gate-reading {-Im(Ig) / (2 pi f) of a printed gate current} -body {
+    format %.4e [bidgm::predict::gate_capacitance "gate_nfet_l05 = -1.96058E-07\n" nfet_l05 tt/gate]
+} -result 3.1204e-14
+
+test gate-missing {a run that printed no gate current is an error} -body {
+    fails {bidgm::predict::gate_capacitance "ac_vgs_nfet_l05 = 0.799\n" nfet_l05 tt/gate} \
+        "tt/gate: ngspice printed no gate_nfet_l05"
+} -result failed
+
+test gate-garbled {a garbled gate current is an error} -body {
+    list [fails {bidgm::predict::gate_capacitance "gate_nfet_l05 = -1.96O58E-07\n" nfet_l05 tt/gate} \
+            "tt/gate: ngspice printed no gate_nfet_l05"] \
+        [fails {bidgm::predict::gate_capacitance "gate_nfet_l05 = nan\n" nfet_l05 tt/gate} \
+            "tt/gate: ngspice printed no gate_nfet_l05"]
+} -result {failed failed}
+
+test gate-sign {a gate current of the wrong sign is no capacitance} -body {
+    fails {bidgm::predict::gate_capacitance "gate_nfet_l05 = 1.96058E-07\n" nfet_l05 tt/gate} \
+        "tt/gate: the gate current of nfet_l05, 1.96058E-07 A, is no capacitance"
+} -result failed
+
+test gate-missing-gm {a run without the gm of a device is an error} -body {
+    set printed [join [lsearch -all -inline -not -glob [split [gate_run] \n] {@m.xnfet_l05.*gm*}] \n]
+    fails {bidgm::predict::measure $printed nfet_l05 [dict get $gate_points nfet_l05] tt/gate} \
+        "tt/gate: ngspice printed no @m.xnfet_l05.msky130_fd_pr__nfet_01v8?gm?"
+} -result failed
 
 # INVERSE ON THE STRONG-INVERSION SIDE (R8)
 proc peak_vgs {device corner length vds} {
@@ -382,6 +475,46 @@ test bad-garbled-grid {a row off its grid point is an error} -body {
 test bad-header {a table without its axes is an error} -body {
     set folder [spoilt_table no_vds nfet_01v8 tt {lsearch -all -inline -not -glob $lines {vds *}}]
     fails {lookup nfet_01v8 tt -L 1 -vgs 0.7 -vds 0.6 -dir $folder gmid} "*the header has no vds"
+} -result failed
+
+# One pass of a deck with one nfet at L 1 um and VSB 0, as ngspice writes it, every row with the
+# same values of the first probes (id, gm, gds, cgg, cgso, cgdo, cgbo).
+proc pass_folder {name values} {
+    global scratch
+    set folder [file join $scratch $name]
+    file mkdir $folder
+    set probes [bidgm::lut::probes x0_0 [bidgm::lut::device nfet_01v8]]
+    set handle [open [file join $folder main_0.txt] w]
+    puts $handle "v-sweep [join [lrange $probes 0 [llength $values]-1]]"
+    foreach vds [bidgm::lut::axis [dict get $::tech::grid vds]] {
+        foreach vgs [bidgm::lut::axis [dict get $::tech::grid vgs]] {
+            puts $handle "$vgs [join $values]"
+        }
+    }
+    close $handle
+    return [list $folder [dict create lengths 1 probes [list $probes] vsb 0]]
+}
+
+test rows-overlap {a row's cgg is cgg with cgso, cgdo and cgbo, and fT is taken from it} -body {
+    lassign [pass_folder overlap {1e-6 1e-5 1e-7 5e-14 2.4e-15 2.3e-15 1e-19}] folder group
+    set row [lindex [bidgm::lut::rows $folder $group main] 0]
+    list [lindex $row 7] [lindex $row 10]
+} -result {5.470010e-14 2.90959e+07}
+
+test rows-negative-overlap {a negative overlap from ngspice is an error} -body {
+    lassign [pass_folder negative {1e-6 1e-5 1e-7 5e-14 2.4e-15 -1e-18 1e-19}] folder group
+    fails {bidgm::lut::rows $folder $group main} "*main_0.txt: a negative overlap capacitance at row 1"
+} -result failed
+
+test rows-no-overlap {a pass without the overlap probes is an error} -body {
+    lassign [pass_folder intrinsic {1e-6 1e-5 1e-7 5e-14}] folder group
+    fails {bidgm::lut::rows $folder $group main} "*main_0.txt holds no @m.x0_0.msky130_fd_pr__nfet_01v8?cgso?"
+} -result failed
+
+test bad-version {a table of version 1, whose cgg leaves out the overlap, is an error} -body {
+    set folder [spoilt_table version_1 nfet_01v8 tt {lreplace $lines 0 0 "bidgm-lut 1"}]
+    fails {lookup nfet_01v8 tt -L 1 -vgs 0.7 -vds 0.6 -dir $folder ft} \
+        "*nfet_01v8_tt.lut is a table of version 1, this bidgm reads version 2 (build it again with bidgm lut build)"
 } -result failed
 
 test bad-build-device {lut build refuses an unknown device and writes nothing} -body {

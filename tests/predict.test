@@ -253,6 +253,82 @@ test limits-res {a limits file with an unknown res corner is an error} -body {
     fails {bidgm::limits::corners $path} "*corner tt has res 'nominal', not typical, high or low"
 } -result failed
 
+# OPERATING POINT OF THE FORWARD DECKS
+# Printed values of one nfet at its point, with some replaced.
+set point {l 1 vgs 0.8 vds 0.4 vsb 0.15}
+
+proc point_text {changes} {
+    set probe @m.xnfet_01v8.msky130_fd_pr__nfet_01v8
+    set values [dict create $probe\[id\] 6.1e-05 $probe\[gm\] 5.3e-04 $probe\[gds\] 8.3e-06 \
+        $probe\[cgg\] 5.5e-14 $probe\[vgs\] 0.8 $probe\[vds\] 0.4 $probe\[vbs\] -0.15 \
+        ac_vgs_nfet_01v8 0.8 ac_vds_nfet_01v8 0.4 ac_vbs_nfet_01v8 -0.15 gate_nfet_01v8 -3.8e-07]
+    set text {}
+    dict for {key value} [dict merge $values $changes] {
+        if {$value ne "-"} {
+            append text "$key = $value\n"
+        }
+    }
+    return $text
+}
+
+proc bias {changes} {
+    global point
+    bidgm::predict::measure [point_text $changes] nfet_01v8 $point tt/forward
+}
+
+test bias-held {a device at its point gives its figures and the AC gate capacitance} -body {
+    set measured [bias {}]
+    list [dict get $measured gm] [dict get $measured cgg_op] [format %.4e [dict get $measured cgg]]
+} -result {0.00053 5.5e-14 6.0479e-14}
+
+test bias-op-past {the op's VGS 5.1 mV off on either side fails, 4.9 mV passes} -body {
+    set probe {@m.xnfet_01v8.msky130_fd_pr__nfet_01v8[vgs]}
+    list [fails {bias [list $probe 0.8051]} "tt/forward: vgs of nfet_01v8 is 0.8051 V at the op, the sources set 0.8 V"] \
+        [fails {bias [list $probe 0.7949]} "tt/forward: vgs of nfet_01v8 is 0.7949 V at the op*"] \
+        [dict exists [bias [list $probe 0.8049]] gm] [dict exists [bias [list $probe 0.7951]] gm]
+} -result {failed failed 1 1}
+
+test bias-ac-past {the ac run's VDS 5.1 mV off fails} -body {
+    fails {bias {ac_vds_nfet_01v8 0.3949}} "tt/forward: vds of nfet_01v8 is 0.3949 V at the ac, the sources set 0.4 V"
+} -result failed
+
+test bias-body-sense {a body bias of the wrong sense fails} -body {
+    fails {bias {@m.xnfet_01v8.msky130_fd_pr__nfet_01v8[vbs] 0.15}} "tt/forward: vbs of nfet_01v8 is 0.15 V at the op*"
+} -result failed
+
+test bias-missing {a bias that ngspice did not print is an error} -body {
+    fails {bias {ac_vbs_nfet_01v8 -}} "tt/forward: ngspice printed no ac_vbs_nfet_01v8"
+} -result failed
+
+test bias-garbled {a garbled bias is an error} -body {
+    fails {bias {ac_vgs_nfet_01v8 0.8O}} "tt/forward: ngspice printed no ac_vgs_nfet_01v8"
+} -result failed
+
+# FORWARD READS AT TT
+# The built tables with the nfet's overlap taken out of cgg again, as before version 2 (4.926 fF
+# at W 10 um, the sum of cgso, cgdo and cgbo at tt), so fT reads about 9% high at L 1 um.
+test forward-no-overlap {the forward fT read of a table without the overlap fails} -body {
+    set folder [file join $scratch no_overlap]
+    file mkdir $folder
+    file copy -force [file join $root build lut pfet_01v8_tt.lut] $folder
+    set handle [open [file join $root build lut nfet_01v8_tt.lut]]
+    set lines [split [string trimright [read $handle] \n] \n]
+    close $handle
+    set body [expr {[lsearch -glob $lines {data *}] + 1}]
+    set handle [open [file join $folder nfet_01v8_tt.lut] w]
+    puts $handle [join [lrange $lines 0 $body-1] \n]
+    foreach line [lrange $lines $body end-1] {
+        set cgg [expr {[lindex $line 7] - 4.926e-15}]
+        set ft [expr {[lindex $line 5] / (2 * acos(-1) * $cgg)}]
+        puts $handle [lreplace [lreplace $line 7 7 [format %.6e $cgg]] 10 10 [format %.6g $ft]]
+    }
+    puts $handle end
+    close $handle
+    set known [bidgm::limits::corners [file join $root signoff ota.limits.toml]]
+    set rows [bidgm::predict::forward tt $known $folder [file join $scratch run_no_overlap]]
+    bidgm::predict::report $rows 0.02 {}
+} -output "*lut_nfet_01v8_ft * +8.*%  FAIL\n*lut_pfet_01v8_ft * PASS\n" -match glob -result 1
+
 # NGSPICE AT TT
 # The hand predictions of the sizing note at tt on the hand netlists, one corner only. The
 # gain row is listed as a miss but lies within 15%, so it fails and the run exits with 1.

@@ -1,4 +1,5 @@
 namespace eval bidgm::lut {
+    variable version 2          ;# 1 held cgg without the overlap capacitance
     variable columns {l vsb vds vgs id gm gds cgg gmid gmgds ft}
     variable figures {id_w gmid gmgds ft vgs cgg_w}
     variable logarithmic {id_w gmgds ft}
@@ -129,9 +130,11 @@ proc bidgm::lut::deck {corner setting devices lengths switch {narrow 0}} {
     return [list [join $lines \n]\n $groups]
 }
 
+# The kit's BSIM4 cgg is the intrinsic gate capacitance only. The overlap to source, drain and
+# body (cgso, cgdo, cgbo, bias-dependent in the pfet) is probed beside it and added in rows.
 proc bidgm::lut::probes {instance info} {
     set inner [dict get $info inner]
-    return [lmap quantity {id gm gds cgg} {string cat "@m.$instance.$inner\[$quantity\]"}]
+    return [lmap quantity {id gm gds cgg cgso cgdo cgbo} {string cat "@m.$instance.$inner\[$quantity\]"}]
 }
 
 # RUNS
@@ -223,12 +226,16 @@ proc bidgm::lut::rows {folder group kind} {
                     bidgm::fail "$file holds no $probe"
                 }
             }
-            lassign [lmap probe $probes {dict get $columns $probe}] ids gms gdss cggs
+            lassign [lmap probe $probes {dict get $columns $probe}] ids gms gdss cggs sources drains bodies
             set point 0
-            foreach id $ids gm $gms gds $gdss cgg $cggs {
+            foreach id $ids gm $gms gds $gdss intrinsic $cggs source $sources drain $drains body $bodies {
                 set id [expr {abs($id)}]
                 set gds [expr {abs($gds)}]
-                if {$id <= 0 || $gm <= 0 || $gds <= 0 || $cgg <= 0} {
+                if {$source < 0 || $drain < 0 || $body < 0} {
+                    bidgm::fail "$file: a negative overlap capacitance at row [expr {$point + 1}]"
+                }
+                set cgg [expr {$intrinsic + $source + $drain + $body}]
+                if {$id <= 0 || $gm <= 0 || $gds <= 0 || $intrinsic <= 0} {
                     bidgm::fail "$file: a non-positive id, gm, gds or cgg at row [expr {$point + 1}]"
                 }
                 lappend rows [format "%g %g %g %g %.6e %.6e %.6e %.6e %.6g %.6g %.6g" \
@@ -264,6 +271,7 @@ proc bidgm::lut::build {arguments} {
         bidgm::fail "unexpected word '[lindex $positional 0]'"
     }
     dict with options {}
+    variable version
     set devices [words ${-dev} -dev]
     set lengths [words ${-L} -L]
     set corners [words ${-corners} -corners]
@@ -335,7 +343,7 @@ proc bidgm::lut::build {arguments} {
                     continue
                 }
                 set info [device $name]
-                set header [list bidgm-lut 1 device $name model [dict get $info model] corner $corner \
+                set header [list bidgm-lut $version device $name model [dict get $info model] corner $corner \
                     process [dict get $setting process] temp [dict get $setting temp] \
                     vdd [dict get $setting vdd] w [dict get $group width] l [dict get $group lengths] \
                     vgs [axis [dict get $::tech::grid vgs]] vds [axis [dict get $::tech::grid vds]] \
@@ -403,6 +411,10 @@ proc bidgm::lut::load {directory name corner kind} {
         if {![dict exists $header $key]} {
             bidgm::fail "$file: the header has no $key"
         }
+    }
+    variable version
+    if {[dict get $header bidgm-lut] ne $version} {
+        bidgm::fail "$file is a table of version [dict get $header bidgm-lut], this bidgm reads version $version (build it again with bidgm lut build)"
     }
     if {[dict get $header device] ne $name || [dict get $header corner] ne $corner} {
         bidgm::fail "$file holds [dict get $header device] at [dict get $header corner]"

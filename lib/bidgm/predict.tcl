@@ -1,6 +1,8 @@
 namespace eval bidgm::predict {
     variable limit 0.15         ;# .par predictions against the sized netlist
     variable read_limit 0.02    ;# forward table reads against one device
+    variable bias_limit 0.005   ;# the device's own VGS, VDS and VBS against its sources, in V
+    variable gate_hertz 1e6     ;# frequency of the AC source on each gate
     variable block_figures {gain_db ugf_mhz idd_ua vds_sink_v vsd_source_v}
     variable read_figures {gmid gmgds ft}
 
@@ -248,25 +250,82 @@ proc bidgm::predict::value {printed name where} {
 }
 
 # FORWARD READS
-proc bidgm::predict::point_deck {corner setting} {
+# One device per point, each terminal on a source: {NAME {?device TYPE? ?w W? l L vgs V vds V
+# vsb V} ...}, the type being NAME unless given. The gate source also carries 1 V of AC, and
+# the gate capacitance is taken from its current, because the op's cgg leaves out the overlap.
+proc bidgm::predict::point_deck {corner setting {chosen ""}} {
     variable points
+    variable gate_hertz
+    if {$chosen eq ""} {
+        set chosen $points
+    }
     set lines [list "* bidgm predict: one device per point at $corner" \
         ".lib [bidgm::lut::library] [dict get $setting process]" ".temp [dict get $setting temp]"]
-    set probes {}
-    foreach {device point} $points {
-        set info [bidgm::lut::device $device]
+    set control [list .control op]
+    set after {}
+    dict for {name point} $chosen {
+        set info [bidgm::lut::device [point_device $name $point]]
         set sign [expr {[dict get $info polarity] eq "p" ? -1 : 1}]
+        set width [expr {[dict exists $point w] ? [dict get $point w] : $::tech::width}]
         dict with point {
-            lappend lines "x$device d_$device g_$device 0 b_$device [dict get $info model] w=$::tech::width l=$l" \
-                "vg_$device g_$device 0 [expr {$sign * $vgs}]" "vd_$device d_$device 0 [expr {$sign * $vds}]" \
-                "vb_$device b_$device 0 [expr {-$sign * $vsb}]"
+            lappend lines "x$name d_$name g_$name 0 b_$name [dict get $info model] w=$width l=$l" \
+                "vg_$name g_$name 0 dc [expr {$sign * $vgs}] ac 1" "vd_$name d_$name 0 [expr {$sign * $vds}]" \
+                "vb_$name b_$name 0 [expr {-$sign * $vsb}]"
         }
-        foreach quantity {id gm gds cgg} {
-            lappend probes "@m.x$device.[dict get $info inner]\[$quantity\]"
+        set probe "@m.x$name.[dict get $info inner]"
+        foreach quantity {id gm gds cgg vgs vds vbs} {
+            lappend control "print $probe\[$quantity\] >> values.txt"
+        }
+        foreach quantity {vgs vds vbs} {
+            lappend after "let ac_${quantity}_$name = $probe\[$quantity\]" \
+                "echo \"ac_${quantity}_$name = \$&ac_${quantity}_$name\" >> values.txt"
+        }
+        lappend after "let gate_$name = imag(i(vg_$name))" "echo \"gate_$name = \$&gate_$name\" >> values.txt"
+    }
+    lappend lines {*}$control "ac lin 1 $gate_hertz $gate_hertz" {*}$after .endc .end
+    return [join $lines \n]\n
+}
+
+proc bidgm::predict::point_device {name point} {
+    expr {[dict exists $point device] ? [dict get $point device] : $name}
+}
+
+# Judges the device's own bias at the op and at the ac run against its point, and returns id,
+# gm, gds and the op's cgg from the op and the gate capacitance from the ac run. BSIM4 gives a
+# pfet's VGS, VDS and VBS with the nfet's signs, as the points hold them.
+proc bidgm::predict::measure {printed name point where} {
+    variable bias_limit
+    set info [bidgm::lut::device [point_device $name $point]]
+    set probe "@m.x$name.[dict get $info inner]"
+    set expected [dict create vgs [dict get $point vgs] vds [dict get $point vds] vbs [expr {-[dict get $point vsb]}]]
+    dict for {quantity target} $expected {
+        foreach {run key} [list op $probe\[$quantity\] ac ac_${quantity}_$name] {
+            set value [value $printed $key $where]
+            if {abs($value - $target) > $bias_limit} {
+                bidgm::fail [format "%s: %s of %s is %.4g V at the %s, the sources set %.4g V" \
+                    $where $quantity $name $value $run $target]
+            }
         }
     }
-    lappend lines .control op {*}[lmap probe $probes {string cat "print " $probe " >> values.txt"}] .endc .end
-    return [join $lines \n]\n
+    set result {}
+    foreach quantity {id gm gds cgg} {
+        dict set result $quantity [expr {abs([value $printed $probe\[$quantity\] $where])}]
+    }
+    dict set result cgg_op [dict get $result cgg]
+    dict set result cgg [gate_capacitance $printed $name $where]
+    return $result
+}
+
+# The gate draws -i(vg), because ngspice counts a source's current into its plus node, so
+# C = -Im(i(vg)) / (2 pi f) for 1 V of AC.
+proc bidgm::predict::gate_capacitance {printed name where} {
+    variable gate_hertz
+    set current [value $printed gate_$name $where]
+    set capacitance [expr {-$current / (2 * acos(-1) * $gate_hertz)}]
+    if {$capacitance <= 0} {
+        bidgm::fail "$where: the gate current of $name, $current A, is no capacitance"
+    }
+    return $capacitance
 }
 
 # Table reads and ngspice at each point and corner, as rows for report.
@@ -294,14 +353,12 @@ proc bidgm::predict::forward {corners settings tables directory} {
 
     set rows {}
     foreach corner $corners {
-        set values [dict get $printed $corner]
-        foreach device [dict keys $points] {
-            set probe "@m.x$device.[dict get [bidgm::lut::device $device] inner]"
-            foreach quantity {id gm gds cgg} {
-                set $quantity [expr {abs([value $values $probe\[$quantity\] "$corner/forward"])}]
+        foreach {device point} $points {
+            set measured [measure [dict get $printed $corner] $device $point "$corner/forward"]
+            dict with measured {
+                set simulated [dict create gmid [expr {$gm / $id}] gmgds [expr {$gm / $gds}] \
+                    ft [expr {$gm / (2 * acos(-1) * $cgg)}]]
             }
-            set simulated [dict create gmid [expr {$gm / $id}] gmgds [expr {$gm / $gds}] \
-                ft [expr {$gm / (2 * acos(-1) * $cgg)}]]
             foreach figure $read_figures {
                 lappend rows $corner lut_${device}_$figure [dict get $reads $corner $device $figure] \
                     [dict get $simulated $figure]
