@@ -34,7 +34,7 @@ bin/bidgm lut plot nfet_01v8 tt -out build/lut/nfet_01v8_tt.png
 bin/bidgm size fdota -spec spec/ctia_ota.tcl -out build/ota.par
 ```
 
-`size fdota` sizes the folded-cascode OTA from the tables and the limits in seven steps (offset area, gm for the unity-gain frequency, current at the area floor, mirrors and cascodes, output and sense resistance, common-mode loop, predictions per corner). It writes build/ota.par, build/ota_equations.md and the sized netlists build/fdota_core.spice and build/fdota.spice. `make size` runs it, and `make bench-size` times it. `make predict` first compares forward table reads with single-device ngspice operating points at every corner, then runs ngspice on the sized netlist at every corner against every prediction of build/ota.par (15% allowed; a miss stands in signoff/pending as `bidgm:predict:CORNER/FIGURE`).
+`size fdota` sizes the folded-cascode OTA from the tables and the limits in seven steps (offset area, gm for the unity-gain frequency, current at the area floor, mirrors and cascodes, output and sense resistance, common-mode loop, predictions per corner). It writes build/ota.par, build/ota_equations.md and the sized netlists build/fdota_core.spice and build/fdota.spice. `make size` runs it, and `make bench-size` times it. `make predict` first compares forward table reads with a single-device ngspice run at every corner (2% allowed), with gm/ID and gm/gds from its operating point and fT from its gm and the gate capacitance that a 1 V AC source on the gate draws at 1 MHz (C = -Im(Ig) / (2 pi f)), drain, source and body held. The device's own VGS, VDS and VBS must lie within 5 mV of its sources at the op and at the ac run. It then runs ngspice on the sized netlist at every corner against every prediction of build/ota.par (15% allowed; a miss stands in signoff/pending as `bidgm:predict:CORNER/FIGURE`).
 
 ```
 bin/bidgm sch cells/fdota_hand.par ?-out xschem? ?-netlist? ?-svg?
@@ -48,7 +48,7 @@ bin/bidgm layout ota -style centroid ?-par build/ota.par? ?-out build?
 
 `layout` writes a Magic Tcl script (build/layout/fdota.tcl) with the sizes of the .par and the nets of cells/fdota_core.spice, and runs Magic in batch with the sky130A rc file, once per cell. The floorplan in layout/centroid.tcl draws the input pair as a common-centroid array (ABBA over BAAB) inside its own P+ guard ring, interleaves every other matched pair in units of two fingers about a shared drain, and ends every finger row in a dummy at each side. The sense resistors are series segments of res_xhigh_po_0p35 side by side with a dummy at each end, and the CM capacitors are MiM units in two rows, ABBA over BAAB. Both cells are drawn into a scratch folder and moved to build/gds only when Magic's full DRC finds nothing in either, with the LEF of `fdota` in build/lef (committed as lef/fdota.lef). `centroid` is the only style. `make layout` runs it.
 
-`lut build` runs one ngspice process per corner (process, temperature and supply from signoff/ota.limits.toml) and writes one table per device and corner into build/lut, with VGS, VDS and VSB swept at W = 10 um as set in tech/sky130.tcl. `-switch` adds tables at L = 0.15 um with body bias up to 1.2 V (nfet) and 1.98 V (pfet) for the CTIA reset switch. `-narrow` adds tables of W = 1 um fingers at L = 1, 2, 3 and 4 um for the cascode bias diodes, because a narrow finger does not carry a tenth of a wide one's current (at tt and L = 1 um the 1 um nfet carries 11 to 15% less per um, and the pfet 1.8 to 9.6 times more, at VGS 0.6 to 1.2 V). `lut lookup` reads id_w, gmid, gmgds, ft, cgg_w or vgs at a swept length and width (`-W`, 10 um unless given), from `-vgs` or from `-gmid` on the strong-inversion side of the gm/ID peak. Reads interpolate between grid points (current, gm/gds and fT through their logarithms) and never extrapolate. `make lut` builds the tables with the switch and narrow tables, and `make bench-lut` times the build of the full table apart from build/lut.
+`lut build` runs one ngspice process per corner (process, temperature and supply from signoff/ota.limits.toml) and writes one table per device and corner into build/lut, with VGS, VDS and VSB swept at W = 10 um as set in tech/sky130.tcl. `-switch` adds tables at L = 0.15 um with body bias up to 1.2 V (nfet) and 1.98 V (pfet) for the CTIA reset switch. `-narrow` adds tables of W = 1 um fingers at L = 1, 2, 3 and 4 um for the cascode bias diodes, because a narrow finger does not carry a tenth of a wide one's current (at tt and L = 1 um the 1 um nfet carries 11 to 15% less per um, and the pfet 1.8 to 9.6 times more, at VGS 0.6 to 1.2 V). The gate capacitance cgg of a table is the intrinsic cgg of the kit's BSIM4 instance plus its overlap capacitances cgso, cgdo and cgbo, which ngspice reports apart (at tt 0.49 fF per um of nfet width and about 0.15 fF/um for the pfet), and fT = gm / (2 pi cgg) and cgg_w are taken from that sum. tests/lut.test holds the sum within 3% of the gate capacitance from an AC gate current (as in `make predict`, below) for both devices at L = 0.5 and 1 um at tt. Tables of version 2 hold the overlap, and an older table, whose cgg left it out, is refused. `lut lookup` reads id_w, gmid, gmgds, ft, cgg_w or vgs at a swept length and width (`-W`, 10 um unless given), from `-vgs` or from `-gmid` on the strong-inversion side of the gm/ID peak. Reads interpolate between grid points (current, gm/gds and fT through their logarithms) and never extrapolate. `make lut` builds the tables with the switch and narrow tables, and `make bench-lut` times the build of the full table apart from build/lut.
 
 ```
 bin/bidgm guard -gds build/gds/fdota_core.gds -cell fdota_core ?-ports {INP INN}? ?-pending signoff/pending?

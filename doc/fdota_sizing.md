@@ -166,7 +166,7 @@ Step 4 now tries every narrow length with one or two fingers for each diode. It 
 
 `make predict` compares the source VSD and the sink VDS with ngspice as two more figures per corner. At ss the sizing predicts 0.295 and 0.254 V, ngspice reads 0.297 and 0.253 V, and every corner lies within 4.6%.
 
-`make predict` first reads gm/ID, gm/gds and fT of each device type from the tables at one grid point and compares them with a single-device ngspice operating point at every corner (all 30 within 0.01%). It then runs ngspice on build/fdota.spice at every corner in the op and ac set-up of the benches and compares every prediction of the .par (the gm of 30 device groups, the gain as a ratio, the unity-gain frequency, the supply current, the source VSD and the sink VDS per corner, 205 comparisons with the forward reads), with 15% allowed.
+`make predict` first reads gm/ID, gm/gds and fT of each device type from the tables at one grid point and compares them with a single-device ngspice run at every corner. gm/ID and gm/gds come from its operating point, and fT from its gm and the gate capacitance of an AC gate current (section on the gate capacitance, below). In the run with the overlap in the tables the 20 reads of gm/ID and gm/gds lie within 0.01%, the nfet's fT 0.23 to 0.32% below ngspice and the pfet's within 0.04%. It then runs ngspice on build/fdota.spice at every corner in the op and ac set-up of the benches and compares every prediction of the .par (the gm of 30 device groups, the gain as a ratio, the unity-gain frequency, the supply current, the source VSD and the sink VDS per corner, 205 comparisons with the forward reads), with 15% allowed.
 
 | corner | gm1 predicted / ngspice (uS) | gain (dB) | UGF (MHz) | supply (uA) | VSD3 / VDS9 predicted (V) | VSD3 / VDS9 ngspice (V) |
 |---|---|---|---|---|---|---|
@@ -177,6 +177,28 @@ Step 4 now tries every narrow length with one or two fingers for each diode. It 
 | fs | 1219 / 1200 | 74.54 / 74.96 | 32.5 / 33.2 | 185 / 183.4 | 0.235 / 0.211 | 0.241 / 0.215 |
 
 The tables now step VSB by 0.15 V (0.165 V for the pfet switch table), where they stepped it by 0.3 V (0.33 V). The finer step brought three listed misses of tests/lut.test (fT at VSB 0.15 and 0.43 V, 2.2 to 3.5% low) within 0.7% and left every size of build/ota.par as it was. Every device gm lies within 5.0% of ngspice (the diodes within 2.6%) and every gain within 7.3% as a ratio. The unity-gain frequency is 2 to 3.5% low, about what the 0.15 pF of wiring and junctions in the load budget (2.7% of 5.49 pF) accounts for on a schematic without layout. These figures are from the schematic without layout; the hand cell measured 71.3 dB, 30.6 MHz and 164 uA at tt on its schematic (`signoff sim ... --schematic`). With the sources and sinks closer to their VDSAT the gain is 1.2 dB lower at tt and 0.1 dB lower at ss than with the hand cell's diodes (76.22 and 72.60 dB in the earlier run).
+
+### Gate capacitance in the tables
+
+ngspice reports the intrinsic gate capacitance of a BSIM4 instance as cgg and its overlap to source, drain and body apart, as cgso, cgdo and cgbo. `bin/bidgm lut build` adds the three to cgg, so fT = gm / (2 pi cgg) and cgg_w of the tables include the overlap. At tt it is 0.49 fF per um of nfet width at every bias and 0.14 to 0.15 fF/um for the pfet, whose overlap varies a little with bias. Without it the tables read fT high, as `bin/bidgm lut lookup` of the earlier and the new tables shows at tt, VDS 0.9 V, VSB 0 and gm/ID 10 to 20 S/A.
+
+| device | L = 0.5 um | L = 1 um | L = 2 um |
+|---|---|---|---|
+| nfet | 18 to 21% | 9 to 10% | 4.5 to 5% |
+| pfet | 6 to 12% | 3 to 6% | 1.5 to 3% |
+
+We compared the sum with the gate current of a 1 V AC source at 1 MHz on the gate, the drain, source and body held at their DC bias, C = -Im(Ig) / (2 pi f). This was a one-off ngspice run that is not kept, with both devices at L = 0.15, 0.5, 1, 2 and 4 um (W = 10 um) and at L = 0.5, 1 and 4 um (W = 1 um), over 40 bias points (VGS 0.2 to 1.8 V, VDS 0.05 to 1.8 V, VSB 0 and 0.6 V). With the kit's source and drain resistance taken out (nrd = nrs = 0) the two agreed within 0.001% everywhere at tt. With the resistance in place the AC figure is lower at high current, because part of the gate signal drops across the source resistance. At tt it is lower by up to 1.5% for the nfet and 3.9% for the pfet at L = 0.15 um, both at VGS = VDS = 1.8 V (3.4% at ss and 4.3% at ff). The same resistance lowers the terminal gm, which the tables leave out as well, so the tables keep the intrinsic gm and cgg with the overlap.
+
+tests/lut.test repeats the comparison at tt on four grid points, VDS 0.6 V and VSB 0.15 V in magnitudes, with 3% allowed. The figures are from the deck and the table reads of that test.
+
+| device | L (um) | VGS (V) | table cgg (fF) | AC (fF) | table against AC | op cgg alone against AC |
+|---|---|---|---|---|---|---|
+| nfet | 0.5 | 0.8 | 31.32 | 31.20 | +0.37% | -15.4% |
+| nfet | 1 | 0.8 | 58.87 | 58.73 | +0.24% | -8.2% |
+| pfet | 0.5 | 1.0 | 21.52 | 21.51 | +0.05% | -6.8% |
+| pfet | 1 | 1.0 | 38.19 | 38.18 | +0.01% | -3.9% |
+
+The op's cgg alone fails at all four points. The forward reads of `make predict` take fT from the same AC gate current, so a table without the overlap fails there too, with the nfet's fT 8.6% high at tt (tests/predict.test). The sizing reads no fT or cgg. build/ota.par, build/ota_equations.md and every block prediction of `make predict` came out as they were with the earlier tables.
 
 ### Gain prediction at ff
 
