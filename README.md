@@ -92,7 +92,17 @@ The sky130A PDK is found under `$PDK_ROOT` (default /opt/pdk).
 
 `signoff run signoff/ota.toml` judges the block. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its figure and reason. The specification's limits are in the locked signoff/ota.limits.toml and are never edited here. signoff/ota.toml adds the benches, the cells, the corner crossings and the project's own rows.
 
-The op, offset and rej benches run as command benches through benches/dcop.tcl. On the RC-extracted cell, Newton and gmin stepping can carry a segment of the sense resistors past about 800 V, where the kit's xhigh_po body turns negative. ngspice then reports an error from the body expression, or settles on a solution with the resistor chain at kilovolts and the outputs beyond the rails. The script runs the deck's operating point by Newton from the deck's nodesets, then by gmin stepping, then by source stepping, and prints the figures of the first run whose log holds no error and whose node voltages all lie within 0.5 V of the rails. A run that no way brings to such a point fails. An ac analysis works out its own operating point and does not start from the op before it, so each ac run of a deck keeps its operating point (keepopinfo), and it must lie within 10 mV of the judged op at every node. Otherwise the deck runs again by Newton with every node of the judged op as a nodeset, and the way is void if the ac runs still lie elsewhere. A deck may run one op and ac analyses after it, and nothing else. The rej deck names its ac plots from `$curplot`, because the kept operating points shift the plot numbers.
+Every bench runs as a command bench through benches/dcop.tcl, which judges the deck's operating point before it prints a figure. The deck's control section starts with one op, and only ac, noise and tran analyses may follow it. The rules are in a judge file named on the command line (benches/fdota.judge, and benches/cmload.judge for the bench with two copies of the core):
+
+| rule | fdota |
+|---|---|
+| every node within the rails | 50 mV |
+| CMS and the output common mode from VCM | 50 mV each |
+| CMS from the mean of the outputs, which no DC current may separate | 2 mV |
+| every transistor with a channel terminal on a listed net, shorted dummies aside, has \|VDS\| of at least the model's VDSAT | the input pair, tail, PMOS sources, both cascodes, sinks, CMFB amplifier and bias branches |
+| each later ac or noise run leaves every transistor's VDS, VGS and VBS, and each tran without uic starts every terminal, within this of the op | 10 mV |
+
+A run also fails when ngspice exits with an error status, writes a line that starts with Error, reaches the op by its transient op (a pseudo-transient that stops on a settling test, which left the sense chain of fdota with CMS 30 mV from the outputs' mean), leaves out a figure that the deck prints, prints one that is no number, or stops a tran before its end. On the RC-extracted cell, Newton and gmin stepping can carry a segment of the sense resistors past about 800 V, where the kit's xhigh_po body turns negative, so the op is tried by Newton from the deck's nodesets, then by gmin stepping, then by source stepping. Where a later analysis leaves the judged point, the deck runs again by Newton with every node of that point as a nodeset. A run that no way brings to a judged point fails. The run folder keeps the judged deck as run.sp, its output as run.log and run.err, and the way it took in dcop.txt.
 
 ## Repository
 
