@@ -74,6 +74,32 @@ The ctia_swing row reads 2.68 V or more at every corner. As the specification de
 
 The integrated output noise at tt is 73.24 uV on the extracted layout and 72.10 uV on the schematic (`signoff sim signoff/ota.toml noise --corner tt --schematic`). The hand estimate of 72.20 uV from the input pair, the sources and the sinks with their flicker noise was worked on the cell with the hand cell's bias diodes, whose schematic read 72.68 uV. The sources and sinks keep their current and density under the new bias, and the estimate was not worked again. On the earlier bias `make noise-layout CORNER=tt` traced most of the layout's excess over the schematic to the wiring resistance in series with each input (about 90 ohm).
 
+### Input-referred noise density
+
+The noise bench refers the differential output noise to a source in the feedback path (VFBP) with a second `.noise` analysis, which gives the input-referred density of the closed loop. At 1 kHz the flicker noise of the input pair and the sinks dominates. The integrated row above cannot tell a doubled flicker density from the thermal noise at the load, so these are the figures the CTIA's noise is built on. They come from `signoff sim signoff/ota.toml noise` on the extracted layout at every corner and crossing.
+
+| corner | 1 kHz (nV/rtHz) | 100 kHz (nV/rtHz) |
+|---|---|---|
+| tt | 199.7 | 29.96 |
+| ss | 210.9 | 32.34 |
+| ff | 198.3 | 29.32 |
+| sf | 199.4 | 29.91 |
+| fs | 200.0 | 30.02 |
+| ss_cold | 194.6 | 28.84 |
+| ff_hot_low | 213.1 | 32.60 |
+| ss_low_rc | 210.9 | 32.34 |
+| ff_high_rc | 198.3 | 29.32 |
+| sf_low_cold | 195.7 | 28.97 |
+| sf_low_hot | 211.5 | 32.39 |
+| sf_high_cold | 196.8 | 29.12 |
+| sf_high_hot | 212.8 | 32.55 |
+| fs_low_cold | 196.1 | 29.04 |
+| fs_low_hot | 212.5 | 32.54 |
+| fs_high_cold | 197.1 | 29.18 |
+| fs_high_hot | 213.7 | 32.71 |
+
+In unity-gain feedback well below the unity-gain frequency the output density equals the input-referred density, which gives a second reading of the same figure. On the schematic at tt the output spectrum of the first analysis reads 199.67 and 29.90 nV/rtHz at 1 kHz and 100 kHz, against 199.70 and 29.90 nV/rtHz referred to the input.
+
 ## Mismatch at the corners
 
 The sign-off run draws the offset and output-CM samples at every corner and the CMRR and PSRR samples at tt. `bin/bidgm bench all -corners {tt ss ff sf fs} -mc 40 -seed 7 -jobs 3` draws 40 other samples (seed 7) at all five corners for every bench that a mismatch row uses.
@@ -218,6 +244,7 @@ The model holds at tt and at the nominal 5 uA reference only. It has no noise, o
 | swing limits at 1.62 V | `make opinfo` at ss and the 1.62 V crossings, `make swing-ends` |
 | noise breakdown | `make noise-split CORNER=tt`, `make noise-layout CORNER=tt`, on the cell with the hand cell's bias diodes |
 | noise on the schematic | `signoff sim signoff/ota.toml noise --corner tt --schematic` |
+| input-referred noise density | `signoff sim signoff/ota.toml noise`, every corner and crossing, extracted layout |
 | mismatch at the five corners with seed 7 | `bin/bidgm bench all -corners {tt ss ff sf fs} -mc 40 -seed 7 -jobs 3` (1945 s wall, 4584 s CPU, beside a sign-off run and a CI run on the same 8 cores) |
 | gain at 125 C | `make hotgain` |
 | layout picture | `make layout-picture` |
