@@ -16,7 +16,7 @@ The design review of the plan found nine faults before the first block was drawn
      - A common-mode probe at the OTA ports breaks only the outer loop through the input pair, which never crosses unity, so the CM phase margin is undefined.
      - high
      - Core cell ``fdota_core`` with the break pins CMC and CMG, strapped in metal in ``fdota``. The CM probe of the loop bench sits between CMC and CMG.
-     - ``loop`` bench at all 17 corners and crossings in ``signoff run`` (a missing crossing is a failed measure and voids the run). ``cm_ugf_hand`` in ``make check`` compares the tt unity-gain frequency of the extracted layout with the hand value within 15%. On the tool-drawn cell it reads 5.84 MHz against 6.1 MHz by hand (spec/fdota_tool_hand.txt), which counts the load of the inputs that follow the outputs, the tail-to-IBIAS coupling and the extracted wiring (doc/fdota_sizing.md, hand values of the tool-sized cell). The hand cell read 12.6 MHz against 15.0 MHz, a miss of 16.0% that those two loads explain.
+     - ``loop`` bench at all 17 corners and crossings in ``signoff run`` (a missing crossing is a failed measure and voids the run). ``cm_ugf_hand`` in ``make check`` compares the tt unity-gain frequency of the extracted layout with the hand value within 15%. On the tool-drawn cell with the sized cascode bias it reads 5.74 MHz against 6.1 MHz by hand (spec/fdota_tool_hand.txt), 5.8% apart, in the crosscheck lines of ``make check`` (``signoff sim signoff/ota.toml loop --corner tt``, then ``bin/bidgm crosscheck``). The hand value counts the load of the inputs that follow the outputs, the tail-to-IBIAS coupling and the extracted wiring (fdota hand sizing, hand values of the tool-sized cell). It was worked with the hand cell's bias diodes and has not been worked again for the sized bias. The loop run's operating point, kept from its ac analysis in a rerun outside the repository, puts both outputs and CMS at 0.897 V and every node within the rails. The hand cell read 12.6 MHz against 15.0 MHz, a miss of 16.0% that those two loads explain.
    * - R2
      - An NMOS CMFB pair with diode loads cannot set the current of controlled NMOS sinks, and the output common mode lands near 1.09 V at ss.
      - high
@@ -36,7 +36,7 @@ The design review of the plan found nine faults before the first block was drawn
      - A CTIA reset that leaves both outputs at VCM allows only half of the 2 V swing.
      - medium
      - The output stacks are budgeted for 0.6 V of saturation voltage, and the swing bench presets the outputs to opposite ends.
-     - The ``swing`` bench presets the outputs through the reset circuit of S3 and reads 3.03 V at tt and 2.68 to 2.71 V at the 1.62 V corners on the tool-drawn cell (``signoff run``). By hand the four saturation voltages of the tool-sized cell add up to 0.53 V at worst (``make opinfo`` at ss and at the 1.62 V crossings), inside the budget, where the hand cell had 0.66 V. Step 4 of the sizing now sizes the cascode bias diodes from narrow tables to hold the sources and sinks 0.05 V over 2 / (gm/ID) at the least corner, and each output stays in saturation from 0.40 to 1.21 V at ss (0.46 to 1.12 V with the hand cell's diodes). ``make swing-ends`` reruns the bench at the eight 1.62 V corners. The gain stays above 60 dB until the higher output comes within 40 mV of the hand top limit, which leaves 1.20 to 1.25 V of differential swing at 125 C and 1.71 to 1.74 V at -40 C. The bench's lowest and highest outputs, 4 mV and 1.59 V, are the rails after the loop has opened. The linear range is a figure of the datasheet; VCM, which sets the rest, belongs to the CTIA channel. tests/swing_ends.test holds the range reading to edges in both orders, a gain just above and just below 60 dB, and missing or garbled runs.
+     - The ``swing`` bench presets the outputs through the reset circuit of S3 and reads 3.03 V at tt and 2.68 to 2.71 V at the 1.62 V corners on the tool-drawn cell (``signoff run``). By hand the four saturation voltages of the tool-sized cell add up to 0.53 V at worst (``make opinfo`` at ss and at the 1.62 V crossings), inside the budget, where the hand cell had 0.66 V. Step 4 of the sizing now sizes the cascode bias diodes from narrow tables to hold the sources and sinks 0.05 V over 2 / (gm/ID) at the least corner, and each output stays in saturation from 0.40 to 1.21 V at ss (0.46 to 1.12 V with the hand cell's diodes). ``make swing-ends`` reruns the bench at the eight 1.62 V corners. The gain stays above 60 dB until the higher output comes within 40 mV of the hand top limit, which leaves 1.20 to 1.25 V of differential swing at 125 C and 1.71 to 1.74 V at -40 C. The bench's lowest and highest outputs, 4 mV and 1.59 to 1.60 V in ``make swing-ends`` on the sized cascode bias, are the rails after the loop has opened. The linear range is a figure of the datasheet; VCM, which sets the rest, belongs to the CTIA channel. tests/swing_ends.test holds the range reading to edges in both orders, a gain just above and just below 60 dB, and missing or garbled runs.
    * - R6
      - The transposed-axes fault makes sizing stop with an out-of-table error instead of a prediction miss.
      - high
@@ -56,7 +56,7 @@ The design review of the plan found nine faults before the first block was drawn
      - gm/ID 15 for the input pair ignores the area floor, and the load budget left out the CM capacitors.
      - medium
      - The hand sizing applies the 40 um2 area floor first (gm/ID 20.7, 16.8 and 23.9 at tt, ss and ff) and counts the CM and sense capacitors in the 5.06 pF load.
-     - ``ac`` and ``loop`` at ss on the extracted netlist with the drawn CM capacitors, in ``signoff run``. ``size fdota`` applies the area floor first and takes gm from the final density (step 3 of build/ota_equations.md). ``make predict`` compares the gm of every device group sized from the tables, the DC gain, the unity-gain frequency and the supply current with ngspice on the sized netlist at every corner: 180 comparisons, all within 15%. The gain takes bias points per corner, the cascodes' body effect and the fold fraction (the gain at ff is 8.1% high as a ratio).
+     - ``ac`` and ``loop`` at ss on the extracted netlist with the drawn CM capacitors, in ``signoff run``. ``size fdota`` applies the area floor first and takes gm from the final density (step 3 of build/ota_equations.md). ``make predict`` compares the gm of every device group sized from the tables, the DC gain, the unity-gain frequency, the supply current, the source VSD and the sink VDS with ngspice on the sized netlist at every corner. With the forward table reads these are 205 comparisons, all within 15% in the run on the sized cascode bias. The gain takes bias points per corner, the cascodes' body effect and the fold fraction, and the gain at ff, 7.26% low as a ratio, lies farthest from ngspice.
    * - S1
      - The CM correction range leaves out mismatch, and no binding row sees the outputs leave VCM.
      - high
@@ -76,12 +76,12 @@ The design review of the plan found nine faults before the first block was drawn
      - The sign-off run drew its 40 offset samples at tt only, so the offset at ss, ff, sf and fs gated nothing.
      - medium
      - ``signoff`` draws mismatch at the corners that a row names. The own rows ``offset_corners`` (mean -/+ 3 sigma within 9 mV) and ``offset_output_cm_corners`` (every sample within 50 mV of VCM) hold the specification's offset bar and the S1 bar at ss, ff, sf and fs.
-     - ``signoff run``: 3.37 to 3.43 mV and -23.5 to +28.4 mV over the 160 corner samples.
+     - ``signoff run signoff/ota.toml`` on the tool-drawn cell with the sized cascode bias (SIGNOFF PASS, values.csv sha256 0564c424): the mean plus 3 sigma reads 3.24 to 3.28 mV and the mean less 3 sigma -3.16 to -3.21 mV at the four corners, and the output common mode of the 160 corner samples lies between -27.2 and +23.1 mV of VCM. The hand layout read 3.37 to 3.43 mV and -23.5 to +28.4 mV.
    * - L3
      - Wire resistance was not extracted, so no row saw it.
      - medium
-     - Both cells are extracted with ``parasitics = "rc"``. On the RC netlist Newton and gmin stepping can carry an xhigh_po segment past about 800 V, where the kit's body turns negative, which gives an ngspice error or a false solution with the chain at kilovolts. The op and offset benches run through benches/dcop.tcl, which tries Newton from inner nodesets, then gmin stepping, then source stepping, and keeps the first run without an error and with every node within 0.5 V of the rails. The rej bench starts with gmin stepping and has a 1 pA/V shunt on every node.
-     - ``signoff run`` at every corner and crossing: 210 of 217 op and offset runs took Newton and 7 took gmin stepping. tests/dcop.test holds the order of the ways, the rails just past and inside 0.5 V, and garbled and missing results (doc/fdota_sizing.md, DC operating point on the extracted cell).
+     - Both cells are extracted with ``parasitics = "rc"``. On the RC netlist Newton and gmin stepping can carry an xhigh_po segment past about 800 V, where the kit's body turns negative, which gives an ngspice error or a false solution with the chain at kilovolts. The op, offset and rej benches run through benches/dcop.tcl, which tries Newton from inner nodesets, then gmin stepping, then source stepping, and keeps the first run without an error and with every node within 0.5 V of the rails. Each ac analysis of the rej deck keeps its own operating point, which must lie within 10 mV of the judged op at every node. Otherwise the deck runs again by Newton with every node of the judged op as a nodeset, and the way is void if the ac runs still lie elsewhere. The rej deck keeps a 1 pA/V shunt on every node (``rshunt``), without which all three ways ended with an xhigh_po error at ff in sample 70037 of seed 7.
+     - ``signoff run signoff/ota.toml`` at every corner and crossing, in the same run as L2: 249 of the 257 op, offset and rej runs took Newton, and 8 offset samples (7 at ff, 1 at ss) had an xhigh_po error under Newton and took gmin stepping. Every ac run of the 40 rej samples lay within 10 mV of the judged op, so none ran again. tests/dcop.test holds the order of the ways, the rails just past and inside 0.5 V, ac runs 9.9 and 10.1 mV above and below the op, the held rerun, and garbled and missing results (fdota hand sizing, DC operating point on the extracted cell).
    * - L4
      - The antenna rules were not run, and the input gates hang on metal2 and metal3 routes.
      - medium
@@ -91,9 +91,9 @@ The design review of the plan found nine faults before the first block was drawn
      - ngspice does not apply the temperature coefficient of the xhigh_po body, so the gain at 125 C was simulated with a resistor about 22% too high.
      - medium
      - A second simulation reruns the ac deck of ss and ss_low_rc with every segment shortened so that its body takes the kit's coefficient (0.765 at res high, 0.795 at res low, tnom 25 C).
-     - ``make hotgain`` in ``make check``: 71.91 dB at ss and 71.10 dB at ss_low_rc on the tool-drawn cell, within 1 dB of the hand values 71.9 and 71.1 dB (``hot_gain_ss``, ``hot_gain_low_rc``).
+     - ``make hotgain`` in ``make check``, run after ``make layout lut size schematics`` on the tool-drawn cell with the sized cascode bias: 71.80 dB at ss and 70.99 dB at ss_low_rc, within 0.02 dB of the hand values 71.8 and 71.0 dB of spec/fdota_tool_hand.txt, where ``hot_gain_ss`` and ``hot_gain_low_rc`` allow 1 dB. The unchanged reruns read 72.48 and 71.70 dB, as the ac bench does. The operating point of every rerun, kept from its ac analysis in a rerun outside the repository, puts both outputs at 0.898 V and every node within the rails.
    * - L6
      - The hand noise estimate left 40% of the output noise power unexplained.
      - low
      - The split bench divides the output noise at tt by device group, and the hand calculation uses the kit's gamma, the current division at the folding nodes and the nfet flicker exponent.
-     - ``make noise-split`` (schematic, tt): 5367 uV^2 simulated against 5359 uV^2 by hand on the hand cell. On the tool-sized cell the split reads 5282 uV^2 (72.68 uV, equal to the noise bench) against 5213 uV^2 (72.20 uV) by hand, which leaves out the cascodes' 48 uV^2 (fdota hand sizing, swing and noise of the tool-sized cell). The extracted layout reads 5451 uV^2 (73.83 uV). ``make noise-layout CORNER=tt`` splits it by gate net and wiring net: the wiring resistance adds 245 uV^2, 150 of it on the input routes, and the transistors lose 76 uV^2. tests/noise_split.test holds every device in a group and the split total equal to the noise bench. tests/noise_layout.test holds the layout split to a divider of known noise, to groups just inside and just past 0.1% of the total, and to missing or garbled decks, netlists and raw files.
+     - ``make noise-split`` (schematic, tt): 5367 uV^2 simulated against 5359 uV^2 by hand on the hand cell. On the tool-sized cell with the hand cell's bias diodes the split read 5282 uV^2 (72.68 uV, equal to the noise bench) against 5213 uV^2 (72.20 uV) by hand, which leaves out the cascodes' 48 uV^2 (fdota hand sizing, swing and noise of the tool-sized cell), and the extracted layout read 5451 uV^2 (73.83 uV). With the sized cascode bias ``make noise-split CORNER=tt`` reads 5199 uV^2 (72.10 uV) and ``make noise-layout CORNER=tt`` 5364 uV^2 (73.24 uV, as the noise bench of the sign-off run). The hand estimate has not been worked again for the sized bias. ``make noise-layout`` splits the layout's noise by gate net and wiring net. On the sized bias the wiring resistance adds 243 uV^2, 148 of it on the input routes, and the transistors lose 77 uV^2 against the schematic. tests/noise_split.test holds every device in a group and the split total equal to the noise bench. tests/noise_layout.test holds the layout split to a divider of known noise, to groups just inside and just past 0.1% of the total, and to missing or garbled decks, netlists and raw files.

@@ -37,10 +37,10 @@ bin/bidgm size fdota -spec spec/ctia_ota.tcl -out build/ota.par
 `size fdota` sizes the folded-cascode OTA from the tables and the limits in seven steps (offset area, gm for the unity-gain frequency, current at the area floor, mirrors and cascodes, output and sense resistance, common-mode loop, predictions per corner). It writes build/ota.par, build/ota_equations.md and the sized netlists build/fdota_core.spice and build/fdota.spice. `make size` runs it, and `make bench-size` times it. `make predict` first compares forward table reads with single-device ngspice operating points at every corner, then runs ngspice on the sized netlist at every corner against every prediction of build/ota.par (15% allowed; a miss stands in signoff/pending as `bidgm:predict:CORNER/FIGURE`).
 
 ```
-bin/bidgm sch cells/fdota_hand.par ?-out xschem? ?-netlist? ?-svg?
+bin/bidgm sch build/ota.par ?-out xschem? ?-netlist? ?-svg?
 ```
 
-`sch` draws xschem 3.4 schematics of `fdota_core` and `fdota`, their symbols and a schematic of each bench (op, ac, loop, offset, rej, noise, swing) from a .par, with the device symbols of sky130A and a MOS finger per instance. The topology is that of cells/fdota_core.spice, as in `size`, and the benches are those of benches/ with the reference current and the op bench's replica taken from the .par. `-netlist` runs xschem in batch for the netlists (the cells as LVS subcircuits, the benches as ngspice decks) and `-svg` writes a picture of each schematic. cells/fdota_hand.par describes the hand cell exactly. The committed views in xschem/ are written from build/ota.par, and `make schematics` writes them again into build/xschem with their netlists and pictures. Sign-off holds the layout to those netlists and runs the xschem decks of the seven benches; cmload stays a plain deck in benches/, and `make schematics` fills the device groups of benches/noise_split.sp from the cell netlist (benches/noise_split.tcl).
+`sch` draws xschem 3.4 schematics of `fdota_core` and `fdota`, their symbols and a schematic of each bench (op, ac, loop, offset, rej, noise, swing) from a .par, with the device symbols of sky130A and a MOS finger per instance. The topology is that of cells/fdota_core.spice, as in `size`, and the benches are those of benches/ with the reference current and the op bench's replica taken from the .par. `-netlist` runs xschem in batch for the netlists (the cells as LVS subcircuits, the benches as ngspice decks) and `-svg` writes a picture of each schematic. The committed views in xschem/ are written from build/ota.par (`bin/bidgm sch build/ota.par`), and `make schematics` writes them again into build/xschem with their netlists and pictures. Sign-off holds the layout to those netlists and runs the xschem decks of the seven benches; cmload stays a plain deck in benches/, and `make schematics` fills the device groups of benches/noise_split.sp from the cell netlist (benches/noise_split.tcl). cells/fdota_hand.par describes the hand cell exactly. Its views go to a folder of their own (`-out build/xschem_hand`), because `-out` defaults to xschem/, which sign-off holds equal to the views of build/ota.par.
 
 ```
 bin/bidgm layout ota -style centroid ?-par build/ota.par? ?-out build?
@@ -56,7 +56,7 @@ bin/bidgm guard -gds build/gds/fdota_core.gds -cell fdota_core ?-ports {INP INN}
 
 `guard` reads one cell of a GDS with KLayout's Python module and checks the matching around the input pair. The input pair must sit in the hole of a closed P+ tap ring, and every row of transistor fingers and of xhigh_po resistor segments must end in a dummy at both ends. The input pair is found from the gates on the port labels (INP and INN by default), and nets are traced from diffusion and poly up to metal4. The definitions of finger, dummy, segment and row are the rules at the head of lib/bidgm/guard.py. The command prints each tap ring and each row with its two end fingers, then `guard: PASS` or `guard: FAIL` with the counts of rings, rows, dummies and resistor rows and the reasons. `$PYTHON_EXE` names the Python that has the module (CI sets /opt/eda/bin/python3). With `-pending`, a failure is shown in full and exits 0 when a row of the pending list has a key that matches `bidgm:layout:guard/CELL`, patterns such as `bidgm:layout:*` included. A cell listed by exactly that key that passes fails, so that the row is taken out.
 
-The hand layout fails the check (`bin/bidgm guard -gds build/gds/fdota_core.gds -cell fdota_core`). The input pair has its P+ ring and its two rows end in dummies, as do the sink rows, the PMOS source rows and the resistor array. The NMOS and PMOS cascode rows, the bias diodes and the common-mode pair have no end dummies (rows 4, 6, 7, 9 and 11 of its output), so `make check` passes only while the pending list holds `bidgm:layout:*`.
+Both tool-drawn cells of `make layout` pass (`bin/bidgm guard -gds build/gds/fdota_core.gds -cell fdota_core`, and the same for `fdota`). In each the check finds five tap rings, with the input pair's 16 fingers and their four dummies alone in a P+ ring, and ten rows of fingers and one row of 38 resistor segments, every one of them ending in a dummy at both sides (24 dummies). `make check` runs the check on both cells with `-pending signoff/pending`. The pending list holds no `bidgm:layout` row, so a failure in either cell fails `make check`.
 
 ```
 bin/bidgm bench all -corners {tt ss ff} -mc 40 -seed 7 ?-config signoff/ota.toml? ?-out build/bench? ?-jobs 4?

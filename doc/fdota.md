@@ -114,7 +114,9 @@ The noise and swing stretch rows run at the crossings too: 64.7 to 85.4 uV and 2
 
 ![fdota layout](fdota_layout.png)
 
-The input pair is a common-centroid array of two rows, ABBA over BAAB, in its own P+ guard ring, and every row of fingers and of resistor segments ends in a dummy at each side. `bin/bidgm guard` finds the ring closed and every dummy in place. The transistors take the left half of the cell, and the 38 segments of the sense resistors, 113 um long, take the right half and set the height of 119 um. The eight CM capacitor units sit in two rows above the transistors.
+The input pair is a common-centroid array of two rows, ABBA over BAAB, in its own P+ guard ring, and every row of fingers and of resistor segments ends in a dummy at each side. `bin/bidgm guard` finds the ring closed and every dummy in place. The transistors sit at the left, in four tap rings that span x = 0 to 48.8 um and y = 4.0 to 87.5 um. The 38 segments of the sense resistors, 113 um long, sit in their own P+ ring at the right edge, which spans x = 90.8 to 123.7 um (32.8 um, about a quarter of the 124.1 um width), and set the height of 119 um. The eight CM capacitor units sit in two rows above the transistors with a sense capacitor at the end of each row, and the two 16 um MiM units that hold IBIAS sit at the bottom between the transistors and the resistors, where the rest of the space carries the routing. These places were measured on build/gds/fdota.gds of `make layout` with klayout.db (`$PYTHON_EXE`), and `make layout-picture` on that GDS gives the picture above unchanged.
+
+The area row reads signoff's figure fdota.area_um2, the bounding box of the GDS, 124.12 x 119.19 um = 14794 um2 (report.json of the sign-off run, and klayout.db on the same GDS). The LEF outline of 124.01 x 119.0 um = 14757 um2 (SIZE in lef/fdota.lef) holds every layer but the P+ implant, which the GDS carries 0.125 um around the resistor array's tap ring and so 0.11 um past the outline at the right and top and 0.08 um past it at the bottom.
 
 ## Sizing tables
 
@@ -221,5 +223,7 @@ The model holds at tt and at the nominal 5 uA reference only. It has no noise, o
 | mismatch at the five corners with seed 7 | `bin/bidgm bench all -corners {tt ss ff sf fs} -mc 40 -seed 7 -jobs 3` (1945 s wall, 4584 s CPU, beside a sign-off run and a CI run on the same 8 cores) |
 | gain at 125 C | `make hotgain` |
 | layout picture | `make layout-picture` |
+| places in the layout, GDS bounding box | klayout.db (`$PYTHON_EXE`) on build/gds/fdota.gds of `make layout` |
+| area row and LEF outline | report.json of the sign-off run (fdota.area_um2), SIZE in lef/fdota.lef |
 | table plots | `bin/bidgm lut plot nfet_01v8 tt -out doc/lut_nfet_01v8_tt.png`, and the same for pfet_01v8 |
 | Verilog-A model and its comparison | `make va` on that run, then `make va-check` |

@@ -138,7 +138,7 @@ The hand total is 0.2% below the simulated one, and the simulated total equals t
 
 ## Sizing by the tool
 
-`bin/bidgm size fdota -spec spec/ctia_ota.tcl -out build/ota.par` sizes the same topology from the lookup tables in seven steps and writes build/ota_equations.md with every equation and its numbers, and the netlists build/fdota_core.spice and build/fdota.spice (`make size`). The signed-off layout is still the hand one. The tool keeps the tables' finger width of 10 um and changes only finger counts, so every mirror unit of 5 uA runs at half the density of the hand cell's 5 um fingers.
+`bin/bidgm size fdota -spec spec/ctia_ota.tcl -out build/ota.par` sizes the same topology from the lookup tables in seven steps and writes build/ota_equations.md with every equation and its numbers, and the netlists build/fdota_core.spice and build/fdota.spice (`make size`). Sign-off now judges the layout that `bin/bidgm layout` draws from this sizing (Layout, below), and the hand layout is retired. The tool keeps the tables' finger width of 10 um and changes only finger counts, so every mirror unit of 5 uA runs at half the density of the hand cell's 5 um fingers.
 
 | device | hand | tool |
 |---|---|---|
@@ -238,7 +238,7 @@ Since the cascode bias is sized (above), step 7 reads the sources and sinks at t
 - The CM capacitors are eight MiM units of 11.7 um in two rows, OUTN OUTP OUTP OUTN over OUTP OUTN OUTN OUTP, on one metal3 bottom plate at VSS. The sense capacitors sit at opposite ends of the two rows.
 - Each net with more than one track gets a metal3 column, and the columns of INP and INN, FN and FP, and XP and XN run side by side.
 
-The cell is 124.0 x 119.0 um, 14794 um2 against the 20000 um2 of the area row, and the tall resistor array sets its height. Magic's full rules find no error in either cell, sign-off's DRC, LVS (127 transistors with 22 dummies) and LEF checks pass, and Magic's antenna rules find no violation. The area figure is from `signoff run signoff/ota.toml`.
+The LEF outline of the cell is 124.01 x 119.0 um (14757 um2), and the tall resistor array sets its height. Sign-off's area figure, 14794 um2 against the 20000 um2 of the area row, is the bounding box of the GDS (124.12 x 119.19 um), which also holds the P+ implant that reaches 0.125 um beyond the resistor array's tap ring. Magic's full rules find no error in either cell, sign-off's DRC, LVS (127 transistors with 22 dummies) and LEF checks pass, and Magic's antenna rules find no violation (`bin/bidgm antenna` on both cells). The area figure is from `signoff run signoff/ota.toml`, and the two boxes were measured on build/gds/fdota.gds with klayout.db.
 
 `bin/bidgm guard` (KLayout Python) finds five tap rings, ten rows of fingers with 22 dummies and one resistor row with two, and the input pair's 16 fingers with their four dummies inside a closed P+ ring. The same counts follow from build/ota.par and the floorplan: the pair's 8 + 8 fingers in two rows, eleven rows as the floorplan builds them (sinks 2, input pair 2, NMOS cascodes and CMFB pair 3, PMOS 4), of which the PMOS source row and the PMOS cascode row beside it count as one, because they share a width and no tap separates them, which gives 10 rows and 2 x 11 dummies, and one row of 2 x 18 + 2 resistor segments.
 
@@ -266,7 +266,7 @@ At 125 C the temperature coefficient of the sense resistors lowers the DC gain t
 
 On the RC-extracted tool-drawn cell, the operating point of the op and offset benches went wrong in 7 of 217 runs of the first sign-off run on it. Five runs were voided for an ngspice error from the xhigh_po body expression ("out of range for ^"). Two offset samples settled on a false solution with the resistor chain at up to 13.6 kV and the outputs at -0.91 V and 2.50 V (-3.4 V of offset). The kit's body resistance falls with the voltage across a segment and turns negative near 800 V, so Newton and gmin stepping can cross into that region from a bad iterate, and a chain of negative segments then holds a solution. We reran the decks of that run with other aids, outside the repository. Source stepping first failed in 20 of the first 29 decks, all at ff. Gmin stepping from nodesets on the inner nets failed in 4 of 136, Newton from those nodesets in 8 of 217, and anchors of 100 and 10 Mohm from the outputs to VCM in 5 of 171 and 3 of 217. KLU failed in 3 of 217, one of them a solution that was wrong without any error. A larger gmin and a larger pivot threshold (pivrel) were tried on the failing decks only and failed on some of them. A transient operating point (optran) had not settled the output common mode after 10 us, and a sweep of the supply from zero failed at low supply and took 285 s a run.
 
-The op and offset benches therefore run as command benches through benches/dcop.tcl. It runs Newton from nodesets on the inner nets (the schematic's tt operating point) first, then gmin stepping, then source stepping, and takes the first run whose log holds no error and whose node voltages all lie within 0.5 V of the rails. In the first sign-off run with dcop.tcl, 210 of the 217 runs took Newton (11 iterations, about 2 s instead of 15 s with gmin stepping), and 7 offset samples at ff had an error under Newton and took gmin stepping. In the run of the sized cascode bias, 209 took Newton and 8 offset samples (7 at ff, 1 at ss) took gmin stepping. On the voided runs of the first sign-off run, every method that ended cleanly gave the same offset to within 3 uV.
+The op and offset benches therefore run as command benches through benches/dcop.tcl. It runs Newton from nodesets on the inner nets (the schematic's tt operating point) first, then gmin stepping, then source stepping, and takes the first run whose log holds no error and whose node voltages all lie within 0.5 V of the rails. In the first sign-off run with dcop.tcl, 210 of the 217 runs took Newton (11 iterations, about 2 s instead of 15 s with gmin stepping), and 7 offset samples at ff had an error under Newton and took gmin stepping. In the run of the sized cascode bias, 209 took Newton and 8 offset samples (7 at ff, 1 at ss) took gmin stepping. A later sign-off run with the rej bench on dcop.tcl, whose values.csv is that of the datasheet (0564c424), gave the same count, and all 40 of its rej samples took Newton with every ac run within 10 mV of the judged op. On the voided runs of the first sign-off run, every method that ended cleanly gave the same offset to within 3 uV.
 
 The rej bench runs through benches/dcop.tcl as well. The runs of this paragraph were made on the cell with the hand cell's bias diodes. Each of its ac analyses works out its own operating point with the options in force, from the nodesets, and does not start from the op before it (ngspice manual, .OP: Operating Point Analysis). On sf sample 70003 an op by Newton reached the real solution, and the ac runs after it under `option noopiter` settled with CMS at 15.1 MV. As a plain deck, `signoff sim signoff/ota.toml rej --corner sf --samples 40 --seed 7 -j 3` read a CMRR of 27.52 dB in sample 70003 and a PSRR of -40.51 dB in sample 70028. An op added to those two decks put CMS at 15.1 and 10.6 MV and the outputs at -0.92 and -0.90 V, which we could reproduce outside signoff only with the hs a compatibility mode that its logs report. Through dcop.tcl the same command at the five corners took Newton in all 200 runs, and every ac run's operating point was the judged op to the last digit. Samples 70003 and 70028 at sf now read 85.03 and 73.31 dB of CMRR and 101.93 and 95.08 dB of PSRR. Sample 70021 at fs of the earlier `bin/bidgm bench all -corners {sf fs} -mc 40 -seed 7` run had also settled on a false point (CMS at -20.7 MV, outputs at 2.46 V), where its PSRR of 62.09 dB passed unnoticed, and it now reads 106.76 dB. Without `rshunt=1e12` in the deck, all three ways ended with an xhigh_po error at ff in sample 70037, so the deck keeps it. The worst of the 40 samples of seed 7 at each corner are listed below, and `bin/bidgm bench all -corners {sf fs} -mc 40 -seed 7 -jobs 3` gives the same rej rows at sf and fs. With the sized cascode bias the plain deck also settled on a false point in tt sample 70007 (28.21 dB of CMRR and -37.8 dB of PSRR in `bin/bidgm bench all -corners {tt ss ff} -mc 40 -seed 7 -jobs 4`, before the rej bench moved to dcop.tcl). The datasheet gives the rej figures of the sized bias through dcop.tcl.
 
@@ -360,7 +360,7 @@ Step 6 leaves out the fold fraction k, the gate of the tool's CMFB device on CMS
 
 The hand value in spec/fdota_tool_hand.txt is 7.7 MHz, for the schematic. Wiring of a layout will load the outputs (6% off the crossing per 100 fF on each output), CMS (11% per 50 fF, through alpha) and CMC and CMG (0.5% per 30 fF, through the mirror pole). Capacitance on TAIL (1% per 50 fF) and on VBP (1% per 100 fF) lowers the crossing a little further, and capacitance on IBIAS raises it. With the wiring that extraction found on the hand cell (96 fF per output, 57 fF on CMS, 29 fF on CMC and CMG), the hand value would be 6.3 MHz.
 
-The centroid layout of the tool-sized cell puts 94 fF of wiring from each output to nodes that do not follow it (89 fF of it to VSS), 43 fF from CMS to VSS, 35 fF on CMC and CMG, 84 fF on TAIL and 77 fF on VBP, and couples TAIL to IBIAS through another 24 fF. These are sums of the wiring capacitors of the extracted fdota_core in the sign-off run, grouped by net. The factors above then give 7.72 x 0.944 (outputs) x 0.905 (CMS) x 0.994 (CMC and CMG) x 0.983 (TAIL) x 0.992 (VBP) x 0.966 (TAIL to IBIAS) x 1.008 (178 fF more on IBIAS) = 6.1 MHz, which is the value in spec/fdota_tool_hand.txt. The loop bench on the extracted layout reads 5.84 MHz at tt, 4.5% lower.
+The centroid layout of the tool-sized cell puts 94 fF of wiring from each output to nodes that do not follow it (89 fF of it to VSS), 43 fF from CMS to VSS, 35 fF on CMC and CMG, 84 fF on TAIL and 77 fF on VBP, and couples TAIL to IBIAS through another 24 fF. These are sums of the wiring capacitors of the extracted fdota_core in the sign-off run, grouped by net. The factors above then give 7.72 x 0.944 (outputs) x 0.905 (CMS) x 0.994 (CMC and CMG) x 0.983 (TAIL) x 0.992 (VBP) x 0.966 (TAIL to IBIAS) x 1.008 (178 fF more on IBIAS) = 6.1 MHz, which is the value in spec/fdota_tool_hand.txt. The loop bench on the extracted layout read 5.84 MHz at tt with the hand cell's bias diodes. With the sized bias it reads 5.74 MHz, 5.8% below the hand value (`signoff sim signoff/ota.toml loop --corner tt` and `bin/bidgm crosscheck` as `make check` runs them).
 
 ### DC gain at 125 C
 

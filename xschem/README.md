@@ -1,6 +1,6 @@
 # xschem views
 
-Every file here is written by `bin/bidgm sch cells/fdota_hand.par` and must not be edited by hand. `signoff run` holds each one equal to the copy that `make schematics` writes into build/xschem.
+Every file here is written from the tool's sizing by `bin/bidgm sch build/ota.par` and must not be edited by hand. `signoff run` holds each one equal to the copy that `make schematics` writes into build/xschem from the same .par.
 
 The schematics use the device symbols of sky130A and open from this folder:
 
