@@ -138,7 +138,7 @@ The hand total is 0.2% below the simulated one, and the simulated total equals t
 
 ## Sizing by the tool
 
-`bin/bidgm size fdota -spec spec/ctia_ota.tcl -out build/ota.par` sizes the same topology from the lookup tables in seven steps and writes build/ota_equations.md with every equation and its numbers, and the netlists build/fdota_core.spice and build/fdota.spice (`make size`). The signed-off layout is still the hand one. The tool keeps the tables' finger width of 10 um and changes only finger counts, so every mirror unit of 5 uA runs at half the density of the hand cell's 5 um fingers.
+`bin/bidgm size fdota -spec spec/ctia_ota.tcl -out build/ota.par` sizes the same topology from the lookup tables in seven steps and writes build/ota_equations.md with every equation and its numbers, and the netlists build/fdota_core.spice and build/fdota.spice (`make size`). Sign-off now judges the layout that `bin/bidgm layout` draws from this sizing (Layout, below), and the hand layout is retired. The tool keeps the tables' finger width of 10 um and changes only finger counts, so every mirror unit of 5 uA runs at half the density of the hand cell's 5 um fingers.
 
 | device | hand | tool |
 |---|---|---|
@@ -260,7 +260,7 @@ Since the cascode bias is sized (above), step 7 reads the sources and sinks at t
 - The CM capacitors are eight MiM units of 11.7 um in two rows, OUTN OUTP OUTP OUTN over OUTP OUTN OUTN OUTP, on one metal3 bottom plate at VSS. The sense capacitors sit at opposite ends of the two rows.
 - Each net with more than one track gets a metal3 column, and the columns of INP and INN, FN and FP, and XP and XN run side by side.
 
-The cell is 124.0 x 119.0 um, 14794 um2 against the 20000 um2 of the area row, and the tall resistor array sets its height. Magic's full rules find no error in either cell, sign-off's DRC, LVS (127 transistors with 22 dummies) and LEF checks pass, and Magic's antenna rules find no violation. The area figure is from `signoff run signoff/ota.toml`.
+The LEF outline of the cell is 124.01 x 119.0 um (14757 um2), and the tall resistor array sets its height. Sign-off's area figure, 14794 um2 against the 20000 um2 of the area row, is the bounding box of the GDS (124.12 x 119.19 um), which also holds the P+ implant that reaches 0.125 um beyond the resistor array's tap ring. Magic's full rules find no error in either cell, sign-off's DRC, LVS (127 transistors with 22 dummies) and LEF checks pass, and Magic's antenna rules find no violation (`bin/bidgm antenna` on both cells). The area figure is from `signoff run signoff/ota.toml`, and the two boxes were measured on build/gds/fdota.gds with klayout.db.
 
 `bin/bidgm guard` (KLayout Python) finds five tap rings, ten rows of fingers with 22 dummies and one resistor row with two, and the input pair's 16 fingers with their four dummies inside a closed P+ ring. The same counts follow from build/ota.par and the floorplan: the pair's 8 + 8 fingers in two rows, eleven rows as the floorplan builds them (sinks 2, input pair 2, NMOS cascodes and CMFB pair 3, PMOS 4), of which the PMOS source row and the PMOS cascode row beside it count as one, because they share a width and no tap separates them, which gives 10 rows and 2 x 11 dummies, and one row of 2 x 18 + 2 resistor segments.
 
@@ -288,7 +288,7 @@ At 125 C the temperature coefficient of the sense resistors lowers the DC gain t
 
 On the RC-extracted tool-drawn cell, the operating point of the op and offset benches went wrong in 7 of 217 runs of the first sign-off run on it. Five runs were voided for an ngspice error from the xhigh_po body expression ("out of range for ^"). Two offset samples settled on a false solution with the resistor chain at up to 13.6 kV and the outputs at -0.91 V and 2.50 V (-3.4 V of offset). The kit's body resistance falls with the voltage across a segment and turns negative near 800 V, so Newton and gmin stepping can cross into that region from a bad iterate, and a chain of negative segments then holds a solution. We reran the decks of that run with other aids, outside the repository. Source stepping first failed in 20 of the first 29 decks, all at ff. Gmin stepping from nodesets on the inner nets failed in 4 of 136, Newton from those nodesets in 8 of 217, and anchors of 100 and 10 Mohm from the outputs to VCM in 5 of 171 and 3 of 217. KLU failed in 3 of 217, one of them a solution that was wrong without any error. A larger gmin and a larger pivot threshold (pivrel) were tried on the failing decks only and failed on some of them. A transient operating point (optran) had not settled the output common mode after 10 us, and a sweep of the supply from zero failed at low supply and took 285 s a run.
 
-The op and offset benches therefore run as command benches through benches/dcop.tcl. It runs Newton from nodesets on the inner nets (the schematic's tt operating point) first, then gmin stepping, then source stepping, and takes the first run whose log holds no error and whose node voltages all lie within 0.5 V of the rails. In the first sign-off run with dcop.tcl, 210 of the 217 runs took Newton (11 iterations, about 2 s instead of 15 s with gmin stepping), and 7 offset samples at ff had an error under Newton and took gmin stepping. In the run of the sized cascode bias, 209 took Newton and 8 offset samples (7 at ff, 1 at ss) took gmin stepping. On the voided runs of the first sign-off run, every method that ended cleanly gave the same offset to within 3 uV.
+The op and offset benches therefore run as command benches through benches/dcop.tcl. It runs Newton from nodesets on the inner nets (the schematic's tt operating point) first, then gmin stepping, then source stepping, and takes the first run whose log holds no error and whose node voltages all lie within 0.5 V of the rails. In the first sign-off run with dcop.tcl, 210 of the 217 runs took Newton (11 iterations, about 2 s instead of 15 s with gmin stepping), and 7 offset samples at ff had an error under Newton and took gmin stepping. In the run of the sized cascode bias, 209 took Newton and 8 offset samples (7 at ff, 1 at ss) took gmin stepping. A later sign-off run with the rej bench on dcop.tcl, whose values.csv is that of the datasheet (0564c424), gave the same count, and all 40 of its rej samples took Newton with every ac run within 10 mV of the judged op. On the voided runs of the first sign-off run, every method that ended cleanly gave the same offset to within 3 uV.
 
 Every bench now runs through benches/dcop.tcl, and its judgement was tightened from "no node beyond 0.5 V of the rails" to the rules of benches/fdota.judge (README, Sign-off): every node within 50 mV of the rails, CMS and the output common mode within 50 mV of VCM, CMS within 2 mV of the outputs' mean, and every transistor of the signal path, CMFB amplifier and bias branches at or past its VDSAT. The ac, loop, noise and swing benches had no check of their DC point before. Each ac or noise analysis after the op must leave every transistor's terminal voltages within 10 mV of the judged op, and the swing bench's tran must start there. In the first full `signoff run signoff/ota.toml` under these rules (on the cell of this note, the lookup tables before the overlap capacitance, which moved no size), 325 runs were judged: 317 took Newton, and 8 offset samples (7 at ff, 1 at ss) had an xhigh_po error under Newton and took gmin stepping. None needed source stepping or a run held at the judged op. The least saturation margin was 76.7 mV in the nominal benches (at ff) and 66.9 mV in offset sample 26 at ff. The operating point of the schematic at tt with its nodesets moved to CMC at VDD and ngspice's stepping turned off ends in ngspice's transient op, a pseudo-transient that stops on a settling test: both outputs at 0.873 V, and CMS at 0.904 V, 30 mV from their mean, with the current of the sense chain still flowing into its capacitors. The old rule and the two 50 mV rules pass that point, and the 2 mV rule fails it, which `dcop-real-fdota-false` in tests/dcop.test holds.
 
@@ -384,7 +384,7 @@ Step 6 leaves out the fold fraction k, the gate of the tool's CMFB device on CMS
 
 The hand value in spec/fdota_tool_hand.txt is 7.7 MHz, for the schematic. Wiring of a layout will load the outputs (6% off the crossing per 100 fF on each output), CMS (11% per 50 fF, through alpha) and CMC and CMG (0.5% per 30 fF, through the mirror pole). Capacitance on TAIL (1% per 50 fF) and on VBP (1% per 100 fF) lowers the crossing a little further, and capacitance on IBIAS raises it. With the wiring that extraction found on the hand cell (96 fF per output, 57 fF on CMS, 29 fF on CMC and CMG), the hand value would be 6.3 MHz.
 
-The centroid layout of the tool-sized cell puts 94 fF of wiring from each output to nodes that do not follow it (89 fF of it to VSS), 43 fF from CMS to VSS, 35 fF on CMC and CMG, 84 fF on TAIL and 77 fF on VBP, and couples TAIL to IBIAS through another 24 fF. These are sums of the wiring capacitors of the extracted fdota_core in the sign-off run, grouped by net. The factors above then give 7.72 x 0.944 (outputs) x 0.905 (CMS) x 0.994 (CMC and CMG) x 0.983 (TAIL) x 0.992 (VBP) x 0.966 (TAIL to IBIAS) x 1.008 (178 fF more on IBIAS) = 6.1 MHz, which is the value in spec/fdota_tool_hand.txt. The loop bench on the extracted layout reads 5.84 MHz at tt, 4.5% lower.
+The centroid layout of the tool-sized cell puts 94 fF of wiring from each output to nodes that do not follow it (89 fF of it to VSS), 43 fF from CMS to VSS, 35 fF on CMC and CMG, 84 fF on TAIL and 77 fF on VBP, and couples TAIL to IBIAS through another 24 fF. These are sums of the wiring capacitors of the extracted fdota_core in the sign-off run, grouped by net. The factors above then give 7.72 x 0.944 (outputs) x 0.905 (CMS) x 0.994 (CMC and CMG) x 0.983 (TAIL) x 0.992 (VBP) x 0.966 (TAIL to IBIAS) x 1.008 (178 fF more on IBIAS) = 6.1 MHz, which is the value in spec/fdota_tool_hand.txt. The loop bench on the extracted layout read 5.84 MHz at tt with the hand cell's bias diodes. With the sized bias it reads 5.74 MHz, 5.8% below the hand value (`signoff sim signoff/ota.toml loop --corner tt` and `bin/bidgm crosscheck` as `make check` runs them).
 
 ### DC gain at 125 C
 
