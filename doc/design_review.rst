@@ -16,7 +16,7 @@ The design review of the plan found nine faults before the first block was drawn
      - A common-mode probe at the OTA ports breaks only the outer loop through the input pair, which never crosses unity, so the CM phase margin is undefined.
      - high
      - Core cell ``fdota_core`` with the break pins CMC and CMG, strapped in metal in ``fdota``. The CM probe of the loop bench sits between CMC and CMG.
-     - ``loop`` bench at all 17 corners and crossings in ``signoff run`` (a missing crossing is a failed measure and voids the run). ``cm_ugf_hand`` in ``make check`` compares the tt unity-gain frequency of the extracted layout with the hand value within 15%. On the tool-drawn cell with the sized cascode bias it reads 5.74 MHz against 6.1 MHz by hand (spec/fdota_tool_hand.txt), 5.8% apart, in the crosscheck lines of ``make check`` (``signoff sim signoff/ota.toml loop --corner tt``, then ``bin/bidgm crosscheck``). The hand value counts the load of the inputs that follow the outputs, the tail-to-IBIAS coupling and the extracted wiring (fdota hand sizing, hand values of the tool-sized cell). It was worked with the hand cell's bias diodes and has not been worked again for the sized bias. The loop run's operating point, kept from its ac analysis in a rerun outside the repository, puts both outputs and CMS at 0.897 V and every node within the rails. The hand cell read 12.6 MHz against 15.0 MHz, a miss of 16.0% that those two loads explain.
+     - ``loop`` bench at all 17 corners and crossings in ``signoff run`` (a missing crossing is a failed measure and voids the run). ``cm_ugf_hand`` in ``make check`` compares the tt unity-gain frequency of the extracted layout with the hand value within 15%. On the tool-drawn cell with the sized cascode bias it reads 5.74 MHz against 6.22 MHz by hand (spec/fdota_tool_hand.txt), 7.7% apart, in the crosscheck lines of ``make check`` (``signoff sim signoff/ota.toml loop --corner tt``, then ``bin/bidgm crosscheck``). The hand value counts the load of the inputs that follow the outputs, the tail-to-IBIAS coupling and the extracted wiring (fdota hand sizing, hand values of the tool-sized cell). It was worked with the hand cell's bias diodes and has not been worked again for the sized bias. The loop run's operating point, kept from its ac analysis in a rerun outside the repository, puts both outputs and CMS at 0.897 V and every node within the rails. The hand cell read 12.6 MHz against 15.0 MHz, a miss of 16.0% that those two loads explain.
    * - R2
      - An NMOS CMFB pair with diode loads cannot set the current of controlled NMOS sinks, and the output common mode lands near 1.09 V at ss.
      - high
@@ -80,8 +80,8 @@ The design review of the plan found nine faults before the first block was drawn
    * - L3
      - Wire resistance was not extracted, so no row saw it.
      - medium
-     - Both cells are extracted with ``parasitics = "rc"``. On the RC netlist Newton and gmin stepping can carry an xhigh_po segment past about 800 V, where the kit's body turns negative, which gives an ngspice error or a false solution with the chain at kilovolts. The op, offset and rej benches run through benches/dcop.tcl, which tries Newton from inner nodesets, then gmin stepping, then source stepping, and keeps the first run without an error and with every node within 0.5 V of the rails. Each ac analysis of the rej deck keeps its own operating point, which must lie within 10 mV of the judged op at every node. Otherwise the deck runs again by Newton with every node of the judged op as a nodeset, and the way is void if the ac runs still lie elsewhere. The rej deck keeps a 1 pA/V shunt on every node (``rshunt``), without which all three ways ended with an xhigh_po error at ff in sample 70037 of seed 7.
-     - ``signoff run signoff/ota.toml`` at every corner and crossing, in the same run as L2: 249 of the 257 op, offset and rej runs took Newton, and 8 offset samples (7 at ff, 1 at ss) had an xhigh_po error under Newton and took gmin stepping. Every ac run of the 40 rej samples lay within 10 mV of the judged op, so none ran again. tests/dcop.test holds the order of the ways, the rails just past and inside 0.5 V, ac runs 9.9 and 10.1 mV above and below the op, the held rerun, and garbled and missing results (fdota hand sizing, DC operating point on the extracted cell).
+     - Both cells are extracted with ``parasitics = "rc"``. On the RC netlist Newton and gmin stepping can carry an xhigh_po segment past about 800 V, where the kit's body turns negative, which gives an ngspice error or a false solution with the chain at kilovolts. Every bench runs through benches/dcop.tcl, which tries Newton from the deck's nodesets, then gmin stepping, then source stepping, and keeps the first run whose operating point passes the judge of L7. The rej deck keeps a 1 pA/V shunt on every node (``rshunt``), without which all three ways ended with an xhigh_po error at ff in sample 70037.
+     - ``signoff run signoff/ota.toml`` at every corner and crossing under the judge of L7: 317 of 325 judged runs took Newton, and 8 offset samples (7 at ff, 1 at ss) had an xhigh_po error under Newton and took gmin stepping. None took source stepping or needed a run held at the judged op. tests/dcop.test holds the order of the ways and the held rerun (fdota hand sizing, DC operating point on the extracted cell).
    * - L4
      - The antenna rules were not run, and the input gates hang on metal2 and metal3 routes.
      - medium

@@ -282,7 +282,7 @@ The run is that of the sized cascode bias (values.csv sha256 9d30d1ff). The run 
 
 The output common mode of the 200 offset samples lies between -27.2 and +23.1 mV of VCM, against the 50 mV of the own rows. With the hand cell's bias diodes the same samples reached +49.8 mV (sample 37 at fs). The tool-sized CM loop has a low-frequency gain of only 18.7 dB at tt (hand values of the tool-sized cell, common-mode loop), so mismatch in the CMFB pair and the mirrors reaches the output common mode with little reduction. The CMS error moved the other way, from 4.85 mV to -7.54 mV at worst.
 
-At 125 C the temperature coefficient of the sense resistors lowers the DC gain to 71.80 dB at ss and 70.99 dB at ss_low_rc (`make hotgain`), within 0.02 dB of the hand values. `make check` compares the loop probe with the ac bench at tt (79.23 against 78.45 degrees, 31.94 against 30.20 MHz) and the CM unity-gain frequency with its hand value (5.74 against 6.1 MHz, 5.8% apart).
+At 125 C the temperature coefficient of the sense resistors lowers the DC gain to 71.80 dB at ss and 70.99 dB at ss_low_rc (`make hotgain`), within 0.02 dB of the hand values. `make check` compares the loop probe with the ac bench at tt (79.23 against 78.45 degrees, 31.94 against 30.20 MHz) and the CM unity-gain frequency with its hand value (5.74 against 6.22 MHz, 7.7% apart).
 
 ### DC operating point on the extracted cell
 
@@ -384,7 +384,7 @@ Step 6 leaves out the fold fraction k, the gate of the tool's CMFB device on CMS
 
 The hand value in spec/fdota_tool_hand.txt is 7.7 MHz, for the schematic. Wiring of a layout will load the outputs (6% off the crossing per 100 fF on each output), CMS (11% per 50 fF, through alpha) and CMC and CMG (0.5% per 30 fF, through the mirror pole). Capacitance on TAIL (1% per 50 fF) and on VBP (1% per 100 fF) lowers the crossing a little further, and capacitance on IBIAS raises it. With the wiring that extraction found on the hand cell (96 fF per output, 57 fF on CMS, 29 fF on CMC and CMG), the hand value would be 6.3 MHz.
 
-The centroid layout of the tool-sized cell puts 94 fF of wiring from each output to nodes that do not follow it (89 fF of it to VSS), 43 fF from CMS to VSS, 35 fF on CMC and CMG, 84 fF on TAIL and 77 fF on VBP, and couples TAIL to IBIAS through another 24 fF. These are sums of the wiring capacitors of the extracted fdota_core in the sign-off run, grouped by net. The factors above then give 7.72 x 0.944 (outputs) x 0.905 (CMS) x 0.994 (CMC and CMG) x 0.983 (TAIL) x 0.992 (VBP) x 0.966 (TAIL to IBIAS) x 1.008 (178 fF more on IBIAS) = 6.1 MHz, which is the value in spec/fdota_tool_hand.txt. The loop bench on the extracted layout read 5.84 MHz at tt with the hand cell's bias diodes. With the sized bias it reads 5.74 MHz, 5.8% below the hand value (`signoff sim signoff/ota.toml loop --corner tt` and `bin/bidgm crosscheck` as `make check` runs them).
+The centroid layout of the tool-sized cell puts 94 fF of wiring from each output to nodes that do not follow it (89 fF of it to VSS), 43 fF from CMS to VSS, 35 fF on CMC and CMG, 84 fF on TAIL and 77 fF on VBP, and couples TAIL to IBIAS through another 24 fF. These are sums of the wiring capacitors of the extracted fdota_core in the sign-off run, grouped by net. The factors above then give 7.72 x 0.944 (outputs) x 0.905 (CMS) x 0.994 (CMC and CMG) x 0.983 (TAIL) x 0.992 (VBP) x 0.966 (TAIL to IBIAS) x 1.008 (178 fF more on IBIAS) = 6.22 MHz, which is the value in spec/fdota_tool_hand.txt. The loop bench on the extracted layout read 5.84 MHz at tt with the hand cell's bias diodes. With the sized bias it reads 5.74 MHz, 7.7% below the hand value (`signoff sim signoff/ota.toml loop --corner tt` and `bin/bidgm crosscheck` as `make check` runs them).
 
 ### DC gain at 125 C
 
@@ -409,7 +409,7 @@ The device figures are those of the sized cascode bias, and the bench figures ar
 
 ### Method checks
 
-`make check` runs `bin/bidgm crosscheck` on the extracted layout at tt and on `make hotgain`, and all seven checks pass in the run of the sized cascode bias: cm_ugf_hand reads 5.74 against 6.1 MHz (5.8% apart), hot_gain_ss 71.80 against 71.8 dB and hot_gain_low_rc 70.99 against 71.0 dB. Before the bias was sized, the same check on the schematic (`-hot build/hotgain_sch/gain.txt`, with the tt loop and ac runs on the schematic) read 7.76 against 7.7 MHz, 71.91 against 71.9 dB and 71.10 against 71.1 dB. The cm_ugf hand value of 6.1 MHz was worked for the layout with the hand cell's bias diodes and was not worked again.
+`make check` runs `bin/bidgm crosscheck` on the extracted layout at tt and on `make hotgain`, and all seven checks pass in the run of the sized cascode bias: cm_ugf_hand reads 5.74 against 6.22 MHz (7.7% apart), hot_gain_ss 71.80 against 71.8 dB and hot_gain_low_rc 70.99 against 71.0 dB. Before the bias was sized, the same check on the schematic (`-hot build/hotgain_sch/gain.txt`, with the tt loop and ac runs on the schematic) read 7.76 against 7.7 MHz, 71.91 against 71.9 dB and 71.10 against 71.1 dB. The cm_ugf hand value of 6.22 MHz was worked for the layout with the hand cell's bias diodes and was not worked again.
 
 ## Swing and noise of the tool-sized cell
 
