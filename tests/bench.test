@@ -145,7 +145,7 @@ test plan-nominal {with mc 0 every bench that a row uses runs once, cmload and t
 test plan-ota {the benches of signoff/ota.toml} -body {
     set config [bidgm::bench::configuration signoff/ota.toml]
     list [bidgm::bench::plan $config 40] [bidgm::bench::plan $config 0]
-} -result {{nominal {op ac loop noise swing} mismatch {offset rej}} {nominal {op ac loop offset rej noise swing}}}
+} -result {{nominal {op ac loop noise swing startup} mismatch {offset rej}} {nominal {op ac loop offset rej noise swing startup}}}
 
 test config-unknown-source {a figure of neither a bench nor a cell fails} -body {
     set path [spill [file join $scratch wrong_source.toml] \

@@ -78,8 +78,8 @@ proc listing {folder} {
 # CLEAN RUN
 test hand-views {sch writes both cells, their symbols and a schematic per bench} -body {
     list [cli sch $hand -out [file join $scratch hand]] [listing [file join $scratch hand]]
-} -result [list [list 0 1 "sch: 11 files in [file join $scratch hand]"] \
-    {bench_ac.sch bench_loop.sch bench_noise.sch bench_offset.sch bench_op.sch bench_rej.sch bench_swing.sch fdota.sch fdota.sym fdota_core.sch fdota_core.sym}]
+} -result [list [list 0 1 "sch: 12 files in [file join $scratch hand]"] \
+    {bench_ac.sch bench_loop.sch bench_noise.sch bench_offset.sch bench_op.sch bench_rej.sch bench_startup.sch bench_swing.sch fdota.sch fdota.sym fdota_core.sch fdota_core.sym}]
 
 test hand-netlists {sch -netlist writes the xschem netlist of every schematic} -body {
     lindex [cli sch $hand -out [file join $scratch hand] -netlist] 0
@@ -108,6 +108,35 @@ test bench-replica {the op bench's replica takes the fingers of XM3C} -body {
     regexp -all -line {^XREP_[0-9]+ rep xdut.cmc vrep vrep sky130_fd_pr__pfet_01v8 L=1 W=5 } \
         [slurp [file join $scratch hand bench_op.spice]]
 } -result 3
+
+test bench-reference-waveform {the start-up bench keeps its reference waveform at the .par's current} -body {
+    regexp -inline -line {^IBIAS .*$} [slurp [file join $scratch hand bench_startup.spice]]
+} -result {{IBIAS vdd ibias dc 5e-06 pwl({ibias_delay} 0 {ibias_delay + rise} 5e-06)}}
+
+# The deck's value as bench_sch splits it, and the value as it is drawn.
+proc reference {text} {
+    join [bidgm::sch::reference_value [regexp -all -inline {\S+} $text] 4e-06 here]
+}
+
+test reference-plain {a plain reference value is replaced} -body {
+    reference 5u
+} -result 4e-06
+
+test reference-levels {only the waveform's values at the dc level move, not its times} -body {
+    reference "dc 5u pwl(0 0 5u 5u \{t + 1u\} 2u)"
+} -result "dc 4e-06 pwl(0 0 5u 4e-06 \{t + 1u\} 2u)"
+
+test reference-odd {a pwl without a value for each time is refused} -body {
+    reference "dc 5u pwl(0 0 1u)"
+} -returnCodes error -result "here: the reference current's pwl is not a list of time and value pairs"
+
+test reference-unbalanced {a pwl with an open brace is refused} -body {
+    reference "dc 5u pwl(0 0 \{t 5u)"
+} -returnCodes error -result "here: the reference current's pwl is not a list of time and value pairs"
+
+test reference-other-waveform {a reference waveform other than pwl stops the run} -body {
+    bidgm::sch::bench_sch [file join $cases reference_sine.sp] [bidgm::sch::read_par $hand] $hand
+} -returnCodes error -result "[file join $cases reference_sine.sp] line 4: the reference current must be a value or 'dc VALUE pwl(...)'"
 
 # EQUIVALENCE
 test equal-hand {the xschem netlist of the hand .par equals the netlist from bidgm::size::netlists} -body {

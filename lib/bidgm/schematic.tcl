@@ -1,6 +1,6 @@
 namespace eval bidgm::sch {
     variable header "xschem version=3.4.7 file_version=1.2"
-    variable benches {op ac loop offset rej noise swing}
+    variable benches {op ac loop offset rej noise swing startup}
     variable cells {fdota_core fdota}
 
     # Symbol of each model or element letter, and its pins in netlist order with their places
@@ -77,6 +77,29 @@ proc bidgm::sch::reference {par path} {
         bidgm::fail "$path: reference current '$value'"
     }
     return $value
+}
+
+# The .par's reference current in place of the deck's value, which is either a plain value or
+# "dc VALUE pwl(...)". Every waveform point at the deck's dc level moves with it.
+proc bidgm::sch::reference_value {words current where} {
+    if {[llength $words] == 1} {
+        return $current
+    }
+    set rest [join [lrange $words 2 end]]
+    if {[string tolower [lindex $words 0]] ne "dc" || ![regexp -nocase {^pwl\((.*)\)$} $rest -> points]} {
+        bidgm::fail "$where: the reference current must be a value or 'dc VALUE pwl(...)'"
+    }
+    set level [lindex $words 1]
+    set token {\{[^{}]*\}|[^\s{}]+}
+    set tokens [regexp -all -inline $token $points]
+    if {[llength $tokens] < 2 || [llength $tokens] % 2 || [string trim [regsub -all $token $points ""]] ne ""} {
+        bidgm::fail "$where: the reference current's pwl is not a list of time and value pairs"
+    }
+    set pairs {}
+    foreach {time value} $tokens {
+        lappend pairs $time [if {$value eq $level} {set current} else {set value}]
+    }
+    return [regexp -all -inline {\S+} "dc $current pwl([join $pairs])"]
 }
 
 # DRAWING
@@ -412,7 +435,7 @@ proc bidgm::sch::bench_sch {path par parpath} {
             V - I - C - L {
                 set value [lrange $words 3 end]
                 if {$letter eq "I" && $name in $references} {
-                    set value [reference $par $parpath]
+                    set value [reference_value $value [reference $par $parpath] $where]
                 }
                 lappend placed $letter [lrange $words 1 2] [list name $name value [join $value]]
             }

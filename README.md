@@ -40,7 +40,7 @@ bin/bidgm size fdota -spec spec/ctia_ota.tcl -out build/ota.par
 bin/bidgm sch cells/fdota_hand.par ?-out xschem? ?-netlist? ?-svg?
 ```
 
-`sch` draws xschem 3.4 schematics of `fdota_core` and `fdota`, their symbols and a schematic of each bench (op, ac, loop, offset, rej, noise, swing) from a .par, with the device symbols of sky130A and a MOS finger per instance. The topology is that of cells/fdota_core.spice, as in `size`, and the benches are those of benches/ with the reference current and the op bench's replica taken from the .par. `-netlist` runs xschem in batch for the netlists (the cells as LVS subcircuits, the benches as ngspice decks) and `-svg` writes a picture of each schematic. cells/fdota_hand.par describes the hand cell exactly. The committed views in xschem/ are written from build/ota.par, and `make schematics` writes them again into build/xschem with their netlists and pictures. Sign-off holds the layout to those netlists and runs the xschem decks of the seven benches; cmload stays a plain deck in benches/, and `make schematics` fills the device groups of benches/noise_split.sp from the cell netlist (benches/noise_split.tcl).
+`sch` draws xschem 3.4 schematics of `fdota_core` and `fdota`, their symbols and a schematic of each bench (op, ac, loop, offset, rej, noise, swing, startup) from a .par, with the device symbols of sky130A and a MOS finger per instance. The topology is that of cells/fdota_core.spice, as in `size`, and the benches are those of benches/ with the reference current and the op bench's replica taken from the .par. A reference source written as `dc VALUE pwl(...)` keeps its waveform, and each of its points at VALUE takes the .par's current too. `-netlist` runs xschem in batch for the netlists (the cells as LVS subcircuits, the benches as ngspice decks) and `-svg` writes a picture of each schematic. cells/fdota_hand.par describes the hand cell exactly. The committed views in xschem/ are written from build/ota.par, and `make schematics` writes them again into build/xschem with their netlists and pictures. Sign-off holds the layout to those netlists and runs the xschem decks of the eight benches; cmload stays a plain deck in benches/, and `make schematics` fills the device groups of benches/noise_split.sp from the cell netlist (benches/noise_split.tcl).
 
 ```
 bin/bidgm layout ota -style centroid ?-par build/ota.par? ?-out build?
@@ -93,6 +93,16 @@ The sky130A PDK is found under `$PDK_ROOT` (default /opt/pdk).
 `signoff run signoff/ota.toml` judges the block. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its figure and reason. The specification's limits are in the locked signoff/ota.limits.toml and are never edited here. signoff/ota.toml adds the benches, the cells, the corner crossings and the project's own rows.
 
 The op, offset and rej benches run as command benches through benches/dcop.tcl. On the RC-extracted cell, Newton and gmin stepping can carry a segment of the sense resistors past about 800 V, where the kit's xhigh_po body turns negative. ngspice then reports an error from the body expression, or settles on a solution with the resistor chain at kilovolts and the outputs beyond the rails. The script runs the deck's operating point by Newton from the deck's nodesets, then by gmin stepping, then by source stepping, and prints the figures of the first run whose log holds no error and whose node voltages all lie within 0.5 V of the rails. A run that no way brings to such a point fails. An ac analysis works out its own operating point and does not start from the op before it, so each ac run of a deck keeps its operating point (keepopinfo), and it must lie within 10 mV of the judged op at every node. Otherwise the deck runs again by Newton with every node of the judged op as a nodeset, and the way is void if the ac runs still lie elsewhere. A deck may run one op and ac analyses after it, and nothing else. The rej deck names its ac plots from `$curplot`, because the kept operating points shift the plot numbers.
+
+The startup bench (benches/startup.sp) powers fdota up from zero in unity-gain feedback at VCM, with the load of the op bench, to find a second stable state of the bias or the CM loop, which the benches that start Newton from nodesets would not see. Its control section begins with an op at the full supply, from the dc values of sources written as `dc {vdd} pwl(...)`, and then runs three transients from zero (`uic`):
+
+| case | VDD | IBIAS | VCM | tran, TMAX |
+|---|---|---|---|---|
+| fast | 0 to 1 us | 0 to 1 us | 0 to 1 us | 22 us, 100 ns |
+| slow | 0 to 100 us | 0 to 100 us | 0 to 100 us | 121 us, 1 us |
+| late | 0 to 1 us | 5 to 6 us | 10 to 11 us | 32 us, 100 ns |
+
+Each transient prints the least and greatest output CM minus VCM (startup_cm_mv) and differential output minus that of the op (startup_dm_mv) over the microsecond that begins 20 us after the last source has arrived, and its peak supply current (idd_peak_ua). The own rows startup_output_cm and startup_output_dm hold the two errors within 20 and 10 mV at every corner and crossing. The deck has no nodesets, because under `uic` ngspice starts a transient from them, and a transient whose first point lies more than 1 mV from zero at OUTP, OUTN and IBIAS together prints an error line, which voids the run. Without nodesets, Newton on the extracted cell carries an xhigh_po body out of range at ss_cold, so the op starts with gmin stepping (`.option noopiter`). The deck uses KLU, which takes about 10 CPU-seconds per corner against 33 with the default solver at tt, with the peak currents within 0.7% and the errors within 0.03 mV of that solver's. The transients' plots are named from `$curplot`, because a script that runs the deck may insert plots of its own. tests/startup.test runs the deck on a stand-in cell whose errors and supply current are known by hand. The figures at every corner are in the fdota datasheet, section "Start-up".
 
 ## Repository
 

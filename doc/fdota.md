@@ -42,6 +42,10 @@ The project adds rows of its own, with the same bars where the specification dra
 | output CM minus VCM, every offset sample at tt | within 50 mV | -23.85 mV | sample 27 | 26.15 mV |
 | offset at ss, ff, sf and fs | within 9 mV | 3.28 mV | ff | 5.72 mV |
 | output CM minus VCM, every offset sample at ss, ff, sf and fs | within 50 mV | -27.18 mV | sf, sample 27 | 22.82 mV |
+| output CM minus VCM after each start-up | within 20 mV | -7.49 mV | sf_low_hot, slow | 12.51 mV |
+| differential output minus its op value after each start-up | within 10 mV | 0.33 uV | fs_low_cold, fast | 10.00 mV |
+
+The two start-up rows are from the runs of the start-up bench below, not from the sign-off run.
 
 The CMS error has the least margin of the cell. It is the correction current of the controlled sources divided by the CMFB pair's transconductance. It reads -5.6 to -7.5 mV at sf and its crossings and -1.0 to 1.3 mV at fs and its crossings, so it follows the skew between the nfet and the pfet. With the hand cell's bias diodes it was 4.85 mV at worst. The CM loop has only 18.7 dB of gain at low frequency, so mismatch in the CMFB pair and its mirrors reaches the output common mode with little reduction (doc/fdota_sizing.md, results).
 
@@ -109,6 +113,46 @@ The five corners leave out combinations of supply, temperature and passives. sig
 | fs_high_hot | fs, 1.98 V, 125 C | 74.29 | 26.02 | 80.10 | 92.49 | 183.76 | -0.02 |
 
 The noise and swing stretch rows run at the crossings too: 64.7 to 85.4 uV and 2.68 to 3.37 V. The mismatch rows (offset, output CM, CMRR and PSRR) are drawn at the corners that the rows name, not at the crossings.
+
+## Start-up
+
+The start-up bench powers the cell up from zero on every node, in unity-gain feedback at VCM with 2 pF across the outputs, and looks for a second stable state of the bias or the CM loop. The other benches start Newton from nodesets at the intended point and would not find one. Each transient starts at 0 V (`uic`), and the sources rise linearly as below.
+
+| case | VDD, 0 to full | IBIAS, 0 to 5 uA | VCM, 0 to 0.9 V | errors read over |
+|---|---|---|---|---|
+| fast | 0 to 1 us | 0 to 1 us | 0 to 1 us | 21 to 22 us |
+| slow | 0 to 100 us | 0 to 100 us | 0 to 100 us | 120 to 121 us |
+| late | 0 to 1 us | 5 to 6 us | 10 to 11 us | 31 to 32 us |
+
+The errors are the least and greatest over the microsecond that begins 20 us after the last source has arrived. The DM error is taken against the differential output of the bench's own op at the full supply. The peak supply current includes the 5 uA reference and is taken over the whole transient.
+
+| corner | peak supply, fast (uA) | peak supply, slow (uA) | peak supply, late (uA) | CM minus VCM, all cases (mV) | largest DM error (uV) |
+|---|---|---|---|---|---|
+| tt | 280.5 | 184.2 | 200.9 | -3.27 to -2.64 | 0.15 |
+| ss | 257.0 | 183.7 | 198.4 | -1.61 to 0.76 | 0.08 |
+| ff | 281.2 | 185.0 | 206.2 | -4.82 to -4.73 | 0.06 |
+| sf | 285.0 | 185.0 | 201.5 | -6.30 to -5.64 | 0.04 |
+| fs | 280.3 | 183.5 | 201.5 | 0.13 to 0.81 | 0.07 |
+| ss_cold | 276.0 | 183.3 | 210.1 | -0.82 to 1.58 | 0.09 |
+| ff_hot_low | 262.1 | 184.7 | 197.7 | -6.96 to -6.87 | 0.07 |
+| ss_low_rc | 263.9 | 183.6 | 197.3 | -1.69 to -1.59 | 0.05 |
+| ff_high_rc | 278.5 | 184.9 | 207.0 | -4.82 to -2.41 | 0.11 |
+| sf_low_cold | 278.1 | 184.5 | 210.1 | -7.06 to -6.38 | 0.05 |
+| sf_low_hot | 262.9 | 184.8 | 197.8 | -7.49 to -6.87 | 0.11 |
+| sf_high_cold | 276.8 | 185.0 | 208.3 | -5.54 to -4.92 | 0.09 |
+| sf_high_hot | 264.7 | 185.0 | 198.6 | -6.26 to -5.63 | 0.01 |
+| fs_low_cold | 282.6 | 182.8 | 209.0 | 0.50 to 1.15 | 0.33 |
+| fs_low_hot | 255.2 | 183.6 | 198.6 | -0.93 to -0.29 | 0.08 |
+| fs_high_cold | 279.6 | 183.3 | 214.0 | 1.30 to 1.99 | 0.07 |
+| fs_high_hot | 254.0 | 183.9 | 198.9 | 0.06 to 0.69 | 0.03 |
+
+The cell starts up in every case at every corner and crossing. What remains of the CM error after 20 us is the output CM error of the operating point, which follows the CMS error row, and at tt the slow case ends within 0.05 mV of the op bench's -3.23 mV. The DM error is the ripple of the integration.
+
+The CM error is the slow part of the start-up. One microsecond after the fast ramp the outputs lie 180 to 210 mV above VCM, and the error decays with the time constant of the sense chains and their capacitors, about 3.3 us at tt and 4.2 us at ss_cold. It comes within 20 mV of VCM about 10 us after the ramp at the slowest corners (24.3 mV after 10 us and 14.9 mV after 12 us at ss_cold). The 20 us of settling are about five time constants at ss_cold, and 2.4 mV of the settling remain there. These trajectories are from reruns of the bench's signoff decks with the CM error printed at set times, which are not kept in the repository.
+
+The peak supply current of the fast ramp, 254 to 285 uA, comes 0.10 to 0.18 us after VDD has reached full, while the bias lines and the CM loop settle. The slow ramp has no overshoot, and its peak is the DC supply current at the end of the ramp. In the late case the peak follows the arrival of IBIAS (6.1 to 6.2 us) at -40 C and 27 C, and that of VCM (10.8 to 11.0 us) at 125 C.
+
+The peak was compared once with a second run. On the schematic at tt the bench reads 280.7 uA in the fast case, 184.4 uA in the slow one and 209.8 uA in the late one, against 280.5, 184.2 and 200.9 uA on the extracted layout (0.1%, 0.1% and 4.4% apart). The slow case's 184.2 uA agrees with the op bench's supply current of 184.09 uA. A rerun at tt and ss_cold with a tenth of the bench's TMAX and reltol 1e-4 moved the CM errors by at most 0.03 mV and the peaks by at most 3.4% (210.1 against 203.2 uA in the late case at ss_cold).
 
 ## Layout
 
@@ -223,3 +267,4 @@ The model holds at tt and at the nominal 5 uA reference only. It has no noise, o
 | layout picture | `make layout-picture` |
 | table plots | `bin/bidgm lut plot nfet_01v8 tt -out doc/lut_nfet_01v8_tt.png`, and the same for pfet_01v8 |
 | Verilog-A model and its comparison | `make va` on that run, then `make va-check` |
+| start-up | `signoff sim signoff/ota.toml startup --corner C -j 1` at each of the 17 corners and crossings on the tool-drawn layout, and with `--schematic` at tt (ngspice 8.9 to 13.7 CPU-s per corner, 185 CPU-s over the 17) |
