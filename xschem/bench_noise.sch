@@ -39,7 +39,7 @@ N 770 20 750 20 {lab=vcm}
 C {lab_pin.sym} 750 20 0 0 {name=l13 lab=vcm}
 N 770 60 750 60 {lab=ibias}
 C {lab_pin.sym} 750 60 0 0 {name=l14 lab=ibias}
-C {vsource.sym} 1300 0 0 0 {name=VFBP value=0}
+C {vsource.sym} 1300 0 0 0 {name=VFBP value="dc 0 ac 0"}
 N 1300 -30 1300 -50 {lab=inn}
 C {lab_pin.sym} 1300 -50 0 1 {name=l15 lab=inn}
 N 1300 30 1300 50 {lab=outp}
@@ -54,9 +54,10 @@ N 260 210 260 190 {lab=outp}
 C {lab_pin.sym} 260 190 0 1 {name=l19 lab=outp}
 N 260 270 260 290 {lab=outn}
 C {lab_pin.sym} 260 290 0 1 {name=l20 lab=outn}
-T {* VCM carries the AC stimulus that .noise asks for; only the output noise is used.} 0 380 0 0 0.3 0.3 {}
-C {code_shown.sym} 0 460 0 0 {name=title only_toplevel=false value="* fdota integrated differential output noise in unity-gain feedback"}
-C {code_shown.sym} 0 520 0 0 {name=cards only_toplevel=false value="* The extracted netlist can settle on a false DC solution with the outputs above VDD,
+T {* VCM carries the AC stimulus of the output noise, whose input-referred part is not used. The
+* input-referred density is taken from a second analysis with its input in the feedback path.} 0 380 0 0 0.3 0.3 {}
+C {code_shown.sym} 0 480 0 0 {name=title only_toplevel=false value="* fdota integrated differential output noise in unity-gain feedback"}
+C {code_shown.sym} 0 540 0 0 {name=cards only_toplevel=false value="* The extracted netlist can settle on a false DC solution with the outputs above VDD,
 * at some corners and mismatch samples. The nodesets start Newton near the real one.
 .nodeset v(outp)=0.9 v(outn)=0.9 v(inp)=0.9 v(inn)=0.9
 
@@ -67,8 +68,20 @@ noise v(outp,outn) VCM dec 20 1 1G
 setplot noise2
 let vn = onoise_total*1e6
 echo \\"vn_out_uv = $&vn\\"
+
+* INPUT-REFERRED DENSITY
+* VFBP is the input of the second analysis, with the stimulus of VCM taken off. One point a
+* decade puts 1 kHz and 100 kHz first and last in the spectrum, the plot before the integral.
+alter VCM acmag=0
+alter VFBP acmag=1
+noise v(outp,outn) VFBP dec 1 1k 100k
+setplot previous
+let vin_1k = inoise_spectrum[0]*1e9
+let vin_100k = inoise_spectrum[2]*1e9
+echo \\"vn_in_1k_nv = $&vin_1k\\"
+echo \\"vn_in_100k_nv = $&vin_100k\\"
 .endc"}
 L 4 -300 -260 1660 -260 {}
-L 4 1660 -260 1660 860 {}
-L 4 1660 860 -300 860 {}
-L 4 -300 860 -300 -260 {}
+L 4 1660 -260 1660 1120 {}
+L 4 1660 1120 -300 1120 {}
+L 4 -300 1120 -300 -260 {}

@@ -40,7 +40,7 @@ bin/bidgm size fdota -spec spec/ctia_ota.tcl -out build/ota.par
 bin/bidgm sch build/ota.par ?-out xschem? ?-netlist? ?-svg?
 ```
 
-`sch` draws xschem 3.4 schematics of `fdota_core` and `fdota`, their symbols and a schematic of each bench (op, ac, loop, offset, rej, noise, swing) from a .par, with the device symbols of sky130A and a MOS finger per instance. The topology is that of cells/fdota_core.spice, as in `size`, and the benches are those of benches/ with the reference current and the op bench's replica taken from the .par. `-netlist` runs xschem in batch for the netlists (the cells as LVS subcircuits, the benches as ngspice decks) and `-svg` writes a picture of each schematic. The committed views in xschem/ are written from build/ota.par (`bin/bidgm sch build/ota.par`), and `make schematics` writes them again into build/xschem with their netlists and pictures. Sign-off holds the layout to those netlists and runs the xschem decks of the seven benches; cmload stays a plain deck in benches/, and `make schematics` fills the device groups of benches/noise_split.sp from the cell netlist (benches/noise_split.tcl). cells/fdota_hand.par describes the hand cell exactly. Its views go to a folder of their own (`-out build/xschem_hand`), because `-out` defaults to xschem/, which sign-off holds equal to the views of build/ota.par.
+`sch` draws xschem 3.4 schematics of `fdota_core` and `fdota`, their symbols and a schematic of each bench (op, ac, loop, offset, rej, noise, swing, startup) from a .par, with the device symbols of sky130A and a MOS finger per instance. The topology is that of cells/fdota_core.spice, as in `size`, and the benches are those of benches/ with the reference current and the op bench's replica taken from the .par. A reference source written as `dc VALUE pwl(...)` keeps its waveform, and each of its points at VALUE takes the .par's current too. `-netlist` runs xschem in batch for the netlists (the cells as LVS subcircuits, the benches as ngspice decks) and `-svg` writes a picture of each schematic. The committed views in xschem/ are written from build/ota.par (`bin/bidgm sch build/ota.par`), and `make schematics` writes them again into build/xschem with their netlists and pictures. Sign-off holds the layout to those netlists and runs the xschem decks of the eight benches; cmload stays a plain deck in benches/, and `make schematics` fills the device groups of benches/noise_split.sp from the cell netlist (benches/noise_split.tcl). cells/fdota_hand.par describes the hand cell exactly. Its views go to a folder of their own (`-out build/xschem_hand`), because `-out` defaults to xschem/, which sign-off holds equal to the views of build/ota.par.
 
 ```
 bin/bidgm layout ota -style centroid ?-par build/ota.par? ?-out build?
@@ -103,6 +103,16 @@ Every bench runs as a command bench through benches/dcop.tcl, which judges the d
 | each later ac or noise run leaves every transistor's VDS, VGS and VBS, and each tran without uic starts every terminal, within this of the op | 10 mV |
 
 A run also fails when ngspice exits with an error status, writes a line that starts with Error, reaches the op by its transient op (a pseudo-transient that stops on a settling test, which left the sense chain of fdota with CMS 30 mV from the outputs' mean), leaves out a figure that the deck prints, prints one that is no number, or stops a tran before its end. On the RC-extracted cell, Newton and gmin stepping can carry a segment of the sense resistors past about 800 V, where the kit's xhigh_po body turns negative, so the op is tried by Newton from the deck's nodesets, then by gmin stepping, then by source stepping. Where a later analysis leaves the judged point, the deck runs again by Newton with every node of that point as a nodeset. A run that no way brings to a judged point fails. The run folder keeps the judged deck as run.sp, its output as run.log and run.err, and the way it took in dcop.txt.
+
+The startup bench (benches/startup.sp) powers fdota up from zero in unity-gain feedback at VCM, with the load of the op bench, to find a second stable state of the bias or the CM loop, which the benches that start Newton from nodesets would not see. Its control section begins with an op at the full supply, from the dc values of sources written as `dc {vdd} pwl(...)`, and then runs three transients from zero (`uic`):
+
+| case | VDD | IBIAS | VCM | tran, TMAX |
+|---|---|---|---|---|
+| fast | 0 to 1 us | 0 to 1 us | 0 to 1 us | 22 us, 100 ns |
+| slow | 0 to 100 us | 0 to 100 us | 0 to 100 us | 121 us, 1 us |
+| late | 0 to 1 us | 5 to 6 us | 10 to 11 us | 32 us, 100 ns |
+
+Each transient prints the least and greatest output CM minus VCM (startup_cm_mv) and differential output minus that of the op (startup_dm_mv) over the microsecond that begins 20 us after the last source has arrived, and its peak supply current (idd_peak_ua). The own rows startup_output_cm and startup_output_dm hold the two errors within 20 and 10 mV at every corner and crossing. The deck has no nodesets, because under `uic` ngspice starts a transient from them, and a transient whose first point lies more than 1 mV from zero at OUTP, OUTN and IBIAS together prints an error line, which voids the run. Without nodesets, Newton on the extracted cell carries an xhigh_po body out of range at ss_cold, so the op starts with gmin stepping (`.option noopiter`). The deck uses KLU, which takes about 10 CPU-seconds per corner against 33 with the default solver at tt, with the peak currents within 0.7% and the errors within 0.03 mV of that solver's. The transients' plots are named from `$curplot`, because a script that runs the deck may insert plots of its own. tests/startup.test runs the deck on a stand-in cell whose errors and supply current are known by hand. The figures at every corner are in the fdota datasheet, section "Start-up".
 
 ## Repository
 
