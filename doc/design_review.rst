@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the plan found nine faults before the first block was drawn, and a second review of the plan added three cases (S1 to S3). The first review of the landed fdota sent back the repairs L2 to L6. This table holds every finding with what we did about it and the test or run that covers it. A finding whose test belongs to a part that is not built yet keeps a ``bidgm:review:`` row in signoff/pending that names the part.
+The design review of the plan found nine faults before the first block was drawn, and a second review of the plan added three cases (S1 to S3). The first review of the landed fdota sent back the repairs L2 to L6, and the second the repairs L7 to L12. This table holds every finding with what we did about it and the test or run that covers it. A finding whose test belongs to a part that is not built yet keeps a ``bidgm:review:`` row in signoff/pending that names the part.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,33 @@ The design review of the plan found nine faults before the first block was drawn
      - low
      - The split bench divides the output noise at tt by device group, and the hand calculation uses the kit's gamma, the current division at the folding nodes and the nfet flicker exponent.
      - ``make noise-split`` (schematic, tt): 5367 uV^2 simulated against 5359 uV^2 by hand on the hand cell. On the tool-sized cell with the hand cell's bias diodes the split read 5282 uV^2 (72.68 uV, equal to the noise bench) against 5213 uV^2 (72.20 uV) by hand, which leaves out the cascodes' 48 uV^2 (fdota hand sizing, swing and noise of the tool-sized cell), and the extracted layout read 5451 uV^2 (73.83 uV). With the sized cascode bias ``make noise-split CORNER=tt`` reads 5199 uV^2 (72.10 uV) and ``make noise-layout CORNER=tt`` 5364 uV^2 (73.24 uV, as the noise bench of the sign-off run). The hand estimate has not been worked again for the sized bias. ``make noise-layout`` splits the layout's noise by gate net and wiring net. On the sized bias the wiring resistance adds 243 uV^2, 148 of it on the input routes, and the transistors lose 77 uV^2 against the schematic. tests/noise_split.test holds every device in a group and the split total equal to the noise bench. tests/noise_layout.test holds the layout split to a divider of known noise, to groups just inside and just past 0.1% of the total, and to missing or garbled decks, netlists and raw files.
+   * - L7
+     - Only the op, offset and rej benches had their operating point judged, and only against 0.5 V past the rails. The ac, loop, noise and swing decks gave their figures from any DC point, and a plain ac deck of the same shape read a passing 62.09 dB PSRR with CMS at megavolts.
+     - high
+     - Every bench runs through benches/dcop.tcl with the rules of benches/fdota.judge: every node within 50 mV of the rails, CMS and the output common mode within 50 mV of VCM, CMS within 2 mV of the outputs' mean, and every transistor with a channel terminal on the signal path, CMFB amplifier or bias branches at or past its VDSAT. Each ac or noise run after the op must leave every transistor's VDS, VGS and VBS within 10 mV of the judged op, and each tran without uic must start there.
+     - ``signoff run`` at every corner and crossing (L3 gives the ways taken). The least saturation margin was 76.7 mV in the nominal benches and 66.9 mV in an offset sample at ff. tests/dcop.test holds each rule just past and just inside its limit on a stand-in ngspice, the least margin in both orders, the later runs of ac, noise and tran, and three real runs: a one-transistor stage pulled into triode, an ac run after a change of supply, and ``dcop-real-fdota-false``, the fdota schematic pushed by a nodeset of CMC at VDD, with ngspice's stepping off, onto a transient-op point with CMS 30 mV from the outputs' mean, which fails.
+   * - L8
+     - benches/dcop.tcl carried a copy of signoff's pattern for worthless logs.
+     - medium
+     - The pattern is gone. A run fails on a non-zero exit status of ngspice, a line that starts with Error on either of its streams, an op reached by ngspice's transient op, a figure that the deck prints and the log lacks or holds without a number, and a tran that stops before its end.
+     - tests/dcop.test: exit status, error line, transient op, missing and garbled figures, a name printed twice, a measure, and a tran 0.1 us short.
+   * - L9
+     - No bench ramps VDD, IBIAS or VCM, and every bench starts Newton near the intended point, so a second stable state would not be seen.
+     - high
+     - The startup bench starts fdota in unity-gain feedback from zero (uic) three times: all sources in 1 us, all in 100 us, and VDD in 1 us with IBIAS at 5 us and VCM at 10 us. 20 us after the last source, the own rows hold the output common mode within 20 mV of VCM and the differential output within 10 mV of its op value.
+     - ``signoff run`` at all 17 corners and crossings on the extracted cell. Worst figures -7.49 mV of CM error (sf_low_hot) and 0.33 uV of DM error. The peak supply current of a 1 us ramp is 254 to 285 uA (datasheet, Start-up). tests/startup.test runs the deck on a stand-in cell with hand-worked figures.
+   * - L10
+     - The tables' cgg left out the overlap capacitance, so fT read 18 to 21% high for the nfet at L 0.5 um, and the forward check of ``make predict`` used the same formula.
+     - medium
+     - cgg of the tables is the operating point's cgg plus cgso, cgdo and cgbo, and the forward check takes its gate capacitance from the gate current of a 1 V AC source at 1 MHz.
+     - tests/lut.test: the table against the AC gate capacitance at tt, nfet and pfet at L 0.5 and 1 um, within 0.37% (3% allowed), with cases just past 3% on either side. ``make predict``: 205 comparisons, none failed; no size moved.
+   * - L11
+     - The integrated noise row is three quarters thermal noise at the load and would pass a doubled flicker density of the pair.
+     - medium
+     - The noise bench refers the output noise to a source in the feedback path with a second ``.noise`` analysis and prints the density at 1 kHz and 100 kHz.
+     - ``signoff sim signoff/ota.toml noise`` at every corner and crossing: 194.6 to 213.7 nV/rtHz at 1 kHz and 28.8 to 32.7 nV/rtHz at 100 kHz (datasheet, Input-referred noise density). The unity-gain output density agrees within 0.02% on the schematic at tt.
+   * - L12
+     - Stale text: L3, L5 and R1 figures, the source of the xschem views, the guard paragraph of the README, the size of the resistor array, and the area figure against the LEF.
+     - low
+     - Each passage gives today's figure with its run. The area figure is the GDS bounding box (124.12 x 119.19 um); the LEF outline leaves out the P+ implant that reaches 0.11 um past the resistor array's tap ring.
+     - ``make hotgain``, the crosscheck of ``make check``, ``bin/bidgm guard`` on both cells, and klayout.db on the GDS.
