@@ -118,9 +118,24 @@ hotgain: layout
 	mv build/hotgain/gain.txt.new build/hotgain/gain.txt
 	cat build/hotgain/gain.txt
 
+# A deck of fdota_core outside sign-off, run and judged by benches/dcop.tcl in a folder of its
+# own as sign-off runs a command bench: $(call judged_run,NAME,FOLDER,JUDGE,DECK). The folder
+# takes a copy of the cells, the corner's header and the kit's hsa mode, and keeps the judged
+# deck as run.sp with its log as run.log.
+define judged_run
+	cp $(CELLS) $(2)/cells.spice
+	set -- $(PROCESS_$(CORNER)); printf '* $(1) at $(CORNER)\n.lib %s %s\n.param vdd=%s\n.temp %s\n' \
+	    $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $$1 $$2 $$3 > $(2)/header.spice
+	printf 'set ngbehavior=hsa\nset num_threads=1\n' > $(2)/.spiceinit
+	set -- $(PROCESS_$(CORNER)); SIGNOFF_HEADER=$(2)/header.spice SIGNOFF_NETLIST=$(2)/cells.spice \
+	    SIGNOFF_DIR=$(2) SIGNOFF_VDD=$$2 tclsh benches/dcop.tcl $(3) $(4) > $(2)/dcop.out 2> $(2)/dcop.err \
+	    || { echo "$(1): $$(sed -n '1{s/^dcop: //;p;}' $(2)/dcop.err), see the logs in $(2)" >&2; exit 1; }
+endef
+
 # Device operating points behind the sizing note, e.g. make opinfo CORNER=ss. CELLS names
 # another netlist of fdota_core, such as the tool-sized schematic in build/xschem. The
 # crossings at 1.62 V of signoff/ota.toml run under their own names with nominal passives.
+# The table is printed only when benches/fdota.judge holds the op that it lists.
 CORNER ?= tt
 CELLS ?= cells/fdota_core.spice
 PROCESS_tt := tt 1.8 27
@@ -139,18 +154,8 @@ PROCESS_fs_low_hot := fs 1.62 125
 opinfo:
 	@test -n "$(PROCESS_$(CORNER))" || { echo "opinfo: unknown corner '$(CORNER)'"; exit 2; }
 	@test -r "$(CELLS)" || { echo "opinfo: cannot read $(CELLS)"; exit 2; }
-	mkdir -p build/opinfo/$(CORNER)
-	set -- $(PROCESS_$(CORNER)); { \
-	  echo "* opinfo at $(CORNER)"; \
-	  echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $$1"; \
-	  echo ".param vdd=$$2"; echo ".temp $$3"; \
-	  echo ".include $(abspath $(CELLS))"; \
-	  sed 1d benches/opinfo.sp; } > build/opinfo/$(CORNER)/run.sp
-	printf 'set ngbehavior=hsa\nset num_threads=1\n' > build/opinfo/$(CORNER)/.spiceinit
-	cd build/opinfo/$(CORNER) && ngspice -b run.sp > run.log 2>&1 \
-	    || { echo "opinfo: ngspice failed, see build/opinfo/$(CORNER)/run.log" >&2; exit 1; }
-	@! grep -qE '(^|[^A-Za-z])Error:' build/opinfo/$(CORNER)/run.log \
-	    || { echo "opinfo: ngspice reported an error, see build/opinfo/$(CORNER)/run.log" >&2; exit 1; }
+	rm -rf build/opinfo/$(CORNER) && mkdir -p build/opinfo/$(CORNER)
+	$(call judged_run,opinfo,build/opinfo/$(CORNER),benches/fdota.judge,benches/opinfo.sp)
 	@grep -q '^nodes ' build/opinfo/$(CORNER)/run.log \
 	    || { echo "opinfo: ngspice printed no operating point, see build/opinfo/$(CORNER)/run.log" >&2; exit 1; }
 	sed -n '/^device /,/^nodes /p' build/opinfo/$(CORNER)/run.log
@@ -169,6 +174,7 @@ noise-split: schematics
 # Common-mode loop crossing as in the loop bench, then with IBIAS, the input common mode and
 # both held at AC ground, e.g. make cm-split CORNER=tt CELLS=build/xschem/fdota_core.spice.
 # The corner's .lib section keeps the MiM and resistors nominal, unlike sign-off's ss and ff.
+# benches/cmsplit.judge holds each of the four copies to the rules of benches/fdota.judge.
 CM_SPLIT_FIGURES := cm_ugf_mhz cm_pm_deg cm_ugf_ibias_held_mhz cm_ugf_inputs_held_mhz cm_ugf_both_held_mhz \
                     alpha tail_over_out ibias_over_out ibias_phase_deg vbp_over_out vbp_phase_deg
 
@@ -177,17 +183,7 @@ cm-split:
 	@test -n "$(PROCESS_$(CORNER))" || { echo "cm-split: unknown corner '$(CORNER)'" >&2; exit 2; }
 	@test -r "$(CELLS)" || { echo "cm-split: cannot read $(CELLS)" >&2; exit 2; }
 	rm -rf build/cm_split/$(CORNER).new && mkdir -p build/cm_split/$(CORNER).new
-	set -- $(PROCESS_$(CORNER)); { \
-	  echo "* cm-split at $(CORNER)"; \
-	  echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $$1"; \
-	  echo ".param vdd=$$2"; echo ".temp $$3"; \
-	  echo ".include $(abspath $(CELLS))"; \
-	  sed 1d benches/cmsplit.sp; } > build/cm_split/$(CORNER).new/run.sp
-	printf 'set ngbehavior=hsa\nset num_threads=1\n' > build/cm_split/$(CORNER).new/.spiceinit
-	cd build/cm_split/$(CORNER).new && ngspice -b run.sp > run.log 2>&1 \
-	    || { echo "cm-split: ngspice failed, see build/cm_split/$(CORNER).new/run.log" >&2; exit 1; }
-	@! grep -qE '(^|[^A-Za-z])Error:' build/cm_split/$(CORNER).new/run.log \
-	    || { echo "cm-split: ngspice reported an error, see build/cm_split/$(CORNER).new/run.log" >&2; exit 1; }
+	$(call judged_run,cm-split,build/cm_split/$(CORNER).new,benches/cmsplit.judge,benches/cmsplit.sp)
 	@for figure in $(CM_SPLIT_FIGURES); do \
 	    test "$$(grep -cE "^$$figure = -?[0-9]" build/cm_split/$(CORNER).new/run.log)" = 1 \
 	        || { echo "cm-split: ngspice printed no single $$figure, see build/cm_split/$(CORNER).new/run.log" >&2; exit 1; }; \

@@ -47,6 +47,7 @@ ICP4 0 cmg4 dc 0 ac 0
 
 .control
 set num_threads=1
+op
 
 * The four copies share only ideal sources, so each probe is excited in the same run.
 alter VCP1 acmag=1

@@ -746,7 +746,7 @@ proc dcop::main {arguments} {
             file copy -force [file join $dir $stem.log] [file join $dir run.log]
             file copy -force [file join $dir $stem.err] [file join $dir run.err]
             write_text [file join $dir dcop.txt] [join [list "way $way" "held $held" "vdd $vdd" \
-                "judge [file normalize $judge_path]" "deck [file normalize $deck_path]" \
+                "judge $judge_path" "deck [file normalize $deck_path]" \
                 [format "saturation_margin_mv %.1f" [expr {1e3 * $least}]]] \n]\n
             puts [join [printed $log $counts] \n]
             return

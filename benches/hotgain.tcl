@@ -68,15 +68,16 @@ proc hotgain::main {arguments} {
         fail "usage: tclsh benches/hotgain.tcl SIGNOFF_SIM_FOLDER CORNER RUN_FOLDER"
     }
     lassign $arguments sim corner run
-    lassign [inputs $sim ac $corner] deck cells init
+    lassign [inputs $sim ac $corner] deck cells init judgement
     lassign [shorten $cells] hot_cells count
 
     # RUN FOLDERS
     # Both runs are made in a fresh folder, which replaces the last one only when both succeed.
+    # Each run's operating point is judged with its own cells.
     set fresh $run.new
     file delete -force $fresh
     foreach {mode run_deck run_cells} [list plain $deck $cells hot [heat $deck] $hot_cells] {
-        set logs($mode) [simulate [file join $fresh $mode] $run_deck $run_cells $init]
+        set logs($mode) [simulate [file join $fresh $mode] $run_deck $run_cells $init $judgement]
     }
     set plain [figure $logs(plain) gain_db]
     set hot [figure $logs(hot) gain_db]

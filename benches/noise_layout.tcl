@@ -8,25 +8,20 @@ namespace eval noise_layout {
     variable coverage 1e-3
 }
 
-# Asks the deck's noise analysis for the summary of every source and writes the integrated
-# plot as ASCII before the end of the control block.
+# Asks the deck's first noise analysis, the output noise, for the summary of every source and
+# writes its integrated plot (noise2) as ASCII before the end of the control block. Later noise
+# analyses, such as the input-referred density, are left as they are.
 proc noise_layout::summarise {deck} {
-    set lines {}
-    set count 0
-    foreach line [split $deck \n] {
-        if {[regexp {^noise\s} $line]} {
-            if {[llength [regexp -all -inline {\S+} $line]] != 7} {
-                fail "'$line' is not a noise line without a summary"
-            }
-            append line " 1"
-            incr count
-        }
-        lappend lines $line
+    set lines [split $deck \n]
+    set index [lsearch -regexp $lines {^noise\s}]
+    if {$index < 0} {
+        fail "the deck has no noise line"
     }
-    if {$count != 1} {
-        fail "the deck needs exactly one noise line"
+    set line [lindex $lines $index]
+    if {[llength [regexp -all -inline {\S+} $line]] != 7} {
+        fail "'$line' is not a noise line without a summary"
     }
-    set deck [join $lines \n]
+    set deck [join [lreplace $lines $index $index "$line 1"] \n]
     set write "setplot noise2\nset filetype=ascii\nwrite noise_layout.raw"
     if {[regsub -all -line {^\.endc\s*$} $deck "$write\n&" deck] != 1} {
         fail "the deck needs exactly one .endc line"
@@ -180,12 +175,12 @@ proc noise_layout::main {arguments} {
         fail "usage: tclsh benches/noise_layout.tcl SIGNOFF_FOLDER CORNER RUN_FOLDER"
     }
     lassign $arguments sim corner run
-    lassign [inputs $sim noise $corner] deck cells init
+    lassign [inputs $sim noise $corner] deck cells init judgement
     set deck [summarise $deck]
     set groups [devices $cells]
     set fresh $run.new
     file delete -force $fresh
-    simulate $fresh $deck $cells $init
+    simulate $fresh $deck $cells $init $judgement
     lassign [add_up [raw [read_text [file join $fresh noise_layout.raw]]] $groups] total power flicker
     set text [report $corner $total $power $flicker]
     file delete -force $run

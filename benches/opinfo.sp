@@ -11,6 +11,9 @@ CLOAD outp outn 2p
 .control
 set num_threads=1
 op
+* benches/dcop.tcl judges this op and wants one figure to find in the log
+let cms_err = (v(xdut.cms) - v(vcm))*1e3
+echo "cms_err_mv = $&cms_err"
 echo "device id_ua gm_us gds_us gm_id vgs vds vdsat cgg_ff gmbs_us cgs_ff cgd_ff cdd_ff cbd_ff cbs_ff"
 let id = abs(@m.xdut.xm1_1.msky130_fd_pr__nfet_01v8[id])*1e6
 let gm = @m.xdut.xm1_1.msky130_fd_pr__nfet_01v8[gm]*1e6

@@ -1,8 +1,12 @@
 # RERUNS OF A SIGNOFF DECK
 # hotgain.tcl, swing_ends.tcl and noise_layout.tcl rerun one deck of a signoff sim folder with
 # a change of their own, in a run folder that replaces the last one only when the run succeeds.
+# Each rerun's operating point is judged by dcop.tcl with the judge and supply of the signoff run.
+source [file join [file dirname [file normalize [info script]]] dcop.tcl]
+
 namespace eval rerun {
     namespace export fail read_text write_text inputs simulate
+    variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
 proc rerun::fail {message} {
@@ -25,25 +29,81 @@ proc rerun::write_text {path text} {
     close $handle
 }
 
-# The deck, the cells and the ngspice start-up file of one bench at one corner, as signoff ran them.
+# Runs a procedure of dcop.tcl; its own errors become ours.
+proc rerun::dcop_call {what name args} {
+    if {[catch {dcop::$name {*}$args} result options]} {
+        if {[lindex [dict get $options -errorcode] 0] eq "DCOP"} {
+            fail "$what: $result"
+        }
+        return -options $options $result
+    }
+    return $result
+}
+
+# The judge file and the supply that dcop.txt of a signoff run names, as {judge TEXT vdd VOLTS}.
+# A relative judge path is taken from the project's root, where signoff runs dcop.tcl.
+proc rerun::judgement {folder} {
+    variable root
+    set path [file join $folder dcop.txt]
+    set record [dict create]
+    foreach line [split [read_text $path] \n] {
+        if {[regexp {^(\w+)\s+(\S.*?)\s*$} $line -> key value]} {
+            dict set record $key $value
+        }
+    }
+    foreach key {judge vdd} {
+        if {![dict exists $record $key]} {
+            fail "$path names no $key"
+        }
+    }
+    set vdd [dict get $record vdd]
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        fail "$path gives vdd as '$vdd'"
+    }
+    set judge [read_text [file join $root [dict get $record judge]]]
+    dcop_call "the judge named in $path" rules $judge
+    return [dict create judge $judge vdd $vdd]
+}
+
+# The deck, the cells, the ngspice start-up file and the judgement of one bench at one corner,
+# as signoff ran them.
 proc rerun::inputs {sim bench corner} {
     set from [file join $sim spec $bench $corner]
     return [list [read_text [file join $from run.sp]] [read_text [file join $from cells.spice]] \
-        [read_text [file join $sim spice .spiceinit]]]
+        [read_text [file join $sim spice .spiceinit]] [judgement $from]]
 }
 
-# Writes a run folder and runs ngspice in it; returns the log.
-proc rerun::simulate {folder deck cells init} {
+# Writes a run folder, runs ngspice in it and judges its operating point; returns the log.
+proc rerun::simulate {folder deck cells init judgement} {
+    # The judge reads the cells written here, so the deck must run on exactly those.
+    if {[regexp -all -line {^\.include\s+"?cells\.spice"?\s*$} $deck] != 1} {
+        fail "the deck does not include cells.spice exactly once"
+    }
     file mkdir $folder
     write_text [file join $folder run.sp] $deck
     write_text [file join $folder cells.spice] $cells
     write_text [file join $folder .spiceinit] $init
-    if {[catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"} message]} {
-        fail "ngspice failed in $folder: $message"
+
+    # ngspice writes notes to stderr, which would break the report lines in a shared file
+    set status 0
+    if {[catch {exec sh -c {cd "$1" && exec ngspice -b run.sp > run.log 2> run.err} sh $folder} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            fail "ngspice failed in $folder: $message"
+        }
+        set status [lindex $code 2]
     }
     set log [read_text [file join $folder run.log]]
-    if {[regexp -line {^(Error|.*\mfailed!).*$} $log line]} {
-        fail "ngspice in $folder: $line"
+    set errors [read_text [file join $folder run.err]]
+    if {[regexp -line {^.*\mfailed!.*$} "$log\n$errors" line]} {
+        fail "ngspice in $folder: [string trim $line]"
+    }
+
+    set verdict [dcop_call "cannot judge the rerun in $folder" judge_folder $folder run $status $cells \
+        [dict get $judgement judge] [dict get $judgement vdd]]
+    lassign $verdict kind reason
+    if {$kind ne ""} {
+        fail "the operating point of the rerun in $folder does not hold: $reason"
     }
     return $log
 }

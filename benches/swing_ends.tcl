@@ -181,10 +181,10 @@ proc swing_ends::main {arguments} {
         fail "usage: tclsh benches/swing_ends.tcl SIGNOFF_FOLDER CORNER RUN_FOLDER"
     }
     lassign $arguments sim corner run
-    lassign [inputs $sim swing $corner] deck cells init
+    lassign [inputs $sim swing $corner] deck cells init judgement
     set fresh $run.new
     file delete -force $fresh
-    set log [simulate $fresh [probe $deck] $cells $init]
+    set log [simulate $fresh [probe $deck] $cells $init $judgement]
     lassign [measure $log vd_max] vd_max time_max
     lassign [measure $log vd_min] vd_min time_min
     set rows [waveform [read_text [file join $fresh swing_ends.txt]]]

@@ -15,6 +15,22 @@ proc make_run {args} {
     return [list [expr {$status eq "" ? -1 : $status}] $output]
 }
 
+# The schematic with 1 Gohm from CMS to VSS. Its current through the sense resistors pulls CMS
+# some 7 mV under the outputs' mean, which no solution of the cell allows, while the loop still
+# works.
+proc cms_loaded {} {
+    global root schematic
+    set path [file join $root build tests cmsplit cms_loaded.spice]
+    file mkdir [file dirname $path]
+    set handle [open $schematic]
+    set text [read $handle]
+    close $handle
+    set handle [open $path w]
+    puts -nonewline $handle [regsub -line {^\.ends\M} $text "RLOAD CMS VSS 1G\n.ends"]
+    close $handle
+    return $path
+}
+
 proc figures {output} {
     set found [dict create]
     foreach line [split $output \n] {
@@ -76,6 +92,26 @@ test cm-split-no-figures {a netlist without the loop's nodes fails instead of pr
         [dict size [figures $output]] [expr {[log_of tt] eq $before}]
 } -result {1 1 0 1}
 
+test cm-split-judged {an op that the judge refuses fails, prints no figures and the last run stays} -body {
+    set before [log_of tt]
+    lassign [make_run cm-split CORNER=tt CELLS=[cms_loaded]] code output
+    list [expr {$code != 0}] [lindex [split $output \n] 0] [dict size [figures $output]] [expr {[log_of tt] eq $before}]
+} -match glob -result {1 {cm-split: no way reached a judged operating point (newton: x1.cms lies * mV from the mean of outp1, outn1, more than 2 mV;*), see the logs in build/cm_split/tt.new} 0 1}
+
+test opinfo-judged {an op that the judge refuses fails instead of printing its table} -body {
+    lassign [make_run opinfo CORNER=tt CELLS=[cms_loaded]] code output
+    list [expr {$code != 0}] [lindex [split $output \n] 0] [regexp -line {^device } $output]
+} -match glob -result {1 {opinfo: no way reached a judged operating point (newton: cms lies * mV from the mean of outp, outn, more than 2 mV;*), see the logs in build/opinfo/tt} 0}
+
+test opinfo-record {opinfo keeps the judged deck and names its judge} -body {
+    lassign [make_run opinfo CORNER=tt CELLS=$schematic] code output
+    set handle [open [file join $root build opinfo tt dcop.txt]]
+    set record [read $handle]
+    close $handle
+    list $code [regexp -line {^judge benches/fdota.judge$} $record] [regexp -line {^device id_ua } $output] \
+        [file exists [file join $root build opinfo tt dcop_op.raw]]
+} -result {0 1 1 1}
+
 test opinfo-missing {opinfo names a missing netlist in a one-line error} -body {
     lassign [make_run opinfo CORNER=tt CELLS=[file join $cases missing.spice]] code output
     list $code [lindex [split $output \n] 0]
@@ -89,7 +125,7 @@ test opinfo-corner {opinfo names an unknown corner in a one-line error} -body {
 test opinfo-garbled {a garbled netlist fails with a one-line error instead of an empty table} -body {
     lassign [make_run opinfo CORNER=tt CELLS=[file join $cases garbled.spice]] code output
     list [expr {$code != 0}] [lsearch -inline [split $output \n] opinfo:*] [regexp -line {^device } $output]
-} -match glob -result {1 {opinfo: * see build/opinfo/tt/run.log} 0}
+} -match glob -result {1 {opinfo: * see the logs in build/opinfo/tt} 0}
 
 test opinfo-no-cell {a netlist without fdota_core fails instead of printing an empty table} -body {
     lassign [make_run opinfo CORNER=tt CELLS=[file join $cases no_tail.spice]] code output

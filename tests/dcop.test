@@ -100,13 +100,19 @@ test dcop-all-fail {no judged way is a failure that names every way} -body {
         [regexp {source: no operating point was written} [lindex $lines 0]]
 } -result {1 1 1 1 1}
 
-test dcop-transient-op {an op that ngspice reached by its transient op is void} -body {
-    lassign [dcop "newton=optran gmin=ok source=ok"] code lines
+# The judge is recorded as the command line gives it, here relative to the project's root.
+test dcop-transient-op {an op that ngspice reached by its transient op is void} -setup {
+    set here [pwd]
+    cd $root
+} -body {
+    lassign [dcop "newton=optran gmin=ok source=ok" -judge tests/cases/dcop/judge] code lines
     list $code $lines [record]
+} -cleanup {
+    cd $here
 } -result {0 {{vos_mv = 2} {vocm_err_mv = 2}} {way gmin
 held 0
 vdd 1.8
-judge */tests/cases/dcop/judge
+judge tests/cases/dcop/judge
 deck */build/tests/dcop/bench.sp
 saturation_margin_mv 200.0}} -match glob
 

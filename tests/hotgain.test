@@ -25,6 +25,25 @@ proc run {args} {
     return [list [expr {$status eq "" ? -1 : $status}] $output]
 }
 
+# A copy of the stand-in signoff folder with one of its files changed by a string map.
+proc copy_sim {name file map} {
+    global cases scratch
+    set copy [file join $scratch $name]
+    file delete -force $copy
+    file copy [file join $cases sim] $copy
+    set path [file join $copy spec ac ss $file]
+    hotgain::write_text $path [string map $map [hotgain::read_text $path]]
+    return $copy
+}
+
+proc kept_folder {name} {
+    global scratch
+    set run [file join $scratch $name]
+    file mkdir $run
+    close [open [file join $run marker] w]
+    return $run
+}
+
 # SHORTENED SEGMENTS
 test shorten-1 {every 0p35 segment is shortened, other devices are not} -body {
     lassign [hotgain::shorten [case cells.spice]] cells count
@@ -88,6 +107,31 @@ test run-2 {a run that prints no gain exits 2 and keeps the last run folder} -bo
     lassign [run [file join $cases sim_broken] ss $run] status output
     list $status $output [file exists [file join $run marker]]
 } -result {2 {hotgain: ngspice printed no single gain_db} 1}
+
+# JUDGED OPERATING POINT
+test run-triode {a rerun whose stage is in triode exits 2 and keeps the last run folder} -body {
+    set sim [copy_sim triode run.sp {"VG gate 0 0.5" "VG gate 0 1.3"}]
+    set run [kept_folder kept_triode]
+    lassign [run $sim ss $run] status output
+    list $status [string match "hotgain: the operating point of the rerun in */plain does not hold:\
+        xdut.xm1 (drain gate vss vss) is out of saturation: *" $output] [file exists [file join $run marker]]
+} -result {2 1 1}
+
+test run-hot-judged {the shortened run is judged too: its output leaves the plain run's 0.5 V} -body {
+    set judge [file join $scratch near.judge]
+    hotgain::write_text $judge "rails 0.05\nnear {out} {gate} 0.01\nsaturated {drain}\nmatch 0.01\n"
+    set sim [copy_sim near dcop.txt [list "judge tests/cases/hotgain/judge" "judge $judge"]]
+    lassign [run $sim ss [file join $scratch near_run]] status output
+    list $status [string match "hotgain: the operating point of the rerun in */hot does not hold:\
+        out lies 66.5 mV from gate, more than 10 mV" $output]
+} -result {2 1}
+
+test run-no-record {a signoff folder without dcop.txt exits 2} -body {
+    set sim [copy_sim no_record run.sp {}]
+    file delete [file join $sim spec ac ss dcop.txt]
+    lassign [run $sim ss [file join $scratch absent]] status output
+    list $status [string match "hotgain: cannot read */no_record/spec/ac/ss/dcop.txt" $output]
+} -result {2 1}
 
 test run-3 {a missing signoff folder exits 2} -body {
     lindex [run [file join $cases no_such_sim] ss [file join $scratch absent]] 0

@@ -25,18 +25,35 @@ proc run {args} {
     return [list [expr {$status eq "" ? -1 : $status}] $output]
 }
 
-set deck "* deck\n.control\nnoise v(outp,outn) VCM dec 20 1 1G\nsetplot noise2\n.endc\n.end\n"
+# As the noise bench: the output noise first, then the input-referred density.
+set deck "* deck\n.control\nop\nnoise v(outp,outn) VCM dec 20 1 1G\nsetplot noise2\nnoise v(outp,outn) VFBP dec 1 1k 100k\nsetplot previous\n.endc\n.end\n"
+
+# A copy of the stand-in signoff folder with one of its files changed by a string map.
+proc copy_sim {name file map} {
+    global cases scratch
+    set copy [file join $scratch $name]
+    file delete -force $copy
+    file copy [file join $cases sim] $copy
+    set path [file join $copy spec noise ss $file]
+    noise_layout::write_text $path [string map $map [noise_layout::read_text $path]]
+    return $copy
+}
 
 # DECK
-test summarise-1 {the noise line asks for the summary and the plot is written before .endc} -body {
-    lrange [split [noise_layout::summarise $deck] \n] 2 7
-} -result {{noise v(outp,outn) VCM dec 20 1 1G 1} {setplot noise2} {setplot noise2} {set filetype=ascii} {write noise_layout.raw} .endc}
+test summarise-1 {the first noise line asks for the summary and its plot is written before .endc} -body {
+    lrange [split [noise_layout::summarise $deck] \n] 3 10
+} -result {{noise v(outp,outn) VCM dec 20 1 1G 1} {setplot noise2} {noise v(outp,outn) VFBP dec 1 1k 100k} {setplot previous} {setplot noise2} {set filetype=ascii} {write noise_layout.raw} .endc}
+
+test summarise-one-noise {a deck with one noise line takes the summary on it} -body {
+    lindex [split [noise_layout::summarise "* deck\n.control\nnoise v(a) V dec 1 1 2\n.endc\n"] \n] 2
+} -result {noise v(a) V dec 1 1 2 1}
 
 foreach {name text message} {
-    summary    "* deck\n.control\nnoise v(outp) VCM dec 20 1 1G 1\n.endc\n"                 {'noise v(outp) VCM dec 20 1 1G 1' is not a noise line without a summary}
-    no-noise   "* deck\n.control\nop\n.endc\n"                                               {the deck needs exactly one noise line}
-    two-noise  "* deck\n.control\nnoise v(a) V dec 1 1 2\nnoise v(b) V dec 1 1 2\n.endc\n"   {the deck needs exactly one noise line}
-    no-endc    "* deck\n.control\nnoise v(a) V dec 1 1 2\n"                                  {the deck needs exactly one .endc line}
+    summary       "* deck\n.control\nnoise v(outp) VCM dec 20 1 1G 1\n.endc\n"                        {'noise v(outp) VCM dec 20 1 1G 1' is not a noise line without a summary}
+    first-summary "* deck\n.control\nnoise v(a) V dec 1 1 2 1\nnoise v(b) V dec 1 1 2\n.endc\n"        {'noise v(a) V dec 1 1 2 1' is not a noise line without a summary}
+    first-short   "* deck\n.control\nnoise v(a) V dec 1 1\nnoise v(b) V dec 1 1 2\n.endc\n"            {'noise v(a) V dec 1 1' is not a noise line without a summary}
+    no-noise      "* deck\n.control\nop\n.endc\n"                                                      {the deck has no noise line}
+    no-endc       "* deck\n.control\nnoise v(a) V dec 1 1 2\n"                                         {the deck needs exactly one .endc line}
 } {
     test summarise-$name "a deck with $name is refused" -body {
         noise_layout::summarise [subst $text]
@@ -154,6 +171,24 @@ test run-2 {a source outside the cell exits 2 and keeps the last run folder} -bo
     list $status [string match {noise_layout: unclassified noise source onoise_total_rsrc*} $output] \
         [file exists [file join $run marker]] [file exists $run.new]
 } -result {2 1 1 1}
+
+# JUDGED OPERATING POINT
+test run-triode {a rerun whose stage is in triode exits 2 and keeps the last run folder} -body {
+    set sim [copy_sim triode run.sp {"VG gate 0 0.5" "VG gate 0 1.3"}]
+    set run [file join $scratch kept_triode]
+    file mkdir $run
+    close [open [file join $run marker] w]
+    lassign [run $sim ss $run] status output
+    list $status [string match "noise_layout: the operating point of the rerun in *kept_triode.new does not hold:\
+        xdut.xm1 (drain gate vss vss) is out of saturation: *" $output] [file exists [file join $run marker]]
+} -result {2 1 1}
+
+test run-no-record {a signoff folder without dcop.txt exits 2} -body {
+    set sim [copy_sim no_record run.sp {}]
+    file delete [file join $sim spec noise ss dcop.txt]
+    lassign [run $sim ss [file join $scratch absent]] status output
+    list $status [string match "noise_layout: cannot read */no_record/spec/noise/ss/dcop.txt" $output]
+} -result {2 1}
 
 test run-3 {a missing signoff folder exits 2} -body {
     lindex [run [file join $cases no_such_sim] ss [file join $scratch absent]] 0

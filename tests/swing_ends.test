@@ -46,6 +46,17 @@ proc ramp_rows {upper lower inside outside {top 1.0} {bottom -1.5}} {
     return $rows
 }
 
+# A copy of the stand-in signoff folder with one of its files changed by a string map.
+proc copy_sim {name file map} {
+    global cases scratch
+    set copy [file join $scratch $name]
+    file delete -force $copy
+    file copy [file join $cases sim] $copy
+    set path [file join $copy spec swing ss $file]
+    swing_ends::write_text $path [string map $map [swing_ends::read_text $path]]
+    return $copy
+}
+
 proc near {values expected tolerance} {
     foreach value $values target $expected {
         if {abs($value - $target) > $tolerance} {
@@ -193,6 +204,24 @@ test run-2 {a run without vd_min exits 2 and keeps the last run folder} -body {
     lassign [run [file join $cases sim_broken] ss $run] status output
     list $status $output [file exists [file join $run marker]]
 } -result {2 {swing_ends: ngspice printed no single vd_min with its time} 1}
+
+# JUDGED OPERATING POINT
+test run-triode {a rerun whose stage is in triode exits 2 and keeps the last run folder} -body {
+    set sim [copy_sim triode run.sp {"VG gate 0 0.5" "VG gate 0 1.3"}]
+    set run [file join $scratch kept_triode]
+    file mkdir $run
+    close [open [file join $run marker] w]
+    lassign [run $sim ss $run] status output
+    list $status [string match "swing_ends: the operating point of the rerun in *kept_triode.new does not hold:\
+        xdut.xm1 (drain gate vss vss) is out of saturation: *" $output] [file exists [file join $run marker]]
+} -result {2 1 1}
+
+test run-no-record {a signoff folder without dcop.txt exits 2} -body {
+    set sim [copy_sim no_record run.sp {}]
+    file delete [file join $sim spec swing ss dcop.txt]
+    lassign [run $sim ss [file join $scratch absent]] status output
+    list $status [string match "swing_ends: cannot read */no_record/spec/swing/ss/dcop.txt" $output]
+} -result {2 1}
 
 test run-3 {a missing signoff folder exits 2} -body {
     lindex [run [file join $cases no_such_sim] ss [file join $scratch absent]] 0

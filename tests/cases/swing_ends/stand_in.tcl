@@ -1,4 +1,7 @@
-# Writes the stand-in swing runs of the swing_ends tests: tclsh stand_in.tcl (in this folder)
+# Writes the stand-in swing runs of the swing_ends tests through benches/dcop.tcl:
+# tclsh stand_in.tcl (in this folder)
+source [file join [file dirname [file normalize [info script]]] .. rerun signoff_folder.tcl]
+set here [file dirname [file normalize [info script]]]
 
 # vd rises to 1.0 V at 1 us, then falls to -1.5 V at 9 us. The gain is 5000 for vd between
 # -0.4 and +0.4 V and 100 outside, so the ramp passes the edges at 2.92 and 5.48 us.
@@ -26,9 +29,10 @@ proc pwl {formula} {
 }
 
 set deck "* swing stand-in with a gain of 5000 between -0.4 and +0.4 V of vd and 100 outside
-* written by tests/cases/swing_ends/stand_in.tcl
 .include cells.spice
-XDUT outp outn stand_in
+XDUT outp outn vdd gate 0 stand_in
+VDD vdd 0 {vdd}
+VG gate 0 0.5
 VOP outp_src 0 [pwl {0.9 + $vd / 2.0}]
 VON outn_src 0 [pwl {0.9 - $vd / 2.0}]
 VIP inp 0 [pwl {0.9 + $vid / 2.0}]
@@ -36,6 +40,7 @@ VIN inn 0 [pwl {0.9 - $vid / 2.0}]
 RP outp_src outp 1
 RN outn_src outn 1
 .control
+op
 tran 20n 9u
 let vd = v(outp) - v(outn)
 meas tran vd_max max vd from=1.05u to=9u
@@ -46,13 +51,18 @@ echo \"vout_pp_v = \$&pp\"
 .end
 "
 set broken [string map [list "meas tran vd_min min vd from=1.05u to=9u\nlet pp = vd_max - vd_min\necho \"vout_pp_v = \$&pp\"\n" ""] $deck]
-set cells "* stand-in load of the outputs\n.subckt stand_in outp outn\nRL outp outn 1meg\n.ends\n"
+
+# The stage on its own nodes gives the judge one transistor, 58 mV under the supply at 125 C.
+set cells "$standin_nfet* stand-in load of the outputs, and a stage with its drain on DRAIN
+.subckt stand_in outp outn vdd gate vss
+RL outp outn 1meg
+RD vdd drain 10k
+XM1 drain gate vss vss sky130_fd_pr__nfet_01v8
+.ends
+"
+set header "* ss\n.temp 125\n.param vdd=1.62\n"
 
 foreach {folder text} [list sim $deck sim_broken $broken] {
-    file mkdir [file join $folder spec swing ss] [file join $folder spice]
-    foreach {name content} [list spec/swing/ss/run.sp $text spec/swing/ss/cells.spice $cells spice/.spiceinit "set num_threads=1\n"] {
-        set handle [open [file join $folder $name] w]
-        puts -nonewline $handle $content
-        close $handle
-    }
+    signoff_folder [file join $here $folder] swing ss tests/cases/swing_ends/$folder.sp $text $cells $header \
+        tests/cases/swing_ends/judge 1.62
 }

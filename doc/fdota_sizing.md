@@ -2,7 +2,7 @@
 
 fdota is a fully differential folded cascode with an NMOS input pair, PMOS sources split into a fixed and a CMFB-controlled part, PMOS folding cascodes and NMOS cascodes over NMOS sinks. The output common mode is sensed by two 10 Mohm res_xhigh_po_0p35 resistors, each shunted by a 0.2 pF MiM capacitor, and compared with VCM by an NMOS pair with cascoded PMOS diode loads. The VCM-side diode mirrors into the controlled sources. A low-voltage cascode bias network derives every gate voltage from the 5 uA reference. The netlists are cells/fdota_core.spice and cells/fdota.spice.
 
-We sized the block by hand from the kit's device curves and then checked each step in ngspice. The device numbers below come from `make opinfo CORNER=tt` (and `ss`, `ff`), which prints the operating point of one finger of each device of the schematic. The block figures come from `signoff sim signoff/ota.toml BENCH --schematic` on the schematic and from `signoff run signoff/ota.toml` on the extracted layout, as named in each table.
+We sized the block by hand from the kit's device curves and then checked each step in ngspice. The device numbers below come from `make opinfo CORNER=tt` (and `ss`, `ff`), which prints the operating point of one finger of each device of the schematic once benches/dcop.tcl has judged that point by benches/fdota.judge. The block figures come from `signoff sim signoff/ota.toml BENCH --schematic` on the schematic and from `signoff run signoff/ota.toml` on the extracted layout, as named in each table.
 
 ## Currents and supply
 
@@ -66,7 +66,7 @@ The body of each segment is a behavioural resistor in the kit's combined model l
 | ss (res high) | 11.5 Mohm | 8.8 Mohm | 67.3 dB | 68.17 dB | 67.43 dB |
 | ss_low_rc (res low) | 8.5 Mohm | 6.8 Mohm | 66.5 dB | 67.32 dB | 66.56 dB |
 
-The bench figures are from `make hotgain` on the extracted netlist. For each corner it runs `signoff sim signoff/ota.toml ac --corner C` and reruns the deck and netlist that this leaves (benches/hotgain.tcl), once unchanged and once with every segment shortened so that its body takes the factor. The body is linear in l - 0.0592 um, so its resistance is scaled exactly. The segment capacitance shrinks with it, which moves only the high-frequency figures of the shortened run. The unchanged rerun reads the same gain as signoff. The temperature coefficient costs 0.74 dB at ss and 0.76 dB at ss_low_rc, which leaves 6.6 dB above the 60 dB limit. `make check` holds the scaled figures within 1 dB of the hand values (checks hot_gain_ss and hot_gain_low_rc of `bidgm crosscheck`).
+The bench figures are from `make hotgain` on the extracted netlist. For each corner it runs `signoff sim signoff/ota.toml ac --corner C` and reruns the deck and netlist that this leaves (benches/hotgain.tcl), once unchanged and once with every segment shortened so that its body takes the factor. The body is linear in l - 0.0592 um, so its resistance is scaled exactly. The segment capacitance shrinks with it, which moves only the high-frequency figures of the shortened run. The unchanged rerun reads the same gain as signoff. Each rerun's operating point is judged by the judge file and supply that the sign-off run names in its dcop.txt (benches/rerun.tcl), and a rerun whose point does not hold gives no figure. The temperature coefficient costs 0.74 dB at ss and 0.76 dB at ss_low_rc, which leaves 6.6 dB above the 60 dB limit. `make check` holds the scaled figures within 1 dB of the hand values (checks hot_gain_ss and hot_gain_low_rc of `bidgm crosscheck`).
 
 The earlier hand estimate in this note took tc1 = -2.47e-3 at every corner and left out tc2, a factor of 0.76, which gave 8.7 Mohm and 67.3 dB at ss and 6.4 Mohm and 66.4 dB at ss_low_rc.
 
@@ -337,7 +337,7 @@ The inputs load the loop in two ways.
 
 At low frequency the tail's conductance sets the loop gain to T0 = M G_cmfb k / (a_t gds0/2) = 9.2 (19.3 dB, 19.6 dB in the loop bench). The loop's first pole therefore sits near 1 MHz instead of at DC, and the crossing still equals the loop's gain-bandwidth to within 1%.
 
-The cm-split run holds IBIAS and the input common mode at AC ground in turn, in four copies of the cell that each carry the loop bench's probe (`make cm-split CORNER=tt CELLS=build/xschem/fdota_core.spice`, benches/cmsplit.sp).
+The cm-split run holds IBIAS and the input common mode at AC ground in turn, in four copies of the cell that each carry the loop bench's probe (`make cm-split CORNER=tt CELLS=build/xschem/fdota_core.spice`, benches/cmsplit.sp). The run goes through benches/dcop.tcl, and benches/cmsplit.judge holds each copy's operating point to the rules of benches/fdota.judge.
 
 | copy | cm-split (MHz) | hand (MHz) |
 |---|---|---|
@@ -413,7 +413,7 @@ With the hand cell's bias diodes the same run gave 0.534 V of saturation voltage
 
 The swing bench presets the outputs through the reset of S3. In reset each input is joined to its output, and the output plates of the feedback capacitors are held at VDD - 0.2 V on the OUTP side and 0.2 V on the OUTN side. When the plates are switched to the outputs, OUTP is driven towards the top and OUTN towards the bottom, and the balanced input current then ramps OUTP down and OUTN up at about 0.5 V/us each until both stop. vd_max is therefore read during the preset with OUTP high and OUTN low, and vd_min at the end of the run with OUTP low and OUTN high. The single-ended ends follow as vd_max = OUTP high - OUTN low and vd_min = OUTP low - OUTN high. The differential figures alone do not give them, because the output common mode is not at VCM at either instant.
 
-`make swing-ends` runs `signoff sim signoff/ota.toml swing --corner C` on the extracted layout at each 1.62 V corner, then reruns that deck with the four waveforms kept (benches/swing_ends.tcl). It prints the outputs at the two instants. It also reads the ramp's gain, vd over the input difference across chords of 20 mV of vd, and finds the two ends of the range over which that gain stays above the 60 dB of the dc_gain row. Its vd figures equal those of the sign-off run.
+`make swing-ends` runs `signoff sim signoff/ota.toml swing --corner C` on the extracted layout at each 1.62 V corner, then reruns that deck with the four waveforms kept (benches/swing_ends.tcl). It prints the outputs at the two instants. It also reads the ramp's gain, vd over the input difference across chords of 20 mV of vd, and finds the two ends of the range over which that gain stays above the 60 dB of the dc_gain row. The rerun's operating point is judged as the sign-off run's was (benches/rerun.tcl). Its vd figures equal those of the sign-off run.
 
 | corner | vd_max (V) | OUTP, OUTN at vd_max | vd_min (V) | OUTP, OUTN at vd_min | gain at vd = 0 (dB) | vd above 60 dB (V) | higher output at those ends, OUTP and OUTN | hand top |
 |---|---|---|---|---|---|---|---|---|
@@ -459,7 +459,7 @@ The simulated figures come from `make noise-split CORNER=tt` on the schematic.
 
 The hand total is 68 uV^2 (1.3%, 0.47 uV) below the schematic. The cascodes, which the hand figures leave out, hold 48 uV^2 of that, and the remaining groups agree within 2.1%. The pair comes out 1.3% low and the sources 2% high by hand, which we have not traced further. The sense resistor row holds the resistor heads in the simulation and the two 15 Mohm bodies, 2kT / (R k gm1 C), by hand. The first estimate of the hand cell's section, 2kT (1 + nf) / C with nf = (gm3F + gm3C + gm9) / gm1 = 1.03, gives 55.1 uV and leaves out 43% of the power.
 
-Against the extracted layout the hand total is 237 uV^2 (4.4%, 1.63 uV) low. `make noise-layout CORNER=tt` runs `signoff sim signoff/ota.toml noise --corner tt`, reruns that deck with ngspice's noise summary, and adds up the integrated contribution of every device of the extracted netlist (benches/noise_layout.tcl). It groups the transistors by type and gate net and the wiring resistors by net, and its groups add up to the bench total. A gate-net group also holds the bias devices on that net, whose noise cancels in the differential output.
+Against the extracted layout the hand total is 237 uV^2 (4.4%, 1.63 uV) low. `make noise-layout CORNER=tt` runs `signoff sim signoff/ota.toml noise --corner tt`, reruns that deck with ngspice's noise summary on its first noise analysis (the output noise), judges the rerun's operating point as the sign-off run's was, and adds up the integrated contribution of every device of the extracted netlist (benches/noise_layout.tcl). It groups the transistors by type and gate net and the wiring resistors by net, and its groups add up to the bench total. A gate-net group also holds the bias devices on that net, whose noise cancels in the differential output.
 
 | group | schematic (uV^2) | extracted layout (uV^2) |
 |---|---|---|
