@@ -348,4 +348,50 @@ test missing-netlist {a missing netlist is an error after the forward reads} -bo
     list [lindex $result 0] [llength [lsearch -all -regexp $lines {^tt +lut_.* PASS$}]] [lindex $lines end]
 } -match glob -result {2 6 {bidgm predict: no netlist */bare/fdota_core.spice}}
 
+# OPERATING POINT OF THE SIZED NETLIST
+# A run folder as block_deck's deck leaves it, with one pair transistor and CMS, judged by
+# benches/fdota.judge.
+proc op_folder {name cms vds {log 1}} {
+    global scratch
+    set folder [file join $scratch op_$name]
+    file delete -force $folder
+    file mkdir $folder
+    set handle [open [file join $folder deck.sp] w]
+    puts $handle "* op\n.param vdd=1.8 cload=2e-12"
+    close $handle
+    set handle [open [file join $folder dcop_op.raw] w]
+    puts $handle "Title: op\nPlotname: Operating Point\nNo. Variables: 5\nNo. Points: 1\nVariables:\n\t0\tv(outp)\tvoltage\n\t1\tv(outn)\tvoltage\n\t2\tv(vcm)\tvoltage\n\t3\tv(xdut.xcore.cms)\tvoltage\n\t4\tv(vdd)\tvoltage\nValues:\n 0\t0.9\n\t0.9\n\t0.9\n\t$cms\n\t1.8"
+    close $handle
+    if {$log} {
+        set handle [open [file join $folder dcop.log] w]
+        puts $handle "dcop_dev op 0 $vds 0.1 0.7 0\ndcop_dev a1 0 $vds 0.7 0"
+        close $handle
+    }
+    set handle [open [file join $folder ngspice.log] w]
+    close $handle
+    return $folder
+}
+set op_devices [list [dict create name xdut.xcore.xm1 type n probe @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8 \
+    nodes {xdut.xcore.fn inp xdut.xcore.tail 0} nets {fn inp tail vss}]]
+set op_analyses {op op ac {ac dec 50 0.1 1G}}
+
+test op-holds {the sized netlist's op at VCM with its pair in saturation passes} -body {
+    bidgm::predict::judge_op tt [op_folder good 0.9 0.3] $op_devices $op_analyses
+} -result {}
+
+test op-cms {CMS 60 mV from VCM in the sized netlist's op fails} -body {
+    fails {bidgm::predict::judge_op tt [op_folder cms 0.96 0.3] $op_devices $op_analyses} \
+        {tt/ota: the operating point of the sized netlist does not hold: cms lies 60.0 mV from vcm*}
+} -result failed
+
+test op-triode {a pair transistor under its vdsat in the sized netlist's op fails} -body {
+    fails {bidgm::predict::judge_op tt [op_folder triode 0.9 0.05] $op_devices $op_analyses} \
+        {tt/ota: * is out of saturation*}
+} -result failed
+
+test op-no-log {a run without the judge's reports fails} -body {
+    fails {bidgm::predict::judge_op tt [op_folder nolog 0.9 0.3 0] $op_devices $op_analyses} \
+        {ngspice wrote no */dcop.log}
+} -result failed
+
 cleanupTests

@@ -1,3 +1,5 @@
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] benches dcop.tcl]
+
 namespace eval bidgm::predict {
     variable limit 0.15         ;# .par predictions against the sized netlist
     variable read_limit 0.02    ;# forward table reads against one device
@@ -471,29 +473,58 @@ proc bidgm::predict::bench {} {
 
 # The open-loop bench's inductors close unity-gain feedback at DC, the op bench's circuit, so
 # the supply current and the gm of every finger are read at its operating point before the sweep.
+# benches/dcop.tcl writes in the lines that report the op and the ac run's own op, sent to
+# dcop.log so that ngspice's notes on the error stream cannot break them. Returns the deck and
+# the devices that the judge reads.
 proc bidgm::predict::block_deck {corner setting netlists groups} {
     set params [dict get $setting params]
     if {![dict exists $params cload]} {
         bidgm::fail "corner $corner of the limits has no cload"
     }
-    set lines [list "* bidgm predict: sized fdota at $corner" {*}[models $setting] \
-        ".param vdd=[dict get $setting vdd] cload=[dict get $params cload]" \
+    set header [list {*}[models $setting] ".param vdd=[dict get $setting vdd] cload=[dict get $params cload]" \
         ".temp [dict get $setting temp]"]
-    foreach netlist $netlists {
-        lappend lines ".include $netlist"
+    foreach netlist [lrange $netlists 1 end] {
+        lappend header ".include $netlist"
     }
-    lappend lines {*}[bench] .control op "let idd = -i(VDD)*1e6" {echo "idd_ua = $&idd" >> values.txt} \
+    set control [list .control op "let idd = -i(VDD)*1e6" {echo "idd_ua = $&idd" >> values.txt} \
         "let sink = v(xdut.xcore.xp)" {echo "vds_sink_v = $&sink" >> values.txt} \
-        "let source = v(vdd) - v(xdut.xcore.fp)" {echo "vsd_source_v = $&source" >> values.txt}
+        "let source = v(vdd) - v(xdut.xcore.fp)" {echo "vsd_source_v = $&source" >> values.txt}]
     dict for {name probes} $groups {
         foreach probe $probes {
-            lappend lines "print $probe >> values.txt"
+            lappend control "print $probe >> values.txt"
         }
     }
-    lappend lines "ac dec 50 0.1 1G" "let gdb = db((v(outp) - v(outn))/(v(inp) - v(inn)))" \
+    lappend control "ac dec 50 0.1 1G" "let gdb = db((v(outp) - v(outn))/(v(inp) - v(inn)))" \
         "meas ac gain_db find gdb at=1" "meas ac ugf_hz when gdb=0 fall=1" "let ugf_mhz = ugf_hz/1e6" \
-        "print gain_db >> values.txt" {echo "ugf_mhz = $&ugf_mhz" >> values.txt} .endc .end
-    return [join $lines \n]\n
+        "print gain_db >> values.txt" {echo "ugf_mhz = $&ugf_mhz" >> values.txt} .endc
+    set body [join [list {*}[bench] {*}$control] \n]
+    set cells {}
+    foreach netlist $netlists {
+        append cells [bidgm::read_text $netlist] \n
+    }
+    lassign [dcop::netlist $cells] subcircuits
+    lassign [dcop::netlist $body] - top
+    set devices [dcop::devices $subcircuits $top]
+    set text [dcop::deck "* bidgm predict: sized fdota at $corner" $body [join $header \n] \
+        [lindex $netlists 0] "" $devices {}]
+    set text [regsub -all -line {^(echo "dcop_(dev|end|node) .*")$} $text {\1 >> dcop.log}]
+    return [list $text $devices [dcop::analyses $body]]
+}
+
+# The judgement of benches/fdota.judge on one block run, or a failure that names the corner.
+proc bidgm::predict::judge_op {corner folder devices analyses} {
+    set rules [dcop::rules [bidgm::read_text [file join [bidgm::root] benches fdota.judge]]]
+    set vdd ""
+    regexp -line {^\.param vdd=(\S+)} [bidgm::read_text [file join $folder deck.sp]] -> vdd
+    set log [bidgm::read_text [file join $folder dcop.log] "ngspice wrote no [file join $folder dcop.log]"]
+    set errors [bidgm::read_text [file join $folder ngspice.log]]
+    if {[catch {dcop::verdict $folder deck 0 $log $errors $devices $rules $vdd {} $analyses} result]} {
+        bidgm::fail "$corner/ota: $result"
+    }
+    lassign $result kind reason
+    if {$kind ne ""} {
+        bidgm::fail "$corner/ota: the operating point of the sized netlist does not hold: $reason"
+    }
 }
 
 proc bidgm::predict::block {par settings netlists directory} {
@@ -501,14 +532,17 @@ proc bidgm::predict::block {par settings netlists directory} {
     lassign $netlists core
     set groups [probes $par [instances $core] $core]
     set decks {}
+    set judged {}
     foreach corner [dict get $par corners] {
-        dict set decks $corner [list [file join $directory $corner ota] \
-            [block_deck $corner [dict get $settings $corner] $netlists $groups]]
+        lassign [block_deck $corner [dict get $settings $corner] $netlists $groups] text devices analyses
+        dict set decks $corner [list [file join $directory $corner ota] $text]
+        dict set judged $corner [list $devices $analyses]
     }
     set printed [run $decks]
 
     set rows {}
     foreach corner [dict get $par corners] {
+        judge_op $corner [file join $directory $corner ota] {*}[dict get $judged $corner]
         set values [dict get $printed $corner]
         set predicted [dict get $par predictions $corner]
         dict for {name value} [dict get $predicted gm] {
