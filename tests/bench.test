@@ -451,18 +451,19 @@ test garbled-keeps-table {a failed run leaves an earlier table.txt as it was} -b
 } -result "earlier tables\n"
 
 # SIGNOFF RUN
-test signoff-open {the verdict line, then the pending list, and signoff's status} -body {
+test signoff-open {signoff's lines as they come, then the pending list, and signoff's status} -body {
     set pending [spill [file join $scratch pending] "small:spec:dc_gain   58.5 dB at ss\n"]
     set folder [stub signoff_open run.txt "spec: ...\ndrc: ...\nSIGNOFF OPEN\n"]
     lassign [cli $folder signoff small -config $small -pending $pending] status output
     list $status [string map [list $pending PENDING] $output] [calls $folder]
-} -result [list 0 "SIGNOFF OPEN\n--- PENDING\nsmall:spec:dc_gain   58.5 dB at ss" [list "run $small"]]
+} -result [list 0 "spec: ...\ndrc: ...\nSIGNOFF OPEN\n--- PENDING\nsmall:spec:dc_gain   58.5 dB at ss" [list "run $small"]]
 
 test signoff-fail {a failed sign-off exits with signoff's status} -body {
     set folder [stub signoff_fail run.txt "spec: ...\nSIGNOFF FAIL\n" run.rc 1\n]
     lassign [cli $folder signoff small -config $small -pending [file join $scratch none]] status output
     list $status $output
-} -result {1 {SIGNOFF FAIL
+} -result {1 {spec: ...
+SIGNOFF FAIL
 --- */none
 (there is no pending list)}} -match glob
 
@@ -481,7 +482,8 @@ test signoff-log {the whole text of signoff run is kept} -body {
 test signoff-no-verdict {a run that ends without a verdict fails, even with exit 0} -body {
     set folder [stub signoff_no_verdict run.txt "spec: ...\nKilled\n"]
     cli $folder signoff small -config $small
-} -result {2 {} {bidgm signoff: signoff run ended without its verdict (exit 0): Killed (see build/signoff/small.txt)}}
+} -result {2 {spec: ...
+Killed} {bidgm signoff: signoff run ended without its verdict (exit 0): Killed (see build/signoff/small.txt)}}
 
 test signoff-crash {a crash without a verdict keeps signoff's status} -body {
     set folder [stub signoff_crash run.txt "spec: ...\n" run.rc 139\n]

@@ -68,7 +68,7 @@ test layout-style-unknown {a style that is not drawn is an error} -body {
 
 test layout-style-missing {the style must be named} -body {
     cli layout ota -par $sized -out [file join $scratch style]
-} -result {2 1 {bidgm layout: unknown style '' (styles: centroid)}}
+} -result {2 1 {bidgm layout: layout ota needs -style (styles: centroid)}}
 
 test layout-block-unknown {only the OTA is drawn} -body {
     lindex [cli layout ctia -style centroid -par $sized] 2

@@ -4,16 +4,106 @@ namespace eval bidgm {
     variable dir [file dirname [info script]]
     variable commands {
         antenna    {check the antenna rules of one cell of a GDS with Magic}
-        bench      {run every bench that a row uses and print the margins (bench all -corners {tt ss ff} -mc 40 -seed 7 ?-config FILE? ?-out DIR? ?-jobs N?); exit 1 on a failed measurement}
+        bench      {run every bench that a row uses through signoff sim and print the margins}
         crosscheck {check bench figures of one corner against a second method and the hand values}
-        guard      {check the P+ ring of the input pair and the end dummies of every row (guard -gds FILE -cell CELL ?-ports {INP INN}?)}
-        help       {list the commands}
-        layout     {draw a sized block in Magic (layout ota -style centroid ?-par FILE? ?-out DIR?)}
-        lut        {build, read and plot the transistor lookup tables (lut build|lookup|plot)}
+        guard      {check the P+ ring of the input pair and the end dummies of every row}
+        help       {list the commands, or show one command's usage (help COMMAND)}
+        layout     {draw a sized block in Magic}
+        lut        {build, read and plot the transistor lookup tables}
         predict    {compare forward table reads and the predictions of a .par with ngspice}
-        sch        {write xschem schematics, symbols and benches from a .par (sch PAR ?-out DIR? ?-netlist? ?-svg?)}
-        signoff    {run signoff on a block and print its verdict and the pending list (signoff ota ?-config FILE?)}
-        size       {size a block from the lookup tables (size fdota -spec FILE -out FILE.par)}
+        sch        {write xschem schematics, symbols and benches from a .par}
+        signoff    {run signoff on a block and print its verdict and the pending list}
+        size       {size a block from the lookup tables}
+    }
+
+    # USAGE
+    # Every option of each command; bidgm help COMMAND and COMMAND -h print it.
+    variable usage {
+        antenna {
+            "bidgm antenna -gds FILE -cell CELL"
+            "  -gds FILE      GDS that holds the cell"
+            "  -cell CELL     cell to check with Magic's antennacheck and the sky130A rules"
+        }
+        bench {
+            "bidgm bench all -corners {CORNER ...} -mc N ?-seed N? ?-config FILE? ?-out DIR? ?-jobs N?"
+            "  -corners LIST  corners of the configuration to run"
+            "  -mc N          mismatch samples of the rows that have samples (0: every bench once)"
+            "  -seed N        first seed of the samples, required when -mc is above 0"
+            "  -config FILE   sign-off configuration (default signoff/ota.toml)"
+            "  -out DIR       run folders and tables (default build/bench)"
+            "  -jobs N        cores that signoff sim may use (default 4)"
+        }
+        crosscheck {
+            "bidgm crosscheck -ac FILE -loop FILE -hot FILE -hand FILE ?-corner NAME? ?-pending FILE?"
+            "  -ac FILE       output of signoff sim of the ac bench"
+            "  -loop FILE     output of signoff sim of the loop bench"
+            "  -hot FILE      output of make hotgain"
+            "  -hand FILE     hand values (spec/fdota_tool_hand.txt)"
+            "  -corner NAME   corner of the ac and loop runs (default tt)"
+            "  -pending FILE  pending list whose bidgm:miss rows may fail"
+        }
+        guard {
+            "bidgm guard -gds FILE -cell CELL ?-ports {INP INN}? ?-pending FILE?"
+            "  -gds FILE      GDS that holds the cell"
+            "  -cell CELL     cell to check"
+            "  -ports LIST    labels of the input pair's gates (default INP INN)"
+            "  -pending FILE  pending list; a failure listed as bidgm:layout:guard/CELL exits 0"
+        }
+        help {
+            "bidgm help ?COMMAND?"
+        }
+        layout {
+            "bidgm layout ota -style centroid ?-par FILE? ?-out DIR?"
+            "  -style NAME    floorplan style, required (centroid)"
+            "  -par FILE      sizes to draw (default build/ota.par)"
+            "  -out DIR       build folder for layout/, gds/ and lef/ (default build)"
+        }
+        lut {
+            "bidgm lut build -dev {DEVICE ...} -L {L ...} -corners {CORNER ...} ?-switch? ?-narrow? ?-jobs N? ?-dir DIR? ?-limits FILE?"
+            "bidgm lut lookup DEVICE CORNER -L L ?-W W? (-vgs V | -gmid G | -idw A) -vds V ?-vsb V? ?-dir DIR? FIGURE"
+            "bidgm lut plot DEVICE CORNER -out FILE.png ?-vds V? ?-vsb V? ?-dir DIR?"
+            "  -dev LIST      devices (nfet_01v8 pfet_01v8)"
+            "  -L LIST        channel lengths in um, each a swept length of the tables"
+            "  -corners LIST  corners of the limits file"
+            "  -switch        add the tables of the CTIA switches at L = 0.15 um with deep body bias"
+            "  -narrow        the tables of 1 um fingers for the cascode bias diodes"
+            "  -jobs N        ngspice runs at once (default: the cores)"
+            "  -dir DIR       table folder (default build/lut)"
+            "  -limits FILE   limits file that names the corners (default signoff/ota.limits.toml)"
+            "  -W W           finger width of the table to read (default 10 um)"
+            "  -vgs, -gmid, -idw  the gate bias, or gm/ID or id/W on the strong-inversion side"
+            "  -vds, -vsb     drain and body bias in volts"
+            "  FIGURE         id_w, gmid, gmgds, ft, cgg_w or vgs"
+        }
+        predict {
+            "bidgm predict ?-only forward|block? ?-par FILE? ?-pending FILE? ?-lut DIR? ?-dir DIR?"
+            "  -only WHAT     forward table reads alone, or the .par alone"
+            "  -par FILE      .par whose predictions are compared (required unless -only forward)"
+            "  -pending FILE  pending list whose bidgm:predict rows are listed misses"
+            "  -lut DIR       table folder (default build/lut)"
+            "  -dir DIR       run folders (default build/predict)"
+        }
+        sch {
+            "bidgm sch PAR ?-out DIR? ?-netlist? ?-svg?"
+            "  PAR            .par to draw"
+            "  -out DIR       folder of the views (default xschem, the committed views)"
+            "  -netlist       netlist each view with xschem"
+            "  -svg           write a picture of each schematic"
+        }
+        signoff {
+            "bidgm signoff BLOCK ?-config FILE? ?-pending FILE?"
+            "  BLOCK          block of signoff/BLOCK.toml (ota)"
+            "  -config FILE   sign-off configuration (default signoff/BLOCK.toml)"
+            "  -pending FILE  pending list printed after the verdict (default signoff/pending)"
+        }
+        size {
+            "bidgm size fdota -spec FILE -out FILE.par ?-limits FILE? ?-dir DIR?"
+            "bidgm size ctia -ota FILE.par -cf CAP -out FILE.par"
+            "  -spec FILE     sizing choices (spec/ctia_ota.tcl)"
+            "  -out FILE.par  sizes, bias points and predictions; the equations go beside it"
+            "  -limits FILE   limits file (default signoff/ota.limits.toml)"
+            "  -dir DIR       table folder (default build/lut)"
+        }
     }
 }
 
@@ -122,12 +212,23 @@ proc bidgm::options {words allowed} {
     return [list $options $positional]
 }
 
-proc bidgm::help {} {
+proc bidgm::help {{command ""}} {
     variable commands
-    puts "usage: bidgm COMMAND ?options?"
+    variable usage
+    if {$command ne ""} {
+        puts [join [dict get $usage $command] \n]
+        return
+    }
+    puts "usage: bidgm COMMAND ?options? (bidgm help COMMAND, or COMMAND -h, for its options)"
     foreach {name about} $commands {
         puts [format "  %-11s %s" $name $about]
     }
+}
+
+# A word that asks for help: -h, --help, or help as the command's first word.
+proc bidgm::asks_help {arguments} {
+    return [expr {[lindex $arguments 0] eq "help" || [lsearch -exact $arguments -h] >= 0
+        || [lsearch -exact $arguments --help] >= 0 || [lsearch -exact $arguments -help] >= 0}]
 }
 
 proc bidgm::main {argv} {
@@ -143,13 +244,39 @@ proc bidgm::main {argv} {
         return 2
     }
     if {$command eq "help"} {
-        help
+        if {[lindex $arguments 0] in {-h --help -help}} {
+            set arguments help
+        }
+        if {[llength $arguments] > 1 || ([llength $arguments] && ![dict exists $commands [lindex $arguments 0]])} {
+            puts stderr "bidgm help: no command '[join $arguments]' (bidgm help lists them)"
+            return 2
+        }
+        help [lindex $arguments 0]
         return 0
     }
+    if {[asks_help $arguments]} {
+        help $command
+        return 0
+    }
+
+    # An error of ours is one line with exit status 2. Anything else is a fault of the tool,
+    # also one line, with its stack kept in a file for the report.
     try {
         return [${command}::main [regroup $arguments]]
     } trap BIDGM {message} {
         puts stderr "bidgm $command: $message"
         return 2
+    } on error {message details} {
+        set trace [file join [pwd] build bidgm-error.txt]
+        if {[catch {
+            file mkdir [file dirname $trace]
+            set handle [open $trace w]
+            puts $handle "bidgm $command [join $argv]\n\n[dict get $details -errorinfo]"
+            close $handle
+        }]} {
+            set trace "no file"
+        }
+        puts stderr "bidgm $command: internal error: [lindex [split $message \n] 0] (stack in $trace)"
+        return 1
     }
 }

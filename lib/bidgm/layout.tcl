@@ -161,6 +161,9 @@ proc bidgm::layout::main {arguments} {
         bidgm::fail "usage: bidgm layout ota -style centroid ?-par FILE? ?-out DIR?"
     }
     set style [dict get $options -style]
+    if {$style eq ""} {
+        bidgm::fail "layout ota needs -style (styles: [join $styles {, }])"
+    }
     if {$style ni $styles} {
         bidgm::fail "unknown style '$style' (styles: [join $styles {, }])"
     }

@@ -24,11 +24,23 @@ proc bidgm::signoff::main {arguments} {
     }
 
     # RUN
-    # The whole text goes to a file beside signoff's own folder, which each run empties.
+    # Each line of signoff is shown as it comes and kept in a file beside signoff's own folder,
+    # which each run empties. The file takes its name only when the run has ended.
     set log [file join build signoff $block.txt]
     file mkdir [file dirname $log]
     puts stderr "signoff run $config (its text goes to $log)"
-    set code [catch {exec -ignorestderr -- signoff run $config > $log.new 2>@1} message details]
+    if {[catch {open |[list signoff run $config 2>@1] r} pipe]} {
+        bidgm::fail "cannot run signoff: $pipe"
+    }
+    set keep [open $log.new w]
+    while {[gets $pipe line] >= 0} {
+        puts $line
+        flush stdout
+        puts $keep $line
+    }
+    close $keep
+    fconfigure $pipe -blocking 1
+    set code [catch {close $pipe} message details]
     set status [bidgm::exit_status signoff $code $message $details]
     file rename -force $log.new $log
     set lines [split [string trim [bidgm::read_text $log]] \n]
@@ -37,7 +49,6 @@ proc bidgm::signoff::main {arguments} {
         puts stderr "bidgm signoff: signoff run ended without its verdict (exit $status): $verdict (see $log)"
         return [expr {$status ? $status : 2}]
     }
-    puts $verdict
 
     # PENDING LIST
     set pending [dict get $options -pending]
