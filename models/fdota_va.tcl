@@ -73,13 +73,14 @@ proc fdota_va::read_values {path rows} {
             fail "$path has no $column column"
         }
     }
+    set wanted [lmap {name row unit} $rows {set row}]
     set found {}
     foreach line [lrange $lines 1 end] {
         set fields [split [string trim $line] ,]
-        if {[lindex $fields $index(where)] ne "tt"} {
+        set row [lindex $fields $index(row)]
+        if {[lindex $fields $index(where)] ne "tt" || $row ni $wanted} {
             continue
         }
-        set row [lindex $fields $index(row)]
         if {[dict exists $found $row]} {
             fail "$path has more than one tt row of $row"
         }

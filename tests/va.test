@@ -269,4 +269,22 @@ test row-limits-missing {an unknown row is an error} -body {
     va_check::row_limits [file join $root signoff ota.toml] no_such_row
 } -returnCodes error -match glob -result {*has no no_such_row row}
 
+# ROWS OF VALUES.CSV
+test values-other-row-twice {a row the model does not read may come more than once at tt} -body {
+    set path [file join $scratch twice.csv]
+    set handle [open $path w]
+    puts $handle "row,where,value,unit,netlist\ndc_gain,tt,70,dB,layout\nstartup_output_cm,tt,-3.2,mV,layout\nstartup_output_cm,tt,-2.6,mV,layout"
+    close $handle
+    fdota_va::read_values $path {gain dc_gain dB}
+} -result {gain 70.0}
+
+test values-read-row-twice {a row the model reads that comes twice at tt fails} -body {
+    set path [file join $scratch twice_read.csv]
+    set handle [open $path w]
+    puts $handle "row,where,value,unit,netlist\ndc_gain,tt,70,dB,layout\ndc_gain,tt,71,dB,layout"
+    close $handle
+    catch {fdota_va::read_values $path {gain dc_gain dB}} message
+    set message
+} -match glob -result {*has more than one tt row of dc_gain}
+
 cleanupTests
