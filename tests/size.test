@@ -77,15 +77,310 @@ test clean-netlist {the core netlist has the hand cell's ports and one instance 
 } -result {1 8}
 
 # BAD INPUT
-test missing-key {a spec without a key is an error and leaves nothing} -body {
-    set folder [spec_with missing {regsub -line {^branch_ua.*$} $text ""}]
-    list {*}[size_in $folder] [left $folder]
-} -result {2 {bidgm size: *missing key 'branch_ua'} {}} -match glob
+# Exit status and every line of output of a size run on the spec of folder.
+proc size_lines {folder args} {
+    global root
+    set code [catch {exec tclsh [file join $root bin bidgm] size fdota -spec [file join $folder spec.tcl] \
+        -out [file join $folder ota.par] {*}$args 2>@1} output options]
+    set status [expr {$code ? [lindex [dict get $options -errorcode] 2] : 0}]
+    return [list [expr {$status eq "" ? -1 : $status}] [output_lines $output]]
+}
 
-test unknown-key {a spec with an unknown key is an error} -body {
-    set folder [spec_with unknown {string cat $text "\nbranch_na 15\n"}]
-    list {*}[size_in $folder] [left $folder]
-} -result {2 {bidgm size: *unknown key 'branch_na'} {}} -match glob
+# exec adds a line of its own to the output of a program that exits with an error.
+proc output_lines {output} {
+    set lines [split [string trimright $output \n] \n]
+    if {[lindex $lines end] eq "child process exited abnormally"} {
+        set lines [lrange $lines 0 end-1]
+    }
+    return $lines
+}
+
+# The cases of a file of tests/cases/size, without its comment lines.
+proc cases {name} {
+    global root
+    set handle [open [file join $root tests cases size $name]]
+    set text ""
+    foreach line [split [read $handle] \n] {
+        if {![string match "#*" [string trim $line]]} {
+            append text $line \n
+        }
+    }
+    close $handle
+    return $text
+}
+
+# A copy of the spec in its own folder, each edit ({start line}) replacing the one line that
+# begins with start, beside the outputs of an earlier run.
+proc spec_edited {name edits} {
+    global spec scratch
+    set handle [open $spec]
+    set lines [split [read $handle] \n]
+    close $handle
+    foreach edit $edits {
+        lassign $edit start line
+        set found {}
+        for {set index 0} {$index < [llength $lines]} {incr index} {
+            if {[string first $start [lindex $lines $index]] == 0} {
+                lappend found $index
+            }
+        }
+        if {[llength $found] != 1} {
+            error "case $name: '$start' begins [llength $found] lines of the spec"
+        }
+        lset lines [lindex $found 0] $line
+    }
+    set folder [file join $scratch $name]
+    file delete -force $folder
+    file mkdir $folder
+    set handle [open [file join $folder spec.tcl] w]
+    puts -nonewline $handle [join $lines \n]
+    close $handle
+    earlier $folder
+    return $folder
+}
+
+proc earlier {folder} {
+    foreach name {ota.par ota_equations.md fdota_core.spice fdota.spice} {
+        set handle [open [file join $folder $name] w]
+        puts $handle "earlier $name"
+        close $handle
+    }
+}
+
+# The earlier outputs that differ or are gone, and any file a run left half-written.
+proc changed {folder} {
+    set result {}
+    foreach name {ota.par ota_equations.md fdota_core.spice fdota.spice} {
+        set path [file join $folder $name]
+        if {![file isfile $path]} {
+            lappend result $name
+            continue
+        }
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        if {$text ne "earlier $name\n"} {
+            lappend result $name
+        }
+    }
+    lappend result {*}[lsort [glob -nocomplain -tails -directory $folder *.tmp *.old]]
+    return $result
+}
+
+# Whether a line names key as the subject of an error or in quotes.
+proc names {line key} {
+    expr {[string match "*: $key *" $line] || [string match "*'$key'*" $line]}
+}
+
+proc refused {name key edits} {
+    set folder [spec_edited refused_$name $edits]
+    lassign [size_lines $folder] status lines
+    list $status [llength $lines] [names [lindex $lines 0] $key] [changed $folder]
+}
+
+foreach {name key edits} [cases refused.tcl] {
+    test refused-$name "a spec with [string map {_ { }} $name] is refused on one line that names $key" \
+        -body [list refused $name $key $edits] -result {2 1 1 {}}
+}
+
+# The spec check passes, so the run stops at the next check, the tables of an empty folder.
+proc accepted {name edits} {
+    set folder [spec_edited accepted_$name $edits]
+    file mkdir [file join $folder lut]
+    lassign [size_lines $folder -dir [file join $folder lut]] status lines
+    list $status [llength $lines] [string match "bidgm size: no table for nfet_01v8 at tt *" [lindex $lines 0]] \
+        [changed $folder]
+}
+
+foreach {name edits} [cases accepted.tcl] {
+    test accepted-$name "a spec with [string map {_ { }} $name] passes the spec check" \
+        -body [list accepted $name $edits] -result {2 1 1 {}}
+}
+
+test range-keys {the range table has exactly the keys of the spec, and the spec passes it} -body {
+    set body [bidgm::size::read_spec $spec]
+    set keys {}
+    foreach key [dict keys [bidgm::size::expanded]] {
+        lappend keys [lindex $key 0]
+    }
+    expr {[lsort -unique $keys] eq [lsort [dict keys $body]]}
+} -result 1
+
+# Each limit of the range table, a step past it and on it: 0.001 of the unit, or 1 for a whole number.
+test range-limits {a value just past each limit is refused with its key, and the limit itself is taken} -body {
+    set wrong {}
+    dict for {key row} [bidgm::size::expanded] {
+        lassign $row type low high
+        if {$type eq "word"} {
+            continue
+        }
+        set step [expr {$type eq "whole" ? 1 : 0.001}]
+        foreach value [list [expr {$low - $step}] $low $high [expr {$high + $step}]] \
+                refuse {1 0 0 1} {
+            set code [catch {bidgm::size::leaf spec.tcl $key $row $value} message]
+            if {$code != $refuse || ($code && ![string match "spec.tcl: [join $key] $value is outside *" $message])} {
+                lappend wrong "[join $key] $value"
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+test range-word {a fixed device of another kind is refused and its own kind taken} -body {
+    set row [dict get [bidgm::size::expanded] {fixed XCB2 type}]
+    list [catch {bidgm::size::leaf spec.tcl {fixed XCB2 type} $row cap_mim_m3_1}] \
+        [catch {bidgm::size::leaf spec.tcl {fixed XCB2 type} $row res_xhigh_po_0p35} message] $message
+} -result {0 1 {spec.tcl: fixed XCB2 type 'res_xhigh_po_0p35' is not cap_mim_m3_1}}
+
+test range-numbers {only decimal numbers are numbers} -body {
+    set row {real 0 100 {}}
+    lmap value {5 5. .5 5e1 -0 +2 05 0x10 NaN Inf 1e400 {5 6} {} { 5}} {
+        catch {bidgm::size::leaf spec.tcl key $row $value}
+    }
+} -result {0 0 0 0 0 0 1 1 1 1 1 1 1 1}
+
+test range-points {the bias points cover exactly the VDS and VSB sweep of the tables} -body {
+    bidgm::lut::tech
+    set rows [bidgm::size::expanded]
+    lmap axis {vds vsb} {
+        lassign [dict get $::tech::grid $axis] first last
+        lassign [dict get $rows [list points tail $axis]] type low high
+        expr {$low == $first && $high == $last}
+    }
+} -result {1 1}
+
+test integer-division {numbers written as integers divide as numbers} -body {
+    list [bidgm::size::pair_area 5 2] [format %.4f [bidgm::size::divider 1 1]]
+} -result {6.25 0.6667}
+
+# OUTPUT PATH
+proc size_out {folder out args} {
+    global root
+    set code [catch {exec tclsh [file join $root bin bidgm] size fdota -spec [file join $folder spec.tcl] \
+        -out $out {*}$args 2>@1} output options]
+    set status [expr {$code ? [lindex [dict get $options -errorcode] 2] : 0}]
+    return [list $status [output_lines $output]]
+}
+
+test out-under-file {an output folder that is a file is refused before sizing and leaves the file} -body {
+    set folder [spec_edited out_under_file {}]
+    set out [file join $folder ota.par x.par]
+    lassign [size_out $folder $out] status lines
+    list $status $lines [changed $folder]
+} -match glob -result {2 {{bidgm size: cannot write */ota.par/x.par: */ota.par is not a folder}} {}}
+
+test out-deeper {a missing folder below a file is refused} -body {
+    set folder [spec_edited out_deeper {}]
+    lassign [size_out $folder [file join $folder ota.par new x.par]] status lines
+    list $status $lines [changed $folder]
+} -match glob -result {2 {{bidgm size: cannot write */ota.par/new/x.par: */ota.par is not a folder}} {}}
+
+test out-folder {an output that is a folder is refused} -body {
+    set folder [spec_edited out_folder {}]
+    file mkdir [file join $folder old]
+    lassign [size_out $folder [file join $folder old]] status lines
+    list $status $lines [changed $folder]
+} -match glob -result {2 {{bidgm size: cannot write */old: it is a folder}} {}}
+
+test out-slash {an output that ends in a slash is refused} -body {
+    set folder [spec_edited out_slash {}]
+    lassign [size_out $folder $folder/new/] status lines
+    list $status [llength $lines] [string match "*names a folder*" [lindex $lines 0]] [file exists $folder/new]
+} -result {2 1 1 0}
+
+test out-beside-folder {a folder in the place of a netlist is refused and the .par kept} -body {
+    set folder [spec_edited out_beside {}]
+    file delete [file join $folder fdota_core.spice]
+    file mkdir [file join $folder fdota_core.spice]
+    lassign [size_out $folder [file join $folder ota.par]] status lines
+    list $status $lines [changed $folder]
+} -match glob -result {2 {{bidgm size: cannot write */fdota_core.spice: it is a folder}} fdota_core.spice}
+
+test out-same-name {a .par named like a netlist is refused} -body {
+    set folder [spec_edited out_same {}]
+    lassign [size_out $folder [file join $folder fdota.spice]] status lines
+    list $status [llength $lines] [string match "*has the name of a file that size writes beside it" [lindex $lines 0]] \
+        [changed $folder]
+} -result {2 1 1 {}}
+
+test out-over-spec {an output that would overwrite the spec is refused} -body {
+    set folder [spec_edited out_spec {}]
+    set before [file size [file join $folder spec.tcl]]
+    lassign [size_out $folder [file join $folder spec.tcl]] status lines
+    list $status [llength $lines] [string match "*would overwrite the input*spec.tcl" [lindex $lines 0]] \
+        [expr {[file size [file join $folder spec.tcl]] == $before}]
+} -result {2 1 1 1}
+
+test out-over-template {netlists that would overwrite the cell template are refused} -body {
+    set folder [spec_edited out_template {}]
+    lassign [size_out $folder [file join $root cells x.par]] status lines
+    list $status [llength $lines] [string match "*fdota_core.spice would overwrite the input*" [lindex $lines 0]] \
+        [file exists [file join $root cells x.par]]
+} -result {2 1 1 0}
+
+test out-first {the output is checked before the spec and the tables} -body {
+    set folder [spec_edited out_first {{{reference_ua } {reference_ua 0}}}]
+    file mkdir [file join $folder lut]
+    lassign [size_out $folder [file join $folder ota.par x.par] -dir [file join $folder lut]] status lines
+    list $status [llength $lines] [string match "*is not a folder" [lindex $lines 0]]
+} -result {2 1 1}
+
+test out-new-folder {a folder that does not exist yet is taken and made only when the outputs are written} -body {
+    set folder [spec_edited out_new {}]
+    file mkdir [file join $folder lut]
+    lassign [size_out $folder [file join $folder new deeper ota.par] -dir [file join $folder lut]] status lines
+    list $status [llength $lines] [string match "bidgm size: no table for *" [lindex $lines 0]] \
+        [file exists [file join $folder new]]
+} -result {2 1 1 0}
+
+# Three outputs of which the last cannot be renamed in, because a folder stands in its place.
+proc installing {name last} {
+    global scratch
+    set folder [file join $scratch $name]
+    file delete -force $folder
+    file mkdir $folder
+    earlier $folder
+    set files {}
+    foreach file {ota.par ota_equations.md fdota_core.spice} {
+        lappend files [file join $folder $file] "new $file\n"
+    }
+    if {$last eq "folder"} {
+        file delete [file join $folder fdota_core.spice]
+        file mkdir [file join $folder fdota_core.spice inside]
+    }
+    set code [catch {bidgm::size::install $files} message]
+    list $code [string match "cannot write */fdota_core.spice: *" $message] [changed $folder]
+}
+
+test install {the outputs are all replaced and nothing is left beside them} -body {
+    installing install file
+} -result {0 0 {ota.par ota_equations.md fdota_core.spice}}
+
+test install-undone {a rename that fails puts back the outputs already replaced} -body {
+    installing install_undone folder
+} -result {1 1 fdota_core.spice}
+
+test kept {a run refused after a clean run leaves its outputs byte for byte} -body {
+    set folder [spec_with kept {set text}]
+    size_in $folder
+    set before {}
+    foreach name {ota.par ota_equations.md fdota_core.spice fdota.spice} {
+        set handle [open [file join $folder $name]]
+        lappend before [read $handle]
+        close $handle
+    }
+    set handle [open [file join $folder spec.tcl] a]
+    puts $handle "nokey 1"
+    close $handle
+    set after {}
+    set status [lindex [size_in $folder] 0]
+    foreach name {ota.par ota_equations.md fdota_core.spice fdota.spice} {
+        set handle [open [file join $folder $name]]
+        lappend after [read $handle]
+        close $handle
+    }
+    list $status [expr {$before eq $after}] [left $folder]
+} -result {2 1 {fdota.spice fdota_core.spice ota.par ota_equations.md}}
 
 test garbled {a word for a number is an error} -body {
     set folder [spec_with garbled {regsub -line {^gain_target_db.*$} $text "gain_target_db 64dB"}]
@@ -118,17 +413,6 @@ test no-narrow-tables {missing narrow tables are named, not taken for diodes tha
 test unknown-block {an unknown block is an error} -body {
     lindex [cli size ctia -spec $spec -out [file join $scratch x.par]] 0
 } -result 2
-
-test kept {a failed run leaves an earlier .par as it was} -body {
-    set folder [spec_with kept {set text}]
-    size_in $folder
-    set before [file mtime [file join $folder ota.par]]
-    set handle [open [file join $folder spec.tcl] a]
-    puts $handle "nokey 1"
-    close $handle
-    after 1100
-    list [lindex [size_in $folder] 0] [expr {[file mtime [file join $folder ota.par]] == $before}]
-} -result {2 1}
 
 # GAIN PREDICTION
 # The sizing state of the clean run, for the procedures of step 7.
@@ -230,9 +514,9 @@ test bias-order {the choice does not depend on the order of the narrow lengths} 
 } -result {3 3}
 
 test bias-none {a margin that no narrow diode holds is an error and leaves nothing} -body {
-    set folder [spec_with no_diode {regsub -line {^bias_margin.*$} $text "bias_margin 0.5"}]
+    set folder [spec_with no_diode {regsub -line {^bias_margin.*$} $text "bias_margin 0.3"}]
     list {*}[size_in $folder] [left $folder]
-} -result {2 {bidgm size: no narrow diode for XMN3 holds XM9 0.5 V above 2 / (gm/ID) at every corner} {}}
+} -result {2 {bidgm size: no narrow diode for XMN3 holds XM9 0.3 V above 2 / (gm/ID) at every corner} {}}
 
 test bias-garbled {a margin that is not a number is an error} -body {
     set folder [spec_with garbled_margin {regsub -line {^bias_margin.*$} $text "bias_margin 50mV"}]
@@ -242,7 +526,7 @@ test bias-garbled {a margin that is not a number is an error} -body {
 test bias-no-fingers {no finger for the diodes is an error} -body {
     set folder [spec_with no_fingers {regsub -line {^bias_fingers.*$} $text "bias_fingers 0"}]
     list {*}[size_in $folder] [left $folder]
-} -result {2 {bidgm size: bias_fingers must be 1 or more} {}}
+} -result {2 {bidgm size: *bias_fingers 0 is outside 1 to 8} {}} -match glob
 
 test settle-moved {passes that settle take the last value} -body {
     set value [bidgm::size::settle 1.0 {apply {{x} {expr {0.5 * $x + 0.1}}}} "x"]

@@ -1,22 +1,63 @@
 namespace eval bidgm::size {
-    variable keys {
-        reference_ua branch_ua controlled_ua cmfb_ua pbias_ua input_start_ua input_step_ua input_max_ua
-        lengths gmid points avt_n_mv_um input_sigma_mv parasitic_pf sense_pf cm_budget_pf mim_spread
-        fold_division ugf_margin gain_target_db segment_l_um segment_kohm sheet_spread tempco_hot rsense_over_rout
-        cm_ugf_mhz cm_other_pf cms_pf mim_ff_um2 cm_units vcm bias_margin bias_fingers fixed
+    # SPEC KEYS
+    # Type and range, ends included, of every key and nested entry of a spec. A star stands for
+    # every name that the list below gives for its key. A length must also be a length of the
+    # tables at their width, for its device and at every corner.
+    variable ranges {
+        reference_ua        {real 1 20 uA}
+        branch_ua           {real 1 100 uA}
+        controlled_ua       {real 1 100 uA}
+        cmfb_ua             {real 2 100 uA}
+        pbias_ua            {real 1 100 uA}
+        input_start_ua      {real 1 100 uA}
+        input_step_ua       {real 1 20 uA}
+        input_max_ua        {real 1 100 uA}
+        {lengths input}     {length 0.15 100 um nfet_01v8}
+        {lengths mirror_n}  {length 0.15 100 um nfet_01v8}
+        {lengths source}    {length 0.15 100 um pfet_01v8}
+        {lengths pcascode}  {length 0.15 100 um pfet_01v8}
+        {lengths ncascode}  {length 0.15 100 um nfet_01v8}
+        {lengths cmfb}      {length 0.15 100 um nfet_01v8}
+        {gmid pcascode}     {real 3 25 S/A}
+        {gmid ncascode}     {real 3 25 S/A}
+        {gmid cmfb}         {real 3 25 S/A}
+        {points * vds}      {real 0.05 1.8 V}
+        {points * vsb}      {real 0 0.6 V}
+        vcm                 {real 0.6 1.2 V}
+        bias_margin         {real 0 0.3 V}
+        bias_fingers        {whole 1 8 {}}
+        avt_n_mv_um         {real 1 10 {mV um}}
+        input_sigma_mv      {real 0.2 3 mV}
+        parasitic_pf        {real 0 2 pF}
+        sense_pf            {real 0.01 2 pF}
+        cm_budget_pf        {real 0.1 5 pF}
+        mim_spread          {real 0 0.5 {}}
+        fold_division       {real 0.5 1 {}}
+        ugf_margin          {real 1 3 {}}
+        gain_target_db      {real 40 100 dB}
+        segment_l_um        {real 0.5 200 um}
+        segment_kohm        {real 1 2000 kohm}
+        sheet_spread        {real 0 0.5 {}}
+        tempco_hot          {real 0.5 1.5 {}}
+        rsense_over_rout    {real 0 10 {}}
+        cm_ugf_mhz          {real 1 100 MHz}
+        cm_other_pf         {real 0 2 pF}
+        cms_pf              {real 0 1 pF}
+        mim_ff_um2          {real 0.5 5 fF/um2}
+        cm_units            {whole 1 16 {}}
+        {fixed * type}      {word cap_mim_m3_1}
+        {fixed * w}         {real 2 30 um}
+        {fixed * l}         {real 2 30 um}
     }
-    variable nested {
-        lengths {input mirror_n source pcascode ncascode cmfb}
-        gmid    {pcascode ncascode cmfb}
-        points  {input tail source pcascode ncascode sink cmfb load}
+    variable names {
+        points {input tail source pcascode ncascode sink cmfb load}
+        fixed  {XCB1 XCB2}
     }
     variable lines {}
 }
 
 # SPEC
 proc bidgm::size::read_spec {path} {
-    variable keys
-    variable nested
     set text [bidgm::read_text $path "cannot read the spec file $path"]
     set body {}
     foreach line [split $text \n] {
@@ -25,41 +66,194 @@ proc bidgm::size::read_spec {path} {
         }
         append body $line \n
     }
-    if {[catch {dict size $body}]} {
+    if {[catch {llength $body}]} {
         bidgm::fail "$path is not a list of names and values"
     }
-    foreach key [dict keys $body] {
-        if {$key ni $keys} {
-            bidgm::fail "$path: unknown key '$key'"
-        }
-    }
-    foreach key $keys {
-        if {![dict exists $body $key]} {
-            bidgm::fail "$path: missing key '$key'"
-        }
-        if {[dict exists $nested $key]} {
-            foreach part [dict get $nested $key] {
-                if {![dict exists [dict get $body $key] $part]} {
-                    bidgm::fail "$path: $key has no '$part'"
-                }
-            }
-            foreach part [dict keys [dict get $body $key]] {
-                if {$part ni [dict get $nested $key]} {
-                    bidgm::fail "$path: $key has an unknown '$part'"
-                }
-            }
-        } elseif {$key ne "fixed" && ![string is double -strict [dict get $body $key]]} {
-            bidgm::fail "$path: $key '[dict get $body $key]' is not a number"
-        }
-    }
-    dict for {role point} [dict get $body points] {
-        foreach axis {vds vsb} {
-            if {![dict exists $point $axis] || ![string is double -strict [dict get $point $axis]]} {
-                bidgm::fail "$path: points $role needs a number for $axis"
-            }
-        }
-    }
+    check_spec $path $body
     return $body
+}
+
+# Every key path of the range table, stars replaced by their names, with its row.
+proc bidgm::size::expanded {} {
+    variable ranges
+    variable names
+    set rows {}
+    dict for {key row} $ranges {
+        set star [lsearch -exact $key *]
+        if {$star < 0} {
+            dict set rows $key $row
+            continue
+        }
+        foreach name [dict get $names [lindex $key 0]] {
+            dict set rows [lreplace $key $star $star $name] $row
+        }
+    }
+    return $rows
+}
+
+# A value as it may stand in a one-line message.
+proc bidgm::size::shown {value} {
+    set value [regsub -all {\s+} [string trim $value] " "]
+    if {[string length $value] > 40} {
+        set value "[string range $value 0 36]..."
+    }
+    return $value
+}
+
+proc bidgm::size::check_spec {path body} {
+    set rows [expanded]
+    walk $path $rows {} $body
+    relations $path $body
+}
+
+# Checks value, found at key (a list of names from the top), against the rows below key.
+proc bidgm::size::walk {path rows key value} {
+    set depth [llength $key]
+    set below {}
+    foreach candidate [dict keys $rows] {
+        if {[llength $candidate] > $depth && [lrange $candidate 0 end-[expr {[llength $candidate] - $depth}]] eq $key} {
+            set name [lindex $candidate $depth]
+            if {$name ni $below} {
+                lappend below $name
+            }
+        }
+    }
+    if {$below eq ""} {
+        leaf $path $key [dict get $rows $key] $value
+        return
+    }
+    if {[catch {llength $value} count] || $count % 2} {
+        bidgm::fail "$path: [expr {$depth ? "[join $key] is" : "the spec is"}] not a list of names and values"
+    }
+    set given {}
+    foreach {name part} $value {
+        set full [concat $key [list $name]]
+        if {$name ni $below} {
+            bidgm::fail "$path: unknown key '[shown [join $full]]'"
+        }
+        if {$name in $given} {
+            bidgm::fail "$path: key '[join $full]' is given twice"
+        }
+        lappend given $name
+    }
+    foreach name $below {
+        if {$name ni $given} {
+            bidgm::fail "$path: missing key '[join [concat $key [list $name]]]'"
+        }
+    }
+    foreach name $below {
+        walk $path $rows [concat $key [list $name]] [dict get $value $name]
+    }
+}
+
+# Type and range of one value. Numbers are decimal: Tcl would read 010 as octal and 0x10 as hex.
+proc bidgm::size::leaf {path key row value} {
+    set type [lindex $row 0]
+    set what "$path: [join $key] '[shown $value]'"
+    if {$type eq "word"} {
+        if {$value ni [lrange $row 1 end]} {
+            bidgm::fail "$what is not [join [lrange $row 1 end] { or }]"
+        }
+        return
+    }
+    lassign $row type low high unit
+    if {$type eq "whole"} {
+        if {![regexp {^[-+]?(0|[1-9][0-9]*)$} $value]} {
+            bidgm::fail "$what is not a whole number"
+        }
+    } elseif {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+            || [regexp {^[-+]?0[0-9]+$} $value]} {
+        bidgm::fail "$what is not a number"
+    }
+    if {$value < $low || $value > $high} {
+        bidgm::fail "$path: [join $key] $value is outside $low to $high[expr {$unit eq "" ? "" : " $unit"}]"
+    }
+}
+
+# Relations between keys that the ranges alone do not hold.
+proc bidgm::size::relations {path body} {
+    set reference [dict get $body reference_ua]
+    foreach {key units} {branch_ua 1 controlled_ua 1 pbias_ua 1 cmfb_ua 2 input_start_ua 1 input_step_ua 1} {
+        set count [expr {double([dict get $body $key]) / ($units * $reference)}]
+        if {abs($count - round($count)) > 1e-9} {
+            bidgm::fail "$path: $key [dict get $body $key] is not [expr {$units == 2 ? "an even" : "a whole"}] number of reference_ua units ($reference uA)"
+        }
+    }
+    if {[dict get $body input_max_ua] < [dict get $body input_start_ua]} {
+        bidgm::fail "$path: input_max_ua [dict get $body input_max_ua] is below input_start_ua [dict get $body input_start_ua]"
+    }
+    set sources [expr {[dict get $body input_start_ua] + [dict get $body branch_ua]}]
+    if {[dict get $body controlled_ua] >= $sources} {
+        bidgm::fail "$path: controlled_ua [dict get $body controlled_ua] leaves the fixed PMOS sources no current (input_start_ua + branch_ua = $sources uA)"
+    }
+}
+
+# The gain target is aimed above the specification's own row.
+proc bidgm::size::check_rows {path body rows} {
+    set least [dict get $rows dc_gain min]
+    if {[dict get $body gain_target_db] < $least} {
+        bidgm::fail "$path: gain_target_db [dict get $body gain_target_db] is below the $least dB minimum of the dc_gain row"
+    }
+}
+
+# The lengths and widths that a table holds, from its header alone.
+proc bidgm::size::swept {file} {
+    set header {}
+    set handle [open $file]
+    try {
+        while {[gets $handle line] >= 0 && ![string match "data *" $line]} {
+            if {[regexp {^(w|l) (.+)$} $line -> name value]} {
+                dict set header $name $value
+            }
+        }
+    } finally {
+        close $handle
+    }
+    foreach name {w l} {
+        if {![dict exists $header $name]} {
+            bidgm::fail "$file: the header has no $name"
+        }
+        foreach value [dict get $header $name] {
+            if {![string is double -strict $value]} {
+                bidgm::fail "$file: $name '$value' is not a number"
+            }
+        }
+    }
+    return $header
+}
+
+# Every length of the spec must be a length of a table at the tables' width, as the lookups need.
+proc bidgm::size::check_lengths {path body tables names} {
+    set width $::tech::width
+    dict for {key row} [expanded] {
+        lassign $row type low high unit device
+        if {$type ne "length"} {
+            continue
+        }
+        set value [dict get $body {*}$key]
+        foreach corner $names {
+            set held {}
+            foreach kind {main switch narrow} {
+                set file [bidgm::lut::path $tables $device $corner $kind]
+                if {![file exists $file]} {
+                    continue
+                }
+                set header [swept $file]
+                if {abs([dict get $header w] - $width) < 1e-9} {
+                    lappend held {*}[dict get $header l]
+                }
+            }
+            set found 0
+            foreach length $held {
+                if {abs($length - $value) < 1e-9} {
+                    set found 1
+                }
+            }
+            if {!$found} {
+                bidgm::fail "$path: [join $key] $value um has no $device table at $corner (W = $width um, L = [join [lsort -real -unique $held] {, }] um)"
+            }
+        }
+    }
 }
 
 # The corners, rows and passives of the limits file.
@@ -368,6 +562,16 @@ proc bidgm::size::output {corner points} {
         k [expr {$cascode / ($cascode + $fold)}] gm1 $gm(XM1) gmbs5 $gmbs5 gmbs7 $gmbs7]
 }
 
+# Both take double(), because a spec may write its numbers as integers, which expr divides
+# without a remainder.
+proc bidgm::size::pair_area {avt sigma} {
+    return [expr {(double($avt) / $sigma) ** 2}]
+}
+
+proc bidgm::size::divider {sense cms} {
+    return [expr {2.0 * $sense / (2.0 * $sense + $cms)}]
+}
+
 # STEPS
 proc bidgm::size::size {} {
     variable spec
@@ -383,16 +587,11 @@ proc bidgm::size::size {} {
     set pbias [expr {[dict get $spec pbias_ua] * 1e-6}]
     set width $::tech::width
     set lengths [dict get $spec lengths]
-    foreach current [list $branch $controlled $cmfb $pbias [expr {$cmfb / 2}]] {
-        if {abs($current / $reference - round($current / $reference)) > 1e-9} {
-            bidgm::fail "every mirrored current must be a whole number of [dict get $spec reference_ua] uA units"
-        }
-    }
 
     # 1. input area from the offset budget
     set avt [dict get $spec avt_n_mv_um]
     set sigma [dict get $spec input_sigma_mv]
-    set area [expr {($avt / $sigma) ** 2}]
+    set area [pair_area $avt $sigma]
     set linput [dict get $lengths input]
     set fingers [expr {int(ceil($area / ($width * $linput) - 1e-9))}]
     note "## 1. Input pair area from the offset budget\n"
@@ -504,9 +703,6 @@ proc bidgm::size::size {} {
     set narrow [dict get $::tech::narrow w]
     set least [dict get $spec bias_margin]
     set most [expr {int([dict get $spec bias_fingers])}]
-    if {$most < 1} {
-        bidgm::fail "bias_fingers must be 1 or more"
-    }
     note "### Cascode bias\n"
     note "VBNC and VBPC come from diodes of W = $narrow um fingers at the reference current, read from the narrow tables. With the outputs at VCM = $vcm V, the diode's VGS less the cascode's VGS, with its body effect, is the VDS of the sink or the VSD of the source. The diode is the one among L = [join [dict get $::tech::narrow l] {, }] um and 1 to $most fingers that holds the sink or source at least $least V above 2 / (gm/ID) at every corner, with the least excess at its worst corner. XMP3 repeats XMP2 and feeds XMN3.\n"
     foreach {diode cascode bottom type role} {XMN3 XM7 XM9 nfet_01v8 ndiode XMP2 XM5 XM3F pfet_01v8 pdiode} {
@@ -570,7 +766,7 @@ proc bidgm::size::size {} {
 
     # 6. CMFB devices and CM capacitors
     set sense [dict get $spec sense_pf]
-    set alpha [expr {2 * $sense / (2 * $sense + [dict get $spec cms_pf])}]
+    set alpha [divider $sense [dict get $spec cms_pf]]
     set ratio [expr {double([dict get $devices XM3C fingers]) / [dict get $devices XMC4 fingers]}]
     set fcm [expr {[dict get $spec cm_ugf_mhz] * 1e6}]
     set cm 0
@@ -669,13 +865,105 @@ proc bidgm::size::size {} {
 }
 
 # OUTPUT
+# The .par and, beside it, the equations and both netlists.
+proc bidgm::size::outputs {out} {
+    set folder [file dirname $out]
+    return [list $out [file join $folder ota_equations.md] [file join $folder fdota_core.spice] \
+        [file join $folder fdota.spice]]
+}
+
+# Every output must be replaceable before the sizing starts, and none may be one of the inputs.
+proc bidgm::size::check_out {out inputs} {
+    if {[string index $out end] eq "/"} {
+        bidgm::fail "-out $out names a folder, not a .par"
+    }
+    set paths [outputs $out]
+    set normal [lmap path $paths {file normalize $path}]
+    if {[llength [lsort -unique $normal]] < [llength $normal]} {
+        bidgm::fail "-out $out has the name of a file that size writes beside it"
+    }
+    foreach input $inputs {
+        set index [lsearch -exact $normal [file normalize $input]]
+        if {$index >= 0} {
+            bidgm::fail "[lindex $paths $index] would overwrite the input $input"
+        }
+    }
+    set folder [file dirname $out]
+    set existing $folder
+    while {![file exists $existing]} {
+        set existing [file dirname $existing]
+    }
+    if {![file isdirectory $existing]} {
+        bidgm::fail "cannot write $out: $existing is not a folder"
+    }
+    if {![file writable $existing]} {
+        bidgm::fail "cannot write $out: $existing is not writable"
+    }
+    foreach path $paths {
+        if {[file isdirectory $path]} {
+            bidgm::fail "cannot write $path: it is a folder"
+        }
+        if {[file exists $path] && ![file writable $path]} {
+            bidgm::fail "cannot write $path: it is read-only"
+        }
+    }
+}
+
 proc bidgm::size::write_atomic {path text} {
     file mkdir [file dirname $path]
     set temporary $path.[pid].tmp
     set handle [open $temporary w]
-    puts -nonewline $handle $text
-    close $handle
+    try {
+        puts -nonewline $handle $text
+    } finally {
+        close $handle
+    }
     return $temporary
+}
+
+# Writes each text of files ({path text ...}) beside its path and then renames them all in. On a
+# failure the temporary files are removed and every file already replaced is put back, so that
+# the outputs stay those of one run.
+proc bidgm::size::install {files} {
+    set staged {}
+    set saved {}
+    set moved {}
+    try {
+        foreach {path text} $files {
+            set current $path
+            lappend staged [write_atomic $path $text] $path
+        }
+        foreach {temporary path} $staged {
+            set current $path
+            if {[file isfile $path]} {
+                file copy -force $path $path.[pid].old
+                lappend saved $path
+            }
+        }
+        foreach {temporary path} $staged {
+            set current $path
+            if {[file isdirectory $path]} {
+                error "it is a folder"
+            }
+            file rename -force $temporary $path
+            lappend moved $path
+        }
+    } on error {message} {
+        foreach path $moved {
+            if {$path in $saved} {
+                catch {file rename -force $path.[pid].old $path}
+            } else {
+                catch {file delete $path}
+            }
+        }
+        foreach {path text} $files {
+            catch {file delete $path.[pid].tmp $path.[pid].old}
+        }
+        bidgm::fail "cannot write $current: $message"
+    }
+    foreach path $saved {
+        file delete $path.[pid].old
+    }
 }
 
 proc bidgm::size::par_text {specpath names currents nodes predictions} {
@@ -780,12 +1068,16 @@ proc bidgm::size::main {arguments} {
     if {${-spec} eq "" || ${-out} eq ""} {
         bidgm::fail "size fdota needs -spec FILE and -out FILE.par"
     }
-    bidgm::lut::tech
     set root [bidgm::root]
     set limits [expr {${-limits} eq "" ? [file join $root signoff ota.limits.toml] : ${-limits}}]
     set tables [expr {${-dir} eq "" ? [file join $root build lut] : ${-dir}}]
+    set template [file join $root cells fdota_core.spice]
+    check_out ${-out} [list ${-spec} $limits $template]
+
+    bidgm::lut::tech
     set spec [read_spec ${-spec}]
     lassign [read_limits $limits] corners rows
+    check_rows ${-spec} $spec $rows
     foreach corner [dict keys $corners] {
         foreach device {nfet_01v8 pfet_01v8} {
             foreach {kind option} {main "" narrow " -narrow"} {
@@ -796,6 +1088,7 @@ proc bidgm::size::main {arguments} {
             }
         }
     }
+    check_lengths ${-spec} $spec $tables [dict keys $corners]
 
     set lines [list "# fdota sizing equations\n" "Written by bidgm size fdota from ${-spec} and $limits; the lookup tables are in $tables.\n"]
     lassign [size] currents nodes predictions
@@ -804,18 +1097,10 @@ proc bidgm::size::main {arguments} {
     foreach {key value} $text {
         dict set par $key $value
     }
-    lassign [netlists $par [file join $root cells fdota_core.spice]] core top
+    lassign [netlists $par $template] core top
 
-    set out ${-out}
-    set folder [file dirname $out]
-    set staged [list \
-        [write_atomic $out $text] $out \
-        [write_atomic [file join $folder ota_equations.md] [join $lines \n]\n] [file join $folder ota_equations.md] \
-        [write_atomic [file join $folder fdota_core.spice] $core] [file join $folder fdota_core.spice] \
-        [write_atomic [file join $folder fdota.spice] $top] [file join $folder fdota.spice]]
-    foreach {temporary path} $staged {
-        file rename -force $temporary $path
-    }
-    puts "size: $out, [file join $folder ota_equations.md], [file join $folder fdota_core.spice], [file join $folder fdota.spice]"
+    set paths [outputs ${-out}]
+    install [list [lindex $paths 0] $text [lindex $paths 1] [join $lines \n]\n [lindex $paths 2] $core [lindex $paths 3] $top]
+    puts "size: [join $paths {, }]"
     return 0
 }

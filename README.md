@@ -34,7 +34,7 @@ bin/bidgm lut plot nfet_01v8 tt -out build/lut/nfet_01v8_tt.png
 bin/bidgm size fdota -spec spec/ctia_ota.tcl -out build/ota.par
 ```
 
-`size fdota` sizes the folded-cascode OTA from the tables and the limits in seven steps (offset area, gm for the unity-gain frequency, current at the area floor, mirrors and cascodes, output and sense resistance, common-mode loop, predictions per corner). It writes build/ota.par, build/ota_equations.md and the sized netlists build/fdota_core.spice and build/fdota.spice. `make size` runs it, and `make bench-size` times it. `make predict` first compares forward table reads with a single-device ngspice run at every corner (2% allowed), with gm/ID and gm/gds from its operating point and fT from its gm and the gate capacitance that a 1 V AC source on the gate draws at 1 MHz (C = -Im(Ig) / (2 pi f)), drain, source and body held. The device's own VGS, VDS and VBS must lie within 5 mV of its sources at the op and at the ac run. It then runs ngspice on the sized netlist at every corner against every prediction of build/ota.par (15% allowed; a miss stands in signoff/pending as `bidgm:predict:CORNER/FIGURE`). The operating point of each such run must pass benches/fdota.judge (Sign-off, below) before its figures are compared.
+`size fdota` sizes the folded-cascode OTA from the tables and the limits in seven steps (offset area, gm for the unity-gain frequency, current at the area floor, mirrors and cascodes, output and sense resistance, common-mode loop, predictions per corner). It writes build/ota.par, build/ota_equations.md and the sized netlists build/fdota_core.spice and build/fdota.spice. Before it sizes, it checks that these four files can be written in their folder and that none of them would replace an input, and it checks every key of the spec, nested entries included, against the table of types and ranges at the head of lib/bidgm/size_fdota.tcl. A length must also be one that the tables were swept at (W = 10 um) for every corner, the gain target may not lie below the dc_gain row, and every mirrored current must be a whole number of reference units. A bad key or path is named on one line with exit 2. The four files are written beside their names and renamed in together, and a failure on the way puts back any file already replaced, so the files of an earlier run are never lost or mixed with a later one. `make size` runs it, and `make bench-size` times it. `make predict` first compares forward table reads with a single-device ngspice run at every corner (2% allowed), with gm/ID and gm/gds from its operating point and fT from its gm and the gate capacitance that a 1 V AC source on the gate draws at 1 MHz (C = -Im(Ig) / (2 pi f)), drain, source and body held. The device's own VGS, VDS and VBS must lie within 5 mV of its sources at the op and at the ac run. It then runs ngspice on the sized netlist at every corner against every prediction of build/ota.par (15% allowed; a miss stands in signoff/pending as `bidgm:predict:CORNER/FIGURE`). The operating point of each such run must pass benches/fdota.judge (Sign-off, below) before its figures are compared.
 
 ```
 bin/bidgm sch build/ota.par ?-out xschem? ?-netlist? ?-svg?
