@@ -410,9 +410,17 @@ test no-narrow-tables {missing narrow tables are named, not taken for diodes tha
     list {*}[size_in $folder -dir $lut] [left $folder]
 } -result {2 {bidgm size: no table for nfet_01v8 at tt *nfet_01v8_tt_narrow.lut); bidgm lut build -narrow makes it} {}} -match glob
 
-test unknown-block {an unknown block is an error} -body {
-    lindex [cli size ctia -spec $spec -out [file join $scratch x.par]] 0
-} -result 2
+test unknown-block {an unknown block is an error that names the blocks} -body {
+    cli size nokit -spec $spec -out [file join $scratch x.par]
+} -result {2 {bidgm size: unknown block 'nokit' (blocks: fdota, ctia)}}
+
+test ctia-not-built {size ctia as typed says the CTIA sizing is not built yet} -body {
+    cli size ctia -ota build/ota.par -cf 200f -out [file join $scratch ctia.par]
+} -result {2 {bidgm size: the CTIA sizing is not built yet (size fdota sizes the OTA)}}
+
+test no-block {size without a block names the blocks} -body {
+    cli size
+} -result {2 {bidgm size: name a block: fdota (the OTA) or ctia (the CTIA channel, not built yet)}}
 
 # GAIN PREDICTION
 # The sizing state of the clean run, for the procedures of step 7.

@@ -1057,8 +1057,17 @@ proc bidgm::size::main {arguments} {
     variable tables
     variable lines
     set arguments [lassign $arguments block]
-    if {$block ne "fdota"} {
-        bidgm::fail "unknown block '$block' (fdota)"
+    switch -- $block {
+        fdota {}
+        ctia {
+            bidgm::fail "the CTIA sizing is not built yet (size fdota sizes the OTA)"
+        }
+        "" {
+            bidgm::fail "name a block: fdota (the OTA) or ctia (the CTIA channel, not built yet)"
+        }
+        default {
+            bidgm::fail "unknown block '$block' (blocks: fdota, ctia)"
+        }
     }
     lassign [bidgm::options $arguments {-spec {} -out {} -limits {} -dir {}}] options positional
     dict with options {}
