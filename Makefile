@@ -25,15 +25,16 @@ LUT_ARGS := -dev {nfet_01v8 pfet_01v8} -L {0.5 1 2} -corners {tt ss ff sf fs}
 
 lut: build/lut/stamp
 
+# -replace writes every table anew from the sources above, even over tables of an older grid.
 build/lut/stamp: bin/bidgm lib/bidgm/lut.tcl lib/bidgm/limits.tcl tech/sky130.tcl signoff/ota.limits.toml
-	bin/bidgm lut build $(LUT_ARGS) -switch -narrow
+	bin/bidgm lut build $(LUT_ARGS) -switch -replace
 	touch $@
 
 # The full table of the lut build command, timed; it writes apart from build/lut.
 bench-lut:
 	rm -rf build/bench-lut
 	bash -c 'TIMEFORMAT="bench-lut: %R s wall, %U s user and %S s system CPU"; \
-	    time bin/bidgm lut build $(LUT_ARGS) -switch -narrow -dir build/bench-lut'
+	    time bin/bidgm lut build $(LUT_ARGS) -switch -dir build/bench-lut'
 
 # SIZING
 size: build/ota.par

@@ -5,10 +5,12 @@ namespace eval tech {
     variable library libs.tech/combined/sky130.lib.spice
 
     # DEVICES
-    # inner is the BSIM4 instance inside the kit's subcircuit, for @m probes.
+    # inner is the BSIM4 instance inside the kit's subcircuit, for @m probes. lmin and lmax are
+    # the least and greatest drawn length in um. The kit's model bins end just outside them, and
+    # ngspice finds no model for a length past a bin.
     variable devices {
-        nfet_01v8 {model sky130_fd_pr__nfet_01v8 inner msky130_fd_pr__nfet_01v8 polarity n}
-        pfet_01v8 {model sky130_fd_pr__pfet_01v8 inner msky130_fd_pr__pfet_01v8 polarity p}
+        nfet_01v8 {model sky130_fd_pr__nfet_01v8 inner msky130_fd_pr__nfet_01v8 polarity n lmin 0.15 lmax 20}
+        pfet_01v8 {model sky130_fd_pr__pfet_01v8 inner msky130_fd_pr__pfet_01v8 polarity p lmin 0.15 lmax 20}
     }
 
     # SWEEP GRID

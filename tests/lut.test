@@ -104,6 +104,89 @@ proc spoilt_table {name device corner edit} {
     return $folder
 }
 
+# bin/bidgm with the stand-in ngspice of tests/cases/lut first on the PATH, and its exit status
+# with the whole output. The stand-in writes every pass of a deck from square-law figures, an
+# id/W of scale 1e-5 / L (VGS + 0.1)^2 (1 + 0.1 VDS) (1 - 0.2 VSB) A/um. settings are its
+# environment: LUT_STANDIN_SCALE gives scale (1 unless set), LUT_STANDIN_FAIL a corner whose run
+# fails, and LUT_STANDIN_LOG a file that each run adds a line to.
+set standin [file join $root tests cases lut]
+
+proc standin {settings args} {
+    global root standin env
+    set assignments [list PATH=$standin:$env(PATH)]
+    foreach {name value} $settings {
+        lappend assignments $name=$value
+    }
+    set code [catch {exec env {*}$assignments tclsh [file join $root bin bidgm] {*}$args 2>@1} output options]
+    if {$code == 0} {
+        return [list 0 $output]
+    }
+    set status [lindex [dict get $options -errorcode] 2]
+    regsub {\n?child process exited abnormally$} $output {} output
+    return [list [expr {$status eq "" ? -1 : $status}] $output]
+}
+
+proc runs {log} {
+    if {![file exists $log]} {
+        return 0
+    }
+    set handle [open $log]
+    set count [llength [split [string trim [read $handle]] \n]]
+    close $handle
+    return $count
+}
+
+proc text_of {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# The data rows of a table, by length.
+proc blocks {path} {
+    set lines [split [text_of $path] \n]
+    set blocks {}
+    foreach line [lrange $lines [lsearch -glob $lines {data *}]+1 end] {
+        if {$line eq "end"} {
+            break
+        }
+        dict lappend blocks [lindex $line 0] $line
+    }
+    return $blocks
+}
+
+proc header_of {path key} {
+    string range [lsearch -inline -glob [split [text_of $path] \n] "$key *"] [string length $key]+1 end
+}
+
+proc rewrite {path edit} {
+    set lines [split [string trimright [text_of $path] \n] \n]
+    set lines [apply [list lines $edit] $lines]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+# A copy of the tables of a stand-in build of nfet_01v8 at tt and L = 0.5, 1 and 2 um, in a
+# folder of its own.
+proc base_table {name} {
+    global scratch
+    set base [file join $scratch base]
+    if {![file exists [file join $base nfet_01v8_tt.lut]]} {
+        lassign [standin {} lut build -dev nfet_01v8 -L {0.5 1 2} -corners tt -dir $base] status output
+        if {$status != 0} {
+            error "the stand-in build of the base tables failed: $output"
+        }
+    }
+    set folder [file join $scratch $name]
+    file mkdir $folder
+    foreach file [glob -directory $base *.lut] {
+        file copy $file $folder
+    }
+    return $folder
+}
+
 # SECOND SIMULATION
 # One operating point per device off every grid line (VGS unlike VDS), a switch point at VSB 0.9 V,
 # a weak-inversion point and a diode-like point of each narrow table, simulated alone at tt and
@@ -537,7 +620,7 @@ test bad-build-jobs {-jobs 0 is an error} -body {
 
 test bad-build-run {a failed ngspice run leaves no table} -body {
     set folder [file join $scratch build_run]
-    set result [cli lut build -dev nfet_01v8 -L 0.01 -corners tt -dir $folder]
+    set result [standin {LUT_STANDIN_FAIL tt} lut build -dev nfet_01v8 -L 1 -corners tt -dir $folder]
     list [lindex $result 0] [glob -nocomplain -directory $folder *.lut *.tmp]
 } -result {2 {}}
 
@@ -570,6 +653,188 @@ test regroup-split {a braced list split by the shell is joined again} -body {
 
 test regroup-open {an unclosed brace is an error} -body {
     fails {bidgm::regroup [list -dev "\{nfet_01v8" pfet_01v8]} "*no closing one"
+} -result failed
+
+# THE TYPED SEQUENCE
+# size fdota reads the main and narrow tables of both devices at every corner of the limits.
+test typed-set {lut build as the shell passes it writes the tables that size fdota reads, and no others} -body {
+    set folder [file join $scratch typed]
+    set words [list -dev "\{nfet_01v8" "pfet_01v8\}" -L "\{0.5" 1 "2\}" -corners "\{tt" ss ff sf "fs\}"]
+    lassign [standin {} lut build {*}$words -dir $folder] status output
+    set expected {}
+    foreach corner [dict keys [bidgm::limits::corners [file join $root signoff ota.limits.toml]]] {
+        foreach device {nfet_01v8 pfet_01v8} {
+            lappend expected ${device}_$corner.lut ${device}_${corner}_narrow.lut
+        }
+    }
+    set built [lmap file [glob -directory $folder *.lut] {file tail $file}]
+    list $status [expr {[lsort $built] eq [lsort $expected]}] [header_of [file join $folder pfet_01v8_ss.lut] l] \
+        [header_of [file join $folder pfet_01v8_ss_narrow.lut] l]
+} -result {0 1 {0.5 1 2} {1 2 3 4}}
+
+# Both recipes of the Makefile, as the shell splits them, plan the main, narrow and switch
+# tables of both devices at every corner.
+test makefile-set {make lut and make bench-lut build the full set of tables} -body {
+    regexp -line {^LUT_ARGS := (.*)$} [text_of [file join $root Makefile]] -> arguments
+    set recipes [regexp -all -inline -line {bin/bidgm lut build \$\(LUT_ARGS\)([^'\n]*)} [text_of [file join $root Makefile]]]
+    set expected {}
+    foreach device {nfet_01v8 pfet_01v8} {
+        foreach corner {tt ss ff sf fs} {
+            lappend expected ${device}_$corner.lut ${device}_${corner}_narrow.lut ${device}_${corner}_switch.lut
+        }
+    }
+    set verdicts {}
+    foreach {line extra} $recipes {
+        set words [regexp -all -inline {\S+} "$arguments [regsub {\s*-dir \S+} $extra {}] -dir [file join $scratch make]"]
+        set planned {}
+        dict for {corner deck} [dict get [bidgm::lut::plan [bidgm::regroup $words]] decks] {
+            lappend planned {*}[lmap file [dict keys [dict get $deck tables]] {file tail $file}]
+        }
+        lappend verdicts [expr {[lsort $planned] eq [lsort $expected]}]
+    }
+    set verdicts
+} -result {1 1}
+
+# MERGING
+test merge-keep {a partial build keeps the other lengths and replaces the one it repeats} -body {
+    set folder [base_table merge_keep]
+    set file [file join $folder nfet_01v8_tt.lut]
+    set before [blocks $file]
+    lassign [standin {LUT_STANDIN_SCALE 2} lut build -dev nfet_01v8 -L 1 -corners tt -dir $folder] status output
+    set after [blocks $file]
+    list $status [string match "lut: 2 tables (2 merged with the lengths already built) from 1 ngspice runs in *" $output] \
+        [header_of $file l] [expr {[dict get $before 0.5] eq [dict get $after 0.5]}] \
+        [expr {[dict get $before 2] eq [dict get $after 2]}] [expr {[dict get $before 1] ne [dict get $after 1]}] \
+        [format %.4e [lookup nfet_01v8 tt -L 1 -vgs 0.7 -vds 0.6 -vsb 0 -dir $folder id_w]] \
+        [format %.4e [lookup nfet_01v8 tt -L 2 -vgs 0.7 -vds 0.6 -vsb 0 -dir $folder id_w]]
+} -result {0 1 {0.5 1 2} 1 1 1 1.3568e-05 3.3920e-06}
+
+test merge-add {a new length is put in order among the lengths already built} -body {
+    set folder [base_table merge_add]
+    lassign [standin {} lut build -dev nfet_01v8 -L 0.75 -corners tt -dir $folder] status output
+    set file [file join $folder nfet_01v8_tt.lut]
+    list $status [header_of $file l] [header_of $file data] [dict keys [blocks $file]] \
+        [format %.4e [lookup nfet_01v8 tt -L 0.75 -vgs 0.7 -vds 0.6 -vsb 0.15 -dir $folder id_w]] \
+        [format %.4e [lookup nfet_01v8 tt -L 1 -vgs 0.7 -vds 0.6 -vsb 0.15 -dir $folder id_w]]
+} -result {0 {0.5 0.75 1 2} 52560 {0.5 0.75 1 2} 8.7740e-06 6.5805e-06}
+
+# A table of another grid or setting is refused before ngspice runs, and left as it was.
+proc refused {folder} {
+    set file [file join $folder nfet_01v8_tt.lut]
+    set before [text_of $file]
+    set log $folder.runs
+    lassign [standin [list LUT_STANDIN_LOG $log] lut build -dev nfet_01v8 -L 1 -corners tt -dir $folder] status output
+    list $status $output [expr {[text_of $file] eq $before}] [runs $log]
+}
+
+test merge-grid {a table of another VGS grid is refused} -body {
+    refused [tiny_table merge_grid {10 20 30 20 10}]
+} -match glob -result {2 {bidgm lut: */merge_grid/nfet_01v8_tt.lut has VGS 0 to 0.4 V in 5 points, this build 0 to 1.8 V in 73 points, so it cannot take the new lengths (-replace builds it anew)} 1 0}
+
+test merge-temperature {a table of another temperature is refused} -body {
+    set folder [base_table merge_temperature]
+    rewrite [file join $folder nfet_01v8_tt.lut] {lreplace $lines 5 5 "temp 125"}
+    refused $folder
+} -match glob -result {2 {bidgm lut: *nfet_01v8_tt.lut has a temperature of 125 C, this build 27 C, so it cannot take the new lengths (-replace builds it anew)} 1 0}
+
+test merge-version {a table of version 1 is refused} -body {
+    set folder [base_table merge_version]
+    rewrite [file join $folder nfet_01v8_tt.lut] {lreplace $lines 0 0 "bidgm-lut 1"}
+    refused $folder
+} -match glob -result {2 {bidgm lut: *nfet_01v8_tt.lut is a table of version 1, this bidgm writes version 2, so it cannot take the new lengths (-replace builds it anew)} 1 0}
+
+test merge-truncated {a truncated table is refused} -body {
+    set folder [base_table merge_truncated]
+    rewrite [file join $folder nfet_01v8_tt.lut] {lrange $lines 0 end-1}
+    refused $folder
+} -match glob -result {2 {bidgm lut: *nfet_01v8_tt.lut: truncated, 39420 of 39420 rows and no end line, so it cannot take the new lengths (-replace builds it anew)} 1 0}
+
+# A garbled row of a length that is kept is found after the run, and nothing is written.
+test merge-kept-row {a garbled row of a kept length fails the build and leaves every table} -body {
+    set folder [base_table merge_row]
+    set file [file join $folder nfet_01v8_tt.lut]
+    rewrite $file {lreplace $lines 20 20 [string map {e- x-} [lindex $lines 20]]}
+    set narrow [text_of [file join $folder nfet_01v8_tt_narrow.lut]]
+    lassign [refused $folder] status output same count
+    list $status $output $same $count [expr {[text_of [file join $folder nfet_01v8_tt_narrow.lut]] eq $narrow}] \
+        [glob -nocomplain -directory $folder *.tmp]
+} -match glob -result {2 {bidgm lut: 1 failure(s), no table written, the first: tt: *nfet_01v8_tt.lut:21: '*x-*' is not a number} 1 1 1 {}}
+
+test merge-replace {-replace builds a table of another grid anew} -body {
+    set folder [tiny_table merge_replace {10 20 30 20 10}]
+    lassign [standin {} lut build -dev nfet_01v8 -L 1 -corners tt -replace -dir $folder] status output
+    set file [file join $folder nfet_01v8_tt.lut]
+    list $status [header_of $file l] [llength [header_of $file vgs]] \
+        [format %.4e [lookup nfet_01v8 tt -L 1 -vgs 0.7 -vds 0.6 -vsb 0 -dir $folder id_w]]
+} -result {0 1 73 6.7840e-06}
+
+test merge-failed-corner {a run that fails at one corner leaves the tables of every corner as they were} -body {
+    set folder [file join $scratch merge_failed]
+    standin {} lut build -dev nfet_01v8 -L 1 -corners {tt ss} -dir $folder
+    set before [lmap corner {tt ss} {text_of [file join $folder nfet_01v8_$corner.lut]}]
+    lassign [standin {LUT_STANDIN_SCALE 2 LUT_STANDIN_FAIL ss} lut build -dev nfet_01v8 -L 1 -corners {tt ss} \
+        -dir $folder] status output
+    list $status $output [expr {[lmap corner {tt ss} {text_of [file join $folder nfet_01v8_$corner.lut]}] eq $before}] \
+        [glob -nocomplain -directory $folder *.tmp]
+} -match glob -result {2 {bidgm lut: 1 failure(s), no table written, the first: ss: ngspice failed, see */run/ss/ngspice.log} 1 {}}
+
+# LENGTHS
+# Both devices are drawn from 0.15 to 20 um (tech/sky130.tcl). A length outside is refused
+# before any ngspice run.
+foreach {device length message} {
+    nfet_01v8 0.1    {-L 0.1 um is below the minimum length of nfet_01v8, 0.15 um}
+    nfet_01v8 0.149  {-L 0.149 um is below the minimum length of nfet_01v8, 0.15 um}
+    pfet_01v8 0.149  {-L 0.149 um is below the minimum length of pfet_01v8, 0.15 um}
+    nfet_01v8 20.01  {-L 20.01 um is above the maximum length of nfet_01v8, 20 um}
+    pfet_01v8 20.01  {-L 20.01 um is above the maximum length of pfet_01v8, 20 um}
+} {
+    test length-$device-$length "-L $length is refused for $device before ngspice runs" -body {
+        set folder [file join $scratch length_${device}_$length]
+        lassign [standin [list LUT_STANDIN_LOG $folder.runs] lut build -dev $device -L [list 1 $length] -corners tt \
+            -dir $folder] status output
+        list $status $output [runs $folder.runs] [file exists $folder]
+    } -result [list 2 "bidgm lut: $message" 0 0]
+}
+
+test length-pair {a short length is refused whichever device comes first} -body {
+    lmap devices {{nfet_01v8 pfet_01v8} {pfet_01v8 nfet_01v8}} {
+        lindex [standin {} lut build -dev $devices -L {0.5 0.1} -corners tt -dir [file join $scratch length_pair]] 1
+    }
+} -result {{bidgm lut: -L 0.1 um is below the minimum length of nfet_01v8, 0.15 um} {bidgm lut: -L 0.1 um is below the minimum length of pfet_01v8, 0.15 um}}
+
+# Both ends of the range are built, and the kit's models take them, with the real ngspice.
+test length-kit {0.15 and 20 um are built for both devices} -body {
+    set folder [file join $scratch length_kit]
+    set status [lindex [cli lut build -dev {nfet_01v8 pfet_01v8} -L {20 0.15} -corners tt -dir $folder] 0]
+    set verdicts {}
+    foreach device {nfet_01v8 pfet_01v8} {
+        set short [lookup $device tt -L 0.15 -vgs 1.2 -vds 0.9 -vsb 0 -dir $folder id_w]
+        set long [lookup $device tt -L 20 -vgs 1.2 -vds 0.9 -vsb 0 -dir $folder id_w]
+        lappend verdicts [header_of [file join $folder ${device}_tt.lut] l] [expr {$long > 0 && $short > 10 * $long}]
+    }
+    list $status {*}$verdicts
+} -result {0 {0.15 20} 1 {0.15 20} 1}
+
+# LIST WORDS
+foreach {name words message} {
+    open     {-dev "\{nfet_01v8" -L 0.5 -corners tt}              {an opening brace has no closing one}
+    nested   {-dev "\{nfet_01v8" -L "\{0.5" "1\}" -corners tt}    {-dev: an opening brace has no closing one before -L}
+    inner    {-dev "\{nfet_01v8" "\{pfet_01v8\}" -L 0.5 -corners tt} {-dev: an opening brace has no closing one}
+    length   {-dev nfet_01v8 -L "\{0.5" "\{1\}" -corners tt}      {-L: an opening brace has no closing one}
+    swallow  {-dev "\{nfet_01v8" -L "0.5\}" -corners tt}           {-dev: an opening brace has no closing one before -L}
+    empty    {-dev {{}} -L 0.5 -corners tt}                        {-dev needs a list of values}
+    twice    {-dev "\{nfet_01v8" "nfet_01v8\}" -L 0.5 -corners tt} {-dev names nfet_01v8 twice}
+    corners  {-dev nfet_01v8 -L 0.5 -corners "\{tt" "tt\}"}         {-corners names tt twice}
+} {
+    test words-$name "$message" -body {
+        set folder [file join $scratch words_$name]
+        list {*}[standin [list LUT_STANDIN_LOG $folder.runs] lut build {*}$words -dir $folder] [runs $folder.runs] \
+            [file exists $folder]
+    } -result [list 2 "bidgm lut: $message" 0 0]
+}
+
+test words-quote {a list with an open quote is an error} -body {
+    fails {bidgm::lut::words {"nfet_01v8 pfet_01v8} -dev} {-dev: '"nfet_01v8 pfet_01v8' is not a list}
 } -result failed
 
 cleanupTests

@@ -181,8 +181,9 @@ proc bidgm::lut::finished {channel} {
     lappend runs(done) $corner $status $seconds
 }
 
-# Reads one wrdata file of a pass: a row of vector names, then one row per sweep point.
-proc bidgm::lut::read_pass {path count} {
+# Reads one wrdata file of a pass: a row of vector names, then one row per sweep point. The
+# columns of the names in wanted are returned, or all of them.
+proc bidgm::lut::read_pass {path count {wanted ""}} {
     set lines [split [string trim [bidgm::read_text $path "ngspice wrote no $path"]] \n]
     set names [lindex $lines 0]
     set rows [lrange $lines 1 end]
@@ -190,10 +191,6 @@ proc bidgm::lut::read_pass {path count} {
         bidgm::fail "$path has [llength $rows] rows, the sweep has $count"
     }
     set vgs [axis [dict get $::tech::grid vgs]]
-    set columns {}
-    foreach name [lrange $names 1 end] {
-        dict set columns $name {}
-    }
     set index 0
     foreach row $rows {
         if {[llength $row] != [llength $names]} {
@@ -203,24 +200,32 @@ proc bidgm::lut::read_pass {path count} {
         if {abs([lindex $row 0] - $expected) > 1e-6} {
             bidgm::fail "$path: row [expr {$index + 1}] is at VGS [lindex $row 0], expected $expected"
         }
-        foreach name [lrange $names 1 end] value [lrange $row 1 end] {
-            dict lappend columns $name $value
-        }
         incr index
+    }
+    if {$wanted eq ""} {
+        set wanted [lrange $names 1 end]
+    }
+    set columns {}
+    foreach name $wanted {
+        set position [lsearch -exact $names $name]
+        if {$position > 0} {
+            dict set columns $name [lmap row $rows {lindex $row $position}]
+        }
     }
     return $columns
 }
 
-# Gathers the passes of one device into rows of the table.
+# Gathers the passes of one device into rows of the table, length by length. Each pass file is
+# read once for all the lengths that it holds.
 proc bidgm::lut::rows {folder group kind} {
     set vgs [axis [dict get $::tech::grid vgs]]
     set vds [axis [dict get $::tech::grid vds]]
     set count [expr {[llength $vgs] * [llength $vds]}]
-    set rows {}
-    foreach length [dict get $group lengths] probes [dict get $group probes] {
-        foreach vsb [dict get $group vsb] index [lsearch -all [dict get $group vsb] *] {
-            set file [file join $folder ${kind}_$index.txt]
-            set columns [read_pass $file $count]
+    set blocks {}
+    foreach vsb [dict get $group vsb] index [lsearch -all [dict get $group vsb] *] {
+        set file [file join $folder ${kind}_$index.txt]
+        set columns [read_pass $file $count [concat {*}[dict get $group probes]]]
+        foreach length [dict get $group lengths] probes [dict get $group probes] {
             foreach probe $probes {
                 if {![dict exists $columns $probe]} {
                     bidgm::fail "$file holds no $probe"
@@ -238,7 +243,7 @@ proc bidgm::lut::rows {folder group kind} {
                 if {$id <= 0 || $gm <= 0 || $gds <= 0 || $intrinsic <= 0} {
                     bidgm::fail "$file: a non-positive id, gm, gds or cgg at row [expr {$point + 1}]"
                 }
-                lappend rows [format "%g %g %g %g %.6e %.6e %.6e %.6e %.6g %.6g %.6g" \
+                dict lappend blocks $length [format "%g %g %g %g %.6e %.6e %.6e %.6e %.6g %.6g %.6g" \
                     $length $vsb [lindex $vds [expr {$point / [llength $vgs]}]] \
                     [lindex $vgs [expr {$point % [llength $vgs]}]] $id $gm $gds $cgg \
                     [expr {$gm / $id}] [expr {$gm / $gds}] [expr {$gm / (2 * acos(-1) * $cgg)}]]
@@ -246,10 +251,24 @@ proc bidgm::lut::rows {folder group kind} {
             }
         }
     }
+    set rows {}
+    foreach length [dict get $group lengths] {
+        lappend rows {*}[dict get $blocks $length]
+    }
     return $rows
 }
 
-proc bidgm::lut::write_table {path header rows} {
+proc bidgm::lut::header {name corner setting group} {
+    variable version
+    return [list bidgm-lut $version device $name model [dict get [device $name] model] corner $corner \
+        process [dict get $setting process] temp [dict get $setting temp] vdd [dict get $setting vdd] \
+        w [dict get $group width] l [dict get $group lengths] vgs [axis [dict get $::tech::grid vgs]] \
+        vds [axis [dict get $::tech::grid vds]] vsb [dict get $group vsb]]
+}
+
+# Writes a table beside its own name and returns that file. build renames every table of a run
+# only once all of them are written, so a failed run leaves the tables as they were.
+proc bidgm::lut::stage {path header rows} {
     variable columns
     set text {}
     foreach {key value} $header {
@@ -260,32 +279,123 @@ proc bidgm::lut::write_table {path header rows} {
     set handle [open $temporary w]
     puts -nonewline $handle $text
     close $handle
-    file rename -force $temporary $path
+    return $temporary
+}
+
+# MERGING
+# Why a table already built cannot take the lengths of a new header, or "" when it can.
+proc bidgm::lut::clash {table header} {
+    variable version
+    set old [dict get $table header]
+    if {[dict get $old bidgm-lut] ne $version} {
+        return "is a table of version [dict get $old bidgm-lut], this bidgm writes version $version"
+    }
+    foreach key {device corner model process} {
+        if {[dict get $old $key] ne [dict get $header $key]} {
+            return "holds $key [dict get $old $key], this build [dict get $header $key]"
+        }
+    }
+    foreach {key name unit} {temp "a temperature of" C vdd "a supply of" V w W um vgs VGS V vds VDS V vsb VSB V} {
+        if {![same [dict get $old $key] [dict get $header $key]]} {
+            return "has $name [span [dict get $old $key] $unit], this build [span [dict get $header $key] $unit]"
+        }
+    }
+    return ""
+}
+
+proc bidgm::lut::same {first second} {
+    if {[llength $first] != [llength $second]} {
+        return 0
+    }
+    foreach a $first b $second {
+        if {$a ne $b && !([string is double -strict $a] && [string is double -strict $b] && abs($a - $b) < 1e-9)} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc bidgm::lut::span {values unit} {
+    if {[llength $values] == 1} {
+        return "$values $unit"
+    }
+    return "[lindex $values 0] to [lindex $values end] $unit in [llength $values] points"
+}
+
+# The table of file, parsed and free of clashes, or a one-line error.
+proc bidgm::lut::mergeable {file header} {
+    if {[catch {parse $file} table]} {
+        bidgm::fail "$table, so it cannot take the new lengths (-replace builds it anew)"
+    }
+    set reason [clash $table $header]
+    if {$reason ne ""} {
+        bidgm::fail "$file $reason, so it cannot take the new lengths (-replace builds it anew)"
+    }
+    return $table
+}
+
+# The header and rows of a table already built with the new rows in place of the lengths they
+# repeat, in order of length. Each kept row is checked as a lookup would check it.
+proc bidgm::lut::merge {file header rows} {
+    set table [mergeable $file $header]
+    set old [dict get $table header]
+    set block [expr {[llength [dict get $old vsb]] * [llength [dict get $old vds]] * [llength [dict get $old vgs]]}]
+    set blocks {}
+    foreach length [dict get $header l] index [lsearch -all [dict get $header l] *] {
+        dict set blocks [format %g $length] [lrange $rows [expr {$index * $block}] [expr {($index + 1) * $block - 1}]]
+    }
+    set body [dict get $table body]
+    foreach length [dict get $old l] index [lsearch -all [dict get $old l] *] {
+        if {[dict exists $blocks [format %g $length]]} {
+            continue
+        }
+        set row [expr {$index * $block}]
+        foreach vsb [dict get $old vsb] {
+            foreach vds [dict get $old vds] {
+                foreach vgs [dict get $old vgs] {
+                    check_row $file [expr {[dict get $table first] + $row + 1}] [lindex $body $row] $length $vsb $vds $vgs
+                    incr row
+                }
+            }
+        }
+        dict set blocks [format %g $length] [lrange $body [expr {$index * $block}] [expr {$row - 1}]]
+    }
+    set merged {}
+    set lengths [lsort -real [dict keys $blocks]]
+    foreach length $lengths {
+        lappend merged {*}[dict get $blocks $length]
+    }
+    dict set header l $lengths
+    return [list $header $merged]
 }
 
 # BUILD
-proc bidgm::lut::build {arguments} {
+# The decks and tables of a build: {directory DIR jobs N replace 0|1 decks {CORNER {text DECK
+# tables {FILE {kind KIND group GROUP header HEADER} ...}} ...}}. The narrow tables are always
+# planned, because size fdota reads them.
+proc bidgm::lut::plan {arguments} {
     lassign [bidgm::options $arguments {-dev {} -L {} -corners {} -jobs {} -switch flag \
-        -narrow flag -dir {} -limits {}}] options positional
+        -narrow flag -replace flag -dir {} -limits {}}] options positional
     if {[llength $positional]} {
         bidgm::fail "unexpected word '[lindex $positional 0]'"
     }
     dict with options {}
-    variable version
     set devices [words ${-dev} -dev]
     set lengths [words ${-L} -L]
     set corners [words ${-corners} -corners]
     foreach name $devices {
         device $name
     }
-    foreach length $lengths {
-        if {![string is double -strict $length] || $length <= 0} {
-            bidgm::fail "-L: '$length' is not a length in um"
+    foreach list [list $devices $corners] option {-dev -corners} {
+        set seen {}
+        foreach word $list {
+            if {$word in $seen} {
+                bidgm::fail "$option names $word twice"
+            }
+            lappend seen $word
         }
     }
-    if {[llength [lsort -unique -real $lengths]] != [llength $lengths]} {
-        bidgm::fail "-L names a length twice"
-    }
+    set lengths [check_lengths $devices $lengths]
     set limits [expr {${-limits} eq "" ? [file join [bidgm::root] signoff ota.limits.toml] : ${-limits}}]
     set known [bidgm::limits::corners $limits]
     foreach corner $corners {
@@ -300,72 +410,162 @@ proc bidgm::lut::build {arguments} {
         bidgm::fail "-jobs: '$jobs' is not a positive count"
     }
     set directory [expr {${-dir} eq "" ? [file join [bidgm::root] build lut] : ${-dir}}]
-    library
 
-    set plan {}
+    set decks {}
+    foreach corner $corners {
+        set setting [dict get $known $corner]
+        lassign [deck $corner $setting $devices $lengths ${-switch} 1] text groups
+        set tables {}
+        dict for {kind members} $groups {
+            dict for {name group} $members {
+                dict set tables [path $directory $name $corner $kind] \
+                    [list kind $kind group $group header [header $name $corner $setting $group]]
+            }
+        }
+        dict set decks $corner [list text $text tables $tables]
+    }
+    return [dict create directory $directory jobs $jobs replace ${-replace} decks $decks]
+}
+
+proc bidgm::lut::build {arguments} {
+    variable cache
+    set plan [plan $arguments]
+    dict with plan {}
+    set corners [dict keys $decks]
+
+    # A table already built must be able to take the new lengths before any ngspice run starts.
+    if {!$replace} {
+        dict for {corner deck} $decks {
+            dict for {file table} [dict get $deck tables] {
+                if {[file exists $file]} {
+                    mergeable $file [dict get $table header]
+                }
+            }
+        }
+    }
+
+    # RUNS
+    set folders {}
     foreach corner $corners {
         set folder [file join $directory run $corner]
         file delete -force $folder
         file mkdir $folder
-        lassign [deck $corner [dict get $known $corner] $devices $lengths ${-switch} ${-narrow}] text groups
         set handle [open [file join $folder deck.sp] w]
-        puts -nonewline $handle $text
+        puts -nonewline $handle [dict get $decks $corner text]
         close $handle
         set handle [open [file join $folder .spiceinit] w]
         puts $handle "set ngbehavior=hsa\nset num_threads=1"
         close $handle
-        dict set plan $corner $groups
-    }
-
-    set folders {}
-    foreach corner $corners {
-        dict set folders $corner [file join $directory run $corner]
+        dict set folders $corner $folder
     }
     set results [run_all $folders $jobs]
+
+    # STAGING
     set failures {}
-    set written 0
+    set staged {}
+    set merged 0
     set loading 0.0
     set total 0.0
     foreach corner $corners {
-        set folder [file join $directory run $corner]
+        set folder [dict get $folders $corner]
         set result [dict get $results $corner]
         set total [expr {$total + [dict get $result seconds]}]
         if {[dict get $result status] ne "ok"} {
             lappend failures "$corner: ngspice failed, see [file join $folder ngspice.log]"
             continue
         }
-        set loading [expr {$loading + [load_seconds [file join $folder ngspice.log]]}]
-        set setting [dict get $known $corner]
-        dict for {kind members} [dict get $plan $corner] {
-            dict for {name group} $members {
-                if {[catch {rows $folder $group $kind} rows]} {
-                    lappend failures "$corner: $rows"
+        if {[catch {load_seconds [file join $folder ngspice.log]} seconds]} {
+            lappend failures "$corner: $seconds"
+            continue
+        }
+        set loading [expr {$loading + $seconds}]
+        dict for {file table} [dict get $decks $corner tables] {
+            set header [dict get $table header]
+            if {[catch {rows $folder [dict get $table group] [dict get $table kind]} rows]} {
+                lappend failures "$corner: $rows"
+                continue
+            }
+            if {!$replace && [file exists $file]} {
+                if {[catch {merge $file $header $rows} result]} {
+                    lappend failures "$corner: $result"
                     continue
                 }
-                set info [device $name]
-                set header [list bidgm-lut $version device $name model [dict get $info model] corner $corner \
-                    process [dict get $setting process] temp [dict get $setting temp] \
-                    vdd [dict get $setting vdd] w [dict get $group width] l [dict get $group lengths] \
-                    vgs [axis [dict get $::tech::grid vgs]] vds [axis [dict get $::tech::grid vds]] \
-                    vsb [dict get $group vsb]]
-                write_table [path $directory $name $corner $kind] $header $rows
-                incr written
+                lassign $result header rows
+                incr merged
             }
+            if {[catch {stage $file $header $rows} temporary]} {
+                lappend failures "$corner: cannot write $file.[pid].tmp: $temporary"
+                continue
+            }
+            lappend staged $temporary $file
         }
     }
-    puts [format "lut: %d tables from %d ngspice runs in %s, %.1f s of run time, %.1f s of it loading models (%.0f%%)" \
-        $written [llength $corners] $directory $total $loading [expr {$total > 0 ? 100 * $loading / $total : 0}]]
     if {[llength $failures]} {
-        bidgm::fail "[llength $failures] failure(s), the first: [lindex $failures 0]"
+        foreach {temporary file} $staged {
+            file delete $temporary
+        }
+        bidgm::fail "[llength $failures] failure(s), no table written, the first: [lindex $failures 0]"
     }
+    foreach {temporary file} $staged {
+        file rename -force $temporary $file
+        unset -nocomplain cache($file)
+    }
+    puts [format "lut: %d tables (%d merged with the lengths already built) from %d ngspice runs in %s, %.1f s of run time, %.1f s of it loading models (%.0f%%)" \
+        [expr {[llength $staged] / 2}] $merged [llength $corners] $directory $total $loading \
+        [expr {$total > 0 ? 100 * $loading / $total : 0}]]
     return 0
 }
 
+# A list option's value. bidgm::regroup ends a braced list at the first word that ends in a
+# brace, so a list left open before another braced list arrives here with a brace or an option
+# inside it.
 proc bidgm::lut::words {value option} {
-    if {[catch {llength $value} count] || $count == 0} {
+    if {[catch {llength $value} count]} {
+        if {[string match "*unmatched open brace*" $count]} {
+            bidgm::fail "$option: an opening brace has no closing one[stray_option $value]"
+        }
+        bidgm::fail "$option: '$value' is not a list"
+    }
+    if {[stray_option $value] ne ""} {
+        bidgm::fail "$option: an opening brace has no closing one[stray_option $value]"
+    }
+    if {$count == 0} {
         bidgm::fail "$option needs a list of values"
     }
     return $value
+}
+
+proc bidgm::lut::stray_option {value} {
+    if {[regexp {(?:^|\s)(-[A-Za-z][-\w]*)} $value -> option]} {
+        return " before $option"
+    }
+    return ""
+}
+
+# Lengths in um as %g in ascending order, each within every device's drawn range.
+proc bidgm::lut::check_lengths {devices lengths} {
+    foreach length $lengths {
+        if {![string is double -strict $length] || !($length > 0 && $length < Inf)} {
+            bidgm::fail "-L: '$length' is not a length in um"
+        }
+    }
+    set lengths [lsort -real [lmap length $lengths {format %g $length}]]
+    if {[llength [lsort -unique -real $lengths]] != [llength $lengths]} {
+        bidgm::fail "-L names a length twice"
+    }
+    foreach name $devices {
+        set least [dict get [device $name] lmin]
+        set most [dict get [device $name] lmax]
+        foreach length $lengths {
+            if {$length < $least - 1e-9} {
+                bidgm::fail "-L $length um is below the minimum length of $name, $least um"
+            }
+            if {$length > $most + 1e-9} {
+                bidgm::fail "-L $length um is above the maximum length of $name, $most um"
+            }
+        }
+    }
+    return $lengths
 }
 
 proc bidgm::lut::cores {} {
@@ -384,13 +584,10 @@ proc bidgm::lut::load_seconds {log} {
 }
 
 # LOADING
-proc bidgm::lut::load {directory name corner kind} {
-    variable cache
+# The header and the rows of a table file, with its layout checked. The rows themselves are
+# checked by check_row.
+proc bidgm::lut::parse {file} {
     variable columns
-    set file [path $directory $name $corner $kind]
-    if {[info exists cache($file)]} {
-        return $cache($file)
-    }
     set lines [split [bidgm::read_text $file "no table $file (bidgm lut build makes it)"] \n]
     set header {}
     set index 0
@@ -412,13 +609,6 @@ proc bidgm::lut::load {directory name corner kind} {
             bidgm::fail "$file: the header has no $key"
         }
     }
-    variable version
-    if {[dict get $header bidgm-lut] ne $version} {
-        bidgm::fail "$file is a table of version [dict get $header bidgm-lut], this bidgm reads version $version (build it again with bidgm lut build)"
-    }
-    if {[dict get $header device] ne $name || [dict get $header corner] ne $corner} {
-        bidgm::fail "$file holds [dict get $header device] at [dict get $header corner]"
-    }
     if {[dict get $header columns] ne $columns} {
         bidgm::fail "$file: unknown columns '[dict get $header columns]'"
     }
@@ -429,11 +619,10 @@ proc bidgm::lut::load {directory name corner kind} {
             }
         }
     }
-    set lengths [dict get $header l]
-    set vgs [dict get $header vgs]
-    set vds [dict get $header vds]
-    set vsb [dict get $header vsb]
-    set expected [expr {[llength $lengths] * [llength $vsb] * [llength $vds] * [llength $vgs]}]
+    set expected 1
+    foreach key {l vsb vds vgs} {
+        set expected [expr {$expected * [llength [dict get $header $key]]}]
+    }
     if {$count != $expected} {
         bidgm::fail "$file: data $count rows, the axes need $expected"
     }
@@ -442,6 +631,49 @@ proc bidgm::lut::load {directory name corner kind} {
     if {[llength $body] != $count || $tail ne "end"} {
         bidgm::fail "$file: truncated, [llength $body] of $count rows and no end line"
     }
+    return [dict create header $header first $index body $body]
+}
+
+# A row at its grid point, with eleven numbers and every figure positive. number is its line.
+proc bidgm::lut::check_row {file number line length vsb vds vgs} {
+    if {[llength $line] != 11} {
+        bidgm::fail "$file:$number: garbled row"
+    }
+    lassign $line l s d g id gm gds cgg gmid gmgds ft
+    foreach value $line {
+        if {![string is double -strict $value]} {
+            bidgm::fail "$file:$number: '$value' is not a number"
+        }
+    }
+    if {$l != $length || abs($s - $vsb) > 1e-9 || abs($d - $vds) > 1e-9 || abs($g - $vgs) > 1e-9} {
+        bidgm::fail "$file:$number: the row is not at its grid point"
+    }
+    if {$id <= 0 || $gmid <= 0 || $gmgds <= 0 || $ft <= 0 || $cgg <= 0} {
+        bidgm::fail "$file:$number: a figure is not positive"
+    }
+}
+
+proc bidgm::lut::load {directory name corner kind} {
+    variable cache
+    variable version
+    set file [path $directory $name $corner $kind]
+    if {[info exists cache($file)]} {
+        return $cache($file)
+    }
+    set parsed [parse $file]
+    set header [dict get $parsed header]
+    if {[dict get $header bidgm-lut] ne $version} {
+        bidgm::fail "$file is a table of version [dict get $header bidgm-lut], this bidgm reads version $version (build it again with bidgm lut build)"
+    }
+    if {[dict get $header device] ne $name || [dict get $header corner] ne $corner} {
+        bidgm::fail "$file holds [dict get $header device] at [dict get $header corner]"
+    }
+    set lengths [dict get $header l]
+    set vgs [dict get $header vgs]
+    set vds [dict get $header vds]
+    set vsb [dict get $header vsb]
+    set body [dict get $parsed body]
+    set first [dict get $parsed first]
     set width [dict get $header w]
     set table [dict create file $file header $header vgs $vgs vds $vds vsb $vsb lengths $lengths]
     set row 0
@@ -452,21 +684,8 @@ proc bidgm::lut::load {directory name corner kind} {
                 foreach v_gs $vgs {
                     set line [lindex $body $row]
                     incr row
-                    if {[llength $line] != 11} {
-                        bidgm::fail "$file:[expr {$index + $row}]: garbled row"
-                    }
+                    check_row $file [expr {$first + $row}] $line $length $v_sb $v_ds $v_gs
                     lassign $line l s d g id gm gds cgg gmid gmgds ft
-                    foreach value $line {
-                        if {![string is double -strict $value]} {
-                            bidgm::fail "$file:[expr {$index + $row}]: '$value' is not a number"
-                        }
-                    }
-                    if {$l != $length || abs($s - $v_sb) > 1e-9 || abs($d - $v_ds) > 1e-9 || abs($g - $v_gs) > 1e-9} {
-                        bidgm::fail "$file:[expr {$index + $row}]: the row is not at its grid point"
-                    }
-                    if {$id <= 0 || $gmid <= 0 || $gmgds <= 0 || $ft <= 0 || $cgg <= 0} {
-                        bidgm::fail "$file:[expr {$index + $row}]: a figure is not positive"
-                    }
                     dict lappend lists id_w [expr {log($id / $width)}]
                     dict lappend lists gmid $gmid
                     dict lappend lists gmgds [expr {log($gmgds)}]

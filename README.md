@@ -25,7 +25,7 @@ The datasheet (doc/fdota.md, section "Verilog-A model") describes the model and 
 `bin/bidgm help` lists the commands. Each step reads only what the step before it wrote.
 
 ```
-bin/bidgm lut build -dev {nfet_01v8 pfet_01v8} -L {0.5 1 2} -corners {tt ss ff sf fs} ?-switch? ?-narrow? ?-jobs N?
+bin/bidgm lut build -dev {nfet_01v8 pfet_01v8} -L {0.5 1 2} -corners {tt ss ff sf fs} ?-switch? ?-replace? ?-jobs N?
 bin/bidgm lut lookup nfet_01v8 tt -L 1 -gmid 15 -vds 0.6 -vsb 0 id_w
 bin/bidgm lut plot nfet_01v8 tt -out build/lut/nfet_01v8_tt.png
 ```
@@ -48,7 +48,25 @@ bin/bidgm layout ota -style centroid ?-par build/ota.par? ?-out build?
 
 `layout` writes a Magic Tcl script (build/layout/fdota.tcl) with the sizes of the .par and the nets of cells/fdota_core.spice, and runs Magic in batch with the sky130A rc file, once per cell. The floorplan in layout/centroid.tcl draws the input pair as a common-centroid array (ABBA over BAAB) inside its own P+ guard ring, interleaves every other matched pair in units of two fingers about a shared drain, and ends every finger row in a dummy at each side. The sense resistors are series segments of res_xhigh_po_0p35 side by side with a dummy at each end, and the CM capacitors are MiM units in two rows, ABBA over BAAB. Both cells are drawn into a scratch folder and moved to build/gds only when Magic's full DRC finds nothing in either, with the LEF of `fdota` in build/lef (committed as lef/fdota.lef). `centroid` is the only style. `make layout` runs it.
 
-`lut build` runs one ngspice process per corner (process, temperature and supply from signoff/ota.limits.toml) and writes one table per device and corner into build/lut, with VGS, VDS and VSB swept at W = 10 um as set in tech/sky130.tcl. `-switch` adds tables at L = 0.15 um with body bias up to 1.2 V (nfet) and 1.98 V (pfet) for the CTIA reset switch. `-narrow` adds tables of W = 1 um fingers at L = 1, 2, 3 and 4 um for the cascode bias diodes, because a narrow finger does not carry a tenth of a wide one's current (at tt and L = 1 um the 1 um nfet carries 11 to 15% less per um, and the pfet 1.8 to 9.6 times more, at VGS 0.6 to 1.2 V). The gate capacitance cgg of a table is the intrinsic cgg of the kit's BSIM4 instance plus its overlap capacitances cgso, cgdo and cgbo, which ngspice reports apart (at tt 0.49 fF per um of nfet width and about 0.15 fF/um for the pfet), and fT = gm / (2 pi cgg) and cgg_w are taken from that sum. tests/lut.test holds the sum within 3% of the gate capacitance from an AC gate current (as in `make predict`, below) for both devices at L = 0.5 and 1 um at tt. Tables of version 2 hold the overlap, and an older table, whose cgg left it out, is refused. `lut lookup` reads id_w, gmid, gmgds, ft, cgg_w or vgs at a swept length and width (`-W`, 10 um unless given), from `-vgs` or from `-gmid` on the strong-inversion side of the gm/ID peak. Reads interpolate between grid points (current, gm/gds and fT through their logarithms) and never extrapolate. `make lut` builds the tables with the switch and narrow tables, and `make bench-lut` times the build of the full table apart from build/lut.
+`lut build` runs one ngspice process per corner (process, temperature and supply from signoff/ota.limits.toml) and writes the tables of each device and corner into build/lut. A list typed in braces reaches bidgm split into words by the shell, and bidgm joins it again, so the command above can be typed as it stands. Without `-switch` it writes exactly the tables that `size fdota` reads. The options are:
+
+| option | effect |
+|---|---|
+| `-dev`, `-L`, `-corners` | devices, lengths in um and corners of the main tables, swept in VGS, VDS and VSB at W = 10 um as set in tech/sky130.tcl. Each length must lie within the drawn range of every device in tech/sky130.tcl (0.15 to 20 um for both), which is checked before ngspice runs |
+| `-switch` | adds tables at L = 0.15 um with body bias up to 1.2 V (nfet) and 1.98 V (pfet) for the CTIA reset switch |
+| `-narrow` | asks for the narrow tables, which every build writes anyway. It is kept for older command lines |
+| `-replace` | writes every table of the run anew instead of merging it into the table already built |
+| `-jobs N` | ngspice runs at once, the number of cores unless given |
+| `-dir DIR` | folder of the tables, build/lut unless given |
+| `-limits FILE` | limits file that gives the corners, signoff/ota.limits.toml unless given |
+
+Every build adds the narrow tables, of W = 1 um fingers at L = 1, 2, 3 and 4 um, for the cascode bias diodes of `size fdota`. A narrow finger does not carry a tenth of a wide one's current (at tt and L = 1 um the 1 um nfet carries 11 to 15% less per um, and the pfet 1.8 to 9.6 times more, at VGS 0.6 to 1.2 V).
+
+A table that is already built takes the lengths of a new run. The new run's rows replace a length that it repeats and the other lengths are kept, so `-L {0.75}` adds one length to the tables of the command above. A table of another version, model, corner setting, width or bias grid is refused with the reason before ngspice runs, and `-replace` builds it anew. Each table of a run is written beside its own name and renamed only when every table of the run is written, so a run that fails anywhere leaves every table as it was. Bad input, such as an unknown device or corner, a length out of range or a brace that is not closed, exits 2 with a one-line error.
+
+The gate capacitance cgg of a table is the intrinsic cgg of the kit's BSIM4 instance plus its overlap capacitances cgso, cgdo and cgbo, which ngspice reports apart (at tt 0.49 fF per um of nfet width and about 0.15 fF/um for the pfet), and fT = gm / (2 pi cgg) and cgg_w are taken from that sum. tests/lut.test holds the sum within 3% of the gate capacitance from an AC gate current (as in `make predict`, below) for both devices at L = 0.5 and 1 um at tt. Tables of version 2 hold the overlap, and an older table, whose cgg left it out, is refused. `lut lookup` reads id_w, gmid, gmgds, ft, cgg_w or vgs at a swept length and width (`-W`, 10 um unless given), from `-vgs` or from `-gmid` on the strong-inversion side of the gm/ID peak. Reads interpolate between grid points (current, gm/gds and fT through their logarithms) and never extrapolate.
+
+`make lut` builds the main, narrow and switch tables of every corner with `-replace`, so that build/lut holds exactly what the current sources make. A length merged into build/lut by hand is dropped there when make builds the tables again, so extra lengths are best kept in a folder of their own (`-dir`). `make bench-lut` times the build of the same set apart from build/lut.
 
 ```
 bin/bidgm guard -gds build/gds/fdota_core.gds -cell fdota_core ?-ports {INP INN}? ?-pending signoff/pending?
