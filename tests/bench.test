@@ -204,6 +204,30 @@ test clean-calls {one nominal and one mismatch run per corner} -body {
     "sim $small op ac --corner ss --samples 0 --out SCRATCH/out/clean_calls/ss/nominal -j 2" \
     "sim $small offset rej --corner ss --samples 3 --seed 7 --out SCRATCH/out/clean_calls/ss/mismatch -j 2"]
 
+# NETLISTS
+# A configuration like small.toml whose layout or schematic names files that are not there.
+proc config_with {name key path} {
+    global small scratch
+    set text [regsub -line "^$key = .*\$" [slurp $small] "$key = \"$path\""]
+    return [spill [file join $scratch $name.toml] $text]
+}
+
+test netlists-no-layout {without a layout every run is on the schematic, and stderr says so} -body {
+    set folder [stub no_layout]
+    set config [config_with no_layout layout build/tests/bench/nowhere/{cell}.gds]
+    lassign [cli $folder bench all -config $config -out [file join $scratch out no_layout] -corners tt -mc 3 -seed 7] status
+    list $status [lmap call [calls $folder] {string match "* --schematic*" $call}] \
+        [string match "*no layout in build/tests/bench/nowhere yet, so the benches run on the schematic*" \
+            [slurp [file join $folder stderr]]]
+} -result {0 {1 1} 1}
+
+test netlists-no-schematic {a missing schematic netlist is one line with exit 2, before any run} -body {
+    set folder [stub no_schematic]
+    set config [config_with no_schematic schematic build/tests/bench/nowhere/{cell}.spice]
+    lassign [cli $folder bench all -config $config -out [file join $scratch out no_schematic] -corners tt -mc 0] status output error
+    list $status $error [calls $folder]
+} -result {2 {bidgm bench: no schematic netlist build/tests/bench/nowhere/fdota.spice (bidgm sch build/ota.par writes it)} {}}
+
 test clean-table {the table at tt} -body {
     lassign [run_all [stub clean_table] -corners tt -mc 3 -seed 7 -jobs 2] status output
     set output

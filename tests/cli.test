@@ -86,4 +86,28 @@ test internal-error {an error that is no BIDGM error is one line, exit 1, with i
     proc bidgm::guard::main $arguments $saved
 } -result {1 1 1}
 
+# LISTS TYPED IN BRACES
+# The shell passes each word of a braced list on its own, and bidgm joins them again.
+test regroup-typed {the statement of work's lists come back whole} -body {
+    bidgm::regroup [list -dev "\{nfet_01v8" "pfet_01v8\}" -L "\{0.5" 1 "2\}" -corners "\{tt\}"]
+} -result {-dev {nfet_01v8 pfet_01v8} -L {0.5 1 2} -corners tt}
+
+test regroup-nested {a brace inside a list does not end it} -body {
+    bidgm::regroup [list -x "\{a" "\{b" "c\}" "d\}" e]
+} -result {-x {a {b c} d} e}
+
+test regroup-unclosed {a list whose brace is not closed before a later list fails} -body {
+    catch {bidgm::regroup [list -dev "\{nfet_01v8" -L "\{0.5" "1\}" -corners tt]} message
+    set message
+} -result {an opening brace has no closing one}
+
+test regroup-extra-close {a closing brace without its opening one fails} -body {
+    catch {bidgm::regroup [list -L "\{1" "2\}\}" x]} message
+    set message
+} -result "a closing brace in '2\}\}' has no opening one"
+
+test regroup-cli {an unclosed brace reaches the user as one line with exit 2} -body {
+    lrange [cli lut build -dev "\{nfet_01v8" -L "\{0.5" "1\}" -corners tt] 0 end
+} -result {2 {} {bidgm lut: an opening brace has no closing one}}
+
 cleanupTests

@@ -818,9 +818,9 @@ test length-kit {0.15 and 20 um are built for both devices} -body {
 # LIST WORDS
 foreach {name words message} {
     open     {-dev "\{nfet_01v8" -L 0.5 -corners tt}              {an opening brace has no closing one}
-    nested   {-dev "\{nfet_01v8" -L "\{0.5" "1\}" -corners tt}    {-dev: an opening brace has no closing one before -L}
-    inner    {-dev "\{nfet_01v8" "\{pfet_01v8\}" -L 0.5 -corners tt} {-dev: an opening brace has no closing one}
-    length   {-dev nfet_01v8 -L "\{0.5" "\{1\}" -corners tt}      {-L: an opening brace has no closing one}
+    nested   {-dev "\{nfet_01v8" -L "\{0.5" "1\}" -corners tt}    {an opening brace has no closing one}
+    inner    {-dev "\{nfet_01v8" "\{pfet_01v8\}" -L 0.5 -corners tt} {an opening brace has no closing one}
+    length   {-dev nfet_01v8 -L "\{0.5" "\{1\}" -corners tt}      {an opening brace has no closing one}
     swallow  {-dev "\{nfet_01v8" -L "0.5\}" -corners tt}           {-dev: an opening brace has no closing one before -L}
     empty    {-dev {{}} -L 0.5 -corners tt}                        {-dev needs a list of values}
     twice    {-dev "\{nfet_01v8" "nfet_01v8\}" -L 0.5 -corners tt} {-dev names nfet_01v8 twice}

@@ -408,7 +408,7 @@ test no-narrow-tables {missing narrow tables are named, not taken for diodes tha
         }
     }
     list {*}[size_in $folder -dir $lut] [left $folder]
-} -result {2 {bidgm size: no table for nfet_01v8 at tt *nfet_01v8_tt_narrow.lut); bidgm lut build -narrow makes it} {}} -match glob
+} -result {2 {bidgm size: no table for nfet_01v8 at tt *nfet_01v8_tt_narrow.lut); bidgm lut build makes it} {}} -match glob
 
 test unknown-block {an unknown block is an error that names the blocks} -body {
     cli size nokit -spec $spec -out [file join $scratch x.par]

@@ -43,6 +43,7 @@ proc bidgm::bench::files {path {seen {}}} {
 # layout). Rows of the configuration itself are own rows and included rows binding; layout is 1
 # for a figure of a cell (fdota.area_um2), which no bench prints.
 proc bidgm::bench::configuration {path} {
+    set library {}
     set corners {}
     set benches {}
     set cells {}
@@ -77,6 +78,11 @@ proc bidgm::bench::configuration {path} {
         if {[dict exists $data library cells]} {
             lappend cells {*}[dict get $data library cells]
         }
+        foreach key {layout schematic} {
+            if {[dict exists $data library $key]} {
+                dict set library $key [dict get $data library $key]
+            }
+        }
         foreach cell [entries $data cell] {
             if {[dict exists $cell name]} {
                 lappend cells [dict get $cell name]
@@ -97,7 +103,23 @@ proc bidgm::bench::configuration {path} {
     set rows [lmap row $rows {
         dict set row layout [expr {[dict get $row source] ni $benches}]
     }]
-    return [dict create corners $corners benches $benches cells $cells rows $rows]
+    return [dict create corners $corners benches $benches cells $cells rows $rows library $library]
+}
+
+# The files of the cells that a library path template ({cell}) names and that do not exist.
+proc bidgm::bench::absent {config key} {
+    if {![dict exists $config library $key]} {
+        return {}
+    }
+    set template [dict get $config library $key]
+    set missing {}
+    foreach cell [lsort -unique [dict get $config cells]] {
+        set path [string map [list "{cell}" $cell] $template]
+        if {![file exists $path]} {
+            lappend missing $path
+        }
+    }
+    return $missing
 }
 
 proc bidgm::bench::row {file entry own} {
@@ -398,8 +420,11 @@ proc bidgm::bench::corner_table {config corner results mc seed} {
 # RUNS
 # Runs signoff sim once and returns its parsed result; the text is kept in folder.txt. gating
 # names the rows that are not stretch rows.
-proc bidgm::bench::simulate {config_path benches corner mc seed jobs folder gating} {
+proc bidgm::bench::simulate {config_path benches corner mc seed jobs folder gating {schematic 0}} {
     set command [list signoff sim $config_path {*}$benches --corner $corner --samples $mc]
+    if {$schematic} {
+        lappend command --schematic
+    }
     if {$mc > 0} {
         lappend command --seed $seed
     }
@@ -497,6 +522,17 @@ proc bidgm::bench::main {arguments} {
         bidgm::fail "no row of $config_path names a bench figure"
     }
 
+    # NETLISTS
+    # Before the layout is drawn the benches run on the schematic, and the tables say so.
+    set missing [absent $config schematic]
+    if {[llength $missing]} {
+        bidgm::fail "no schematic netlist [lindex $missing 0] (bidgm sch build/ota.par writes it)"
+    }
+    set schematic [expr {[llength [absent $config layout]] > 0}]
+    if {$schematic} {
+        puts stderr "bench all: no layout in [file dirname [lindex [absent $config layout] 0]] yet, so the benches run on the schematic"
+    }
+
     set gating {}
     foreach row [dict get $config rows] {
         if {![dict get $row stretch]} {
@@ -511,7 +547,7 @@ proc bidgm::bench::main {arguments} {
             dict for {mode benches} $runs {
                 set folder [file join $out $corner $mode]
                 dict set results $mode [simulate $config_path $benches $corner \
-                    [expr {$mode eq "mismatch" ? $mc : 0}] $seed $jobs $folder $gating]
+                    [expr {$mode eq "mismatch" ? $mc : 0}] $seed $jobs $folder $gating $schematic]
             }
             set table [corner_table $config $corner $results $mc $seed]
             puts $table\n

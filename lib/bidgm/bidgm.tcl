@@ -59,14 +59,15 @@ namespace eval bidgm {
             "  -out DIR       build folder for layout/, gds/ and lef/ (default build)"
         }
         lut {
-            "bidgm lut build -dev {DEVICE ...} -L {L ...} -corners {CORNER ...} ?-switch? ?-narrow? ?-jobs N? ?-dir DIR? ?-limits FILE?"
+            "bidgm lut build -dev {DEVICE ...} -L {L ...} -corners {CORNER ...} ?-switch? ?-narrow? ?-replace? ?-jobs N? ?-dir DIR? ?-limits FILE?"
             "bidgm lut lookup DEVICE CORNER -L L ?-W W? (-vgs V | -gmid G | -idw A) -vds V ?-vsb V? ?-dir DIR? FIGURE"
             "bidgm lut plot DEVICE CORNER -out FILE.png ?-vds V? ?-vsb V? ?-dir DIR?"
             "  -dev LIST      devices (nfet_01v8 pfet_01v8)"
-            "  -L LIST        channel lengths in um, each a swept length of the tables"
+            "  -L LIST        channel lengths in um (0.15 to 20), merged into tables already built"
             "  -corners LIST  corners of the limits file"
             "  -switch        add the tables of the CTIA switches at L = 0.15 um with deep body bias"
-            "  -narrow        the tables of 1 um fingers for the cascode bias diodes"
+            "  -narrow        the tables of 1 um fingers for the cascode bias diodes, which every build writes"
+            "  -replace       write every table anew instead of merging new lengths into it"
             "  -jobs N        ngspice runs at once (default: the cores)"
             "  -dir DIR       table folder (default build/lut)"
             "  -limits FILE   limits file that names the corners (default signoff/ota.limits.toml)"
@@ -153,30 +154,30 @@ proc bidgm::root {} {
     return [file dirname [file dirname $dir]]
 }
 
-# A list typed in braces reaches argv split at its spaces ({0.5, 1, 2}); join it again.
+# A list typed in braces reaches argv split at its spaces ({0.5, 1, 2}); join it again. Braces
+# nest, so a group ends where its depth returns to zero.
 proc bidgm::regroup {words} {
     set result {}
     set group {}
-    set open 0
+    set depth 0
     foreach word $words {
-        if {$open} {
-            lappend group $word
-            if {[string index $word end] eq "\}"} {
-                lappend result [string range [join $group " "] 1 end-1]
-                set open 0
-            }
-        } elseif {[string index $word 0] eq "\{"} {
-            if {[string length $word] > 1 && [string index $word end] eq "\}"} {
-                lappend result [string range $word 1 end-1]
-            } else {
-                set group [list $word]
-                set open 1
-            }
-        } else {
+        set opened [regexp -all {\{} $word]
+        set closed [regexp -all {\}} $word]
+        if {$depth == 0 && [string index $word 0] ne "\{"} {
             lappend result $word
+            continue
+        }
+        lappend group $word
+        incr depth [expr {$opened - $closed}]
+        if {$depth < 0} {
+            fail "a closing brace in '$word' has no opening one"
+        }
+        if {$depth == 0} {
+            lappend result [string range [join $group " "] 1 end-1]
+            set group {}
         }
     }
-    if {$open} {
+    if {$depth > 0} {
         fail "an opening brace has no closing one"
     }
     return $result

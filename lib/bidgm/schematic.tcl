@@ -581,7 +581,7 @@ proc bidgm::sch::main {arguments} {
     variable benches
     variable cells
     variable ports
-    lassign [bidgm::options $arguments {-out xschem -netlist flag -svg flag}] options positional
+    lassign [bidgm::options $arguments {-out {} -netlist flag -svg flag}] options positional
     dict with options {}
     if {[llength $positional] != 1} {
         bidgm::fail "usage: bidgm sch PAR ?-out DIR? ?-netlist? ?-svg?"
@@ -603,9 +603,33 @@ proc bidgm::sch::main {arguments} {
         dict set files bench_$bench.sch [bench_sch [file join $root benches $bench.sp] $par $parpath]
     }
 
-    set folder ${-out}
+    set names [concat $cells [lmap bench $benches {string cat bench_ $bench}]]
+    if {${-out} ne ""} {
+        views ${-out} $files $names ${-netlist} ${-svg}
+        return 0
+    }
+
+    # Without -out the committed views go to xschem/, and the views that sign-off and the benches
+    # simulate go to build/xschem with their netlists, as make schematics writes them.
+    views xschem $files $names 0 ${-svg}
+    set build [file join build xschem]
+    views $build $files $names 1 ${-svg}
+    set split [file join $build noise_split.spice]
+    if {[catch {exec tclsh [file join $root benches noise_split.tcl] [file join $root benches noise_split.sp] \
+            [file join $build fdota_core.spice] $split 2>@1} message]} {
+        bidgm::fail "noise_split.tcl: [lindex [split $message \n] 0]"
+    }
+    puts "sch: $split"
+    return 0
+}
+
+# Writes the views into folder, each renamed in only when every one is written, then their
+# netlists and pictures when asked.
+proc bidgm::sch::views {folder files names netlist svg} {
+    variable cells
     set staged {}
     try {
+        file mkdir $folder
         dict for {name text} $files {
             lappend staged [bidgm::size::write_atomic [file join $folder $name] $text] [file join $folder $name]
         }
@@ -619,20 +643,17 @@ proc bidgm::sch::main {arguments} {
         file rename -force $temporary $path
     }
     set written [dict keys $files]
-
-    set names [concat $cells [lmap bench $benches {string cat bench_ $bench}]]
-    if {${-netlist}} {
+    if {$netlist} {
         foreach name $names {
             netlist $folder $name [expr {$name in $cells}]
             lappend written $name.spice
         }
     }
-    if {${-svg}} {
+    if {$svg} {
         foreach name $names {
             picture $folder $name
             lappend written $name.svg
         }
     }
     puts "sch: [llength $written] files in $folder"
-    return 0
 }

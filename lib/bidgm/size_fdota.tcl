@@ -1089,10 +1089,10 @@ proc bidgm::size::main {arguments} {
     check_rows ${-spec} $spec $rows
     foreach corner [dict keys $corners] {
         foreach device {nfet_01v8 pfet_01v8} {
-            foreach {kind option} {main "" narrow " -narrow"} {
+            foreach kind {main narrow} {
                 set path [bidgm::lut::path $tables $device $corner $kind]
                 if {![file exists $path]} {
-                    bidgm::fail "no table for $device at $corner ($path); bidgm lut build$option makes it"
+                    bidgm::fail "no table for $device at $corner ($path); bidgm lut build makes it"
                 }
             }
         }

@@ -37,10 +37,10 @@ bin/bidgm size fdota -spec spec/ctia_ota.tcl -out build/ota.par
 `size fdota` sizes the folded-cascode OTA from the tables and the limits in seven steps (offset area, gm for the unity-gain frequency, current at the area floor, mirrors and cascodes, output and sense resistance, common-mode loop, predictions per corner). It writes build/ota.par, build/ota_equations.md and the sized netlists build/fdota_core.spice and build/fdota.spice. Before it sizes, it checks that these four files can be written in their folder and that none of them would replace an input, and it checks every key of the spec, nested entries included, against the table of types and ranges at the head of lib/bidgm/size_fdota.tcl. A length must also be one that the tables were swept at (W = 10 um) for every corner, the gain target may not lie below the dc_gain row, and every mirrored current must be a whole number of reference units. A bad key or path is named on one line with exit 2. The four files are written beside their names and renamed in together, and a failure on the way puts back any file already replaced, so the files of an earlier run are never lost or mixed with a later one. `make size` runs it, and `make bench-size` times it. `make predict` first compares forward table reads with a single-device ngspice run at every corner (2% allowed), with gm/ID and gm/gds from its operating point and fT from its gm and the gate capacitance that a 1 V AC source on the gate draws at 1 MHz (C = -Im(Ig) / (2 pi f)), drain, source and body held. The device's own VGS, VDS and VBS must lie within 5 mV of its sources at the op and at the ac run. It then runs ngspice on the sized netlist at every corner against every prediction of build/ota.par (15% allowed; a miss stands in signoff/pending as `bidgm:predict:CORNER/FIGURE`). The operating point of each such run must pass benches/fdota.judge (Sign-off, below) before its figures are compared.
 
 ```
-bin/bidgm sch build/ota.par ?-out xschem? ?-netlist? ?-svg?
+bin/bidgm sch build/ota.par ?-out DIR? ?-netlist? ?-svg?
 ```
 
-`sch` draws xschem 3.4 schematics of `fdota_core` and `fdota`, their symbols and a schematic of each bench (op, ac, loop, offset, rej, noise, swing, startup) from a .par, with the device symbols of sky130A and a MOS finger per instance. The topology is that of cells/fdota_core.spice, as in `size`, and the benches are those of benches/ with the reference current and the op bench's replica taken from the .par. A reference source written as `dc VALUE pwl(...)` keeps its waveform, and each of its points at VALUE takes the .par's current too. `-netlist` runs xschem in batch for the netlists (the cells as LVS subcircuits, the benches as ngspice decks) and `-svg` writes a picture of each schematic. The committed views in xschem/ are written from build/ota.par (`bin/bidgm sch build/ota.par`), and `make schematics` writes them again into build/xschem with their netlists and pictures. Sign-off holds the layout to those netlists and runs the xschem decks of the eight benches; cmload stays a plain deck in benches/, and `make schematics` fills the device groups of benches/noise_split.sp from the cell netlist (benches/noise_split.tcl). cells/fdota_hand.par describes the hand cell exactly. Its views go to a folder of their own (`-out build/xschem_hand`), because `-out` defaults to xschem/, which sign-off holds equal to the views of build/ota.par.
+`sch` draws xschem 3.4 schematics of `fdota_core` and `fdota`, their symbols and a schematic of each bench (op, ac, loop, offset, rej, noise, swing, startup) from a .par, with the device symbols of sky130A and a MOS finger per instance. The topology is that of cells/fdota_core.spice, as in `size`, and the benches are those of benches/ with the reference current and the op bench's replica taken from the .par. A reference source written as `dc VALUE pwl(...)` keeps its waveform, and each of its points at VALUE takes the .par's current too. `-netlist` runs xschem in batch for the netlists (the cells as LVS subcircuits, the benches as ngspice decks) and `-svg` writes a picture of each schematic. Without `-out`, `bin/bidgm sch build/ota.par` writes the committed views into xschem/ and the same views with their netlists into build/xschem, with the device groups of benches/noise_split.sp filled in, which is what `bench all` and sign-off simulate. With `-out DIR` it writes the views into DIR alone, and `-netlist` adds their netlists there. `make schematics` writes build/xschem with netlists and pictures. Sign-off holds the layout to those netlists and runs the xschem decks of the eight benches; cmload stays a plain deck in benches/, and `make schematics` fills the device groups of benches/noise_split.sp from the cell netlist (benches/noise_split.tcl). cells/fdota_hand.par describes the hand cell exactly. Its views go to a folder of their own (`-out build/xschem_hand`), because `-out` defaults to xschem/, which sign-off holds equal to the views of build/ota.par.
 
 ```
 bin/bidgm layout ota -style centroid ?-par build/ota.par? ?-out build?
@@ -80,7 +80,7 @@ Both tool-drawn cells of `make layout` pass (`bin/bidgm guard -gds build/gds/fdo
 bin/bidgm bench all -corners {tt ss ff} -mc 40 -seed 7 ?-config signoff/ota.toml? ?-out build/bench? ?-jobs 4?
 ```
 
-`bench all` runs every bench that a row of the configuration uses through `signoff sim` on the extracted layout, once per corner, and prints one table per corner. Each binding, stretch and own row gets a line with its figure, limit, worst value, margin and unit. A row without samples is read from the nominal run. A row with samples is read from the values that `signoff sim` writes to values.csv under the row's statistic (every sample, or the mean less and plus three sigma for `3sigma`). Only the benches of such rows (offset and rej) run with the `-mc` samples drawn from `-seed`, and the others run once. With `-mc 0` every bench runs once and every row takes its nominal value. The worst value is the one with the least margin, the first sample listed on a tie. The margin is the distance inside the nearer limit, negative past it. The table judges nothing, because only `signoff run` signs off, and a missed row (on which `signoff sim` exits 1) is shown with its negative margin and is no error. The area row is a figure of the layout and has no value here, since no bench prints it. `signoff sim --corner` holds every row at the named corner, so a row such as offset_corners is printed at tt as well. The text of each run and its folder are kept in build/bench/CORNER, and the tables in build/bench/table.txt. Bad options and a corner that the configuration does not hold exit 2. A bench that fails, a printed line that cannot be read and a row figure that no run printed exit 1. `-jobs` is the number of cores that `signoff sim` may use.
+`bench all` runs every bench that a row of the configuration uses through `signoff sim` on the extracted layout, once per corner, and prints one table per corner. Before the layout is drawn (no GDS of a cell where the configuration's library puts it), it runs on the schematic netlists with `--schematic`, says so on standard error, and each table's heading names the schematic. A missing schematic netlist is an error before any run. Each binding, stretch and own row gets a line with its figure, limit, worst value, margin and unit. A row without samples is read from the nominal run. A row with samples is read from the values that `signoff sim` writes to values.csv under the row's statistic (every sample, or the mean less and plus three sigma for `3sigma`). Only the benches of such rows (offset and rej) run with the `-mc` samples drawn from `-seed`, and the others run once. With `-mc 0` every bench runs once and every row takes its nominal value. The worst value is the one with the least margin, the first sample listed on a tie. The margin is the distance inside the nearer limit, negative past it. The table judges nothing, because only `signoff run` signs off, and a missed row (on which `signoff sim` exits 1) is shown with its negative margin and is no error. The area row is a figure of the layout and has no value here, since no bench prints it. `signoff sim --corner` holds every row at the named corner, so a row such as offset_corners is printed at tt as well. The text of each run and its folder are kept in build/bench/CORNER, and the tables in build/bench/table.txt. Bad options and a corner that the configuration does not hold exit 2. A bench that fails, a printed line that cannot be read and a row figure that no run printed exit 1. `-jobs` is the number of cores that `signoff sim` may use.
 
 ```
 bin/bidgm signoff ota ?-config signoff/ota.toml? ?-pending signoff/pending?

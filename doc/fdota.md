@@ -194,7 +194,7 @@ The area row reads signoff's figure fdota.area_um2, the bounding box of the GDS,
 
 ![pfet_01v8 at tt](lut_pfet_01v8_tt.png)
 
-These are the lookup tables that `bin/bidgm size fdota` reads (W = 10 um, VDS 0.9 V, VSB 0 V, tt), drawn by `bin/bidgm lut plot`. The input pair runs at L = 0.5 um near 20 S/A, the sources and cascodes at L = 1 and 0.5 um, and the mirrors of IBIAS at L = 2 um. The cascode bias diodes are single 1 um fingers (XMN3 at L = 3 um, XMP2 and XMP3 at L = 1 um), read from tables of their own width (`bin/bidgm lut build -narrow`), which are not drawn here.
+These are the lookup tables that `bin/bidgm size fdota` reads (W = 10 um, VDS 0.9 V, VSB 0 V, tt), drawn by `bin/bidgm lut plot`. The input pair runs at L = 0.5 um near 20 S/A, the sources and cascodes at L = 1 and 0.5 um, and the mirrors of IBIAS at L = 2 um. The cascode bias diodes are single 1 um fingers (XMN3 at L = 3 um, XMP2 and XMP3 at L = 1 um), read from tables of their own width that every `bin/bidgm lut build` writes, which are not drawn here.
 
 ## Verilog-A model
 

@@ -160,7 +160,7 @@ Three choices differ from the hand sizing. A 10 um finger of the CMFB pair canno
 
 The gates of the cascodes set the output range. The sink sits at VDS9 = VBNC - VGS7 and the source at VSD3 = VSG2 - VSG5, where VBNC is the VGS of the diode XMN3 and VSG2 that of the diode XMP2, each at the 5 uA reference (XMP3 repeats XMP2 and feeds XMN3). The hand cell's diodes (W = 1 um, L = 4 um and 1.5 um) held the sinks 0.19 V and the sources 0.24 V above their VDSAT at ss, which left each output only 0.66 V of range there (swing and noise of the tool-sized cell, below).
 
-A 1 um finger does not carry a tenth of a 10 um one's current, so `bin/bidgm lut build -narrow` adds tables of 1 um fingers at L = 1, 2, 3 and 4 um. At tt and L = 1 um the narrow nfet carries 11 to 15% less per um than the wide one at VGS 0.6 to 1.2 V, and the narrow pfet 1.8 to 9.6 times more. Two points of each narrow table read within 2% of a single-device ngspice run at tt and ss (tests/lut.test).
+A 1 um finger does not carry a tenth of a 10 um one's current, so `bin/bidgm lut build` also writes tables of 1 um fingers at L = 1, 2, 3 and 4 um. At tt and L = 1 um the narrow nfet carries 11 to 15% less per um than the wide one at VGS 0.6 to 1.2 V, and the narrow pfet 1.8 to 9.6 times more. Two points of each narrow table read within 2% of a single-device ngspice run at tt and ss (tests/lut.test).
 
 Step 4 now tries every narrow length with one or two fingers for each diode. It reads the diode's VGS at VDS = VGS, then the cascode's VGS with its body at the VDS found (a few passes) and the outputs at VCM = 0.9 V. It keeps the diode that holds the sink or source at least 0.05 V above 2 / (gm/ID) at every corner, with the least excess at its worst corner. This gives XMN3 one finger of L = 3 um and XMP2 and XMP3 one finger of L = 1 um. The excess is 0.070 to 0.112 V for the sinks and 0.065 to 0.108 V for the sources, least at ff and most at ss, because the diodes' VGS rises with temperature at their high current density while the cascodes' falls. build/ota_equations.md holds the table of every candidate. Step 7 now reads the output resistance at the VSD and VDS that the bias sets at each corner instead of the spec's fixed points.
 
