@@ -27,6 +27,10 @@ IN2 0 outn2 dc 0 ac 1
 
 .nodeset v(outp1)=0.9 v(outn1)=0.9 v(inp1)=0.9 v(inn1)=0.9 v(outp2)=0.9 v(outn2)=0.9
 
+
+* KLU solves the extracted cell three to four times faster than the default solver, with
+* the same figures (loop bench at tt: every figure to the last printed digit).
+.option klu
 .control
 set num_threads=1
 op

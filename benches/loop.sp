@@ -20,6 +20,10 @@ ICP 0 cmg dc 0 ac 0
 * at some corners and mismatch samples. The nodesets start Newton near the real one.
 .nodeset v(outp)=0.9 v(outn)=0.9 v(inp)=0.9 v(inn)=0.9
 
+
+* KLU solves the extracted cell three to four times faster than the default solver, with
+* the same figures (loop bench at tt: every figure to the last printed digit).
+.option klu
 .control
 set num_threads=1
 op

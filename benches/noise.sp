@@ -14,6 +14,8 @@ CLOAD outp outn {cload}
 * at some corners and mismatch samples. The nodesets start Newton near the real one.
 .nodeset v(outp)=0.9 v(outn)=0.9 v(inp)=0.9 v(inn)=0.9
 
+
+* ngspice 45 runs no noise analysis under KLU, so this deck keeps the default solver.
 .control
 set num_threads=1
 op

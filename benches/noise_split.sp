@@ -13,6 +13,8 @@ CLOAD outp outn {cload}
 
 .nodeset v(outp)=0.9 v(outn)=0.9 v(inp)=0.9 v(inn)=0.9
 
+
+* ngspice 45 runs no noise analysis under KLU, so this deck keeps the default solver.
 .control
 set num_threads=1
 op

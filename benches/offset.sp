@@ -15,6 +15,10 @@ CLOAD outp outn {cload}
 .nodeset v(xdut.xcore.xp)=0.210 v(xdut.xcore.xn)=0.210 v(xdut.xcore.vbp)=0.687 v(xdut.xcore.vbpc)=0.474
 .nodeset v(xdut.xcore.vbnc)=0.933 v(ibias)=0.631 v(xdut.cmc)=0.688 v(xdut.xcore.cmd)=0.687 v(xdut.xcore.cmt)=0.232
 
+
+* KLU solves the extracted cell three to four times faster than the default solver, with
+* the same figures (loop bench at tt: every figure to the last printed digit).
+.option klu
 .control
 set num_threads=1
 op

@@ -26,6 +26,10 @@ VACN acn 0 dc 0 ac 0.5 180
 
 * dcop.tcl keeps the operating point of each ac run as a plot of its own, which shifts the
 * plot numbers, so each ac plot is named from $curplot.
+
+* KLU solves the extracted cell three to four times faster than the default solver, with
+* the same figures (loop bench at tt: every figure to the last printed digit).
+.option klu
 .control
 set num_threads=1
 op

@@ -31,6 +31,10 @@ IINN inp 0 pwl(0 0 1.1u 0 1.2u 100n)
 * at some corners and mismatch samples. The nodesets start Newton near the real one.
 .nodeset v(outp)=0.9 v(outn)=0.9 v(inp)=0.9 v(inn)=0.9
 
+
+* KLU solves the extracted cell three to four times faster than the default solver, with
+* the same figures (loop bench at tt: every figure to the last printed digit).
+.option klu
 .control
 set num_threads=1
 op

@@ -82,6 +82,10 @@ C {code_shown.sym} 0 800 0 0 {name=cards only_toplevel=false value="* The extrac
 * at some corners and mismatch samples. The nodesets start Newton near the real one.
 .nodeset v(outp)=0.9 v(outn)=0.9 v(inp)=0.9 v(inn)=0.9
 
+* KLU solves the extracted cell three to four times faster than the default solver, with
+* the same figures (loop bench at tt: every figure to the last printed digit).
+.option klu
+
 .control
 set num_threads=1
 op
@@ -103,6 +107,6 @@ echo \\"ugf_mhz = $&ugf_mhz\\"
 echo \\"ac_pm_deg = $&pm\\"
 .endc"}
 L 4 -300 -260 1660 -260 {}
-L 4 1660 -260 1660 1380 {}
-L 4 1660 1380 -300 1380 {}
-L 4 -300 1380 -300 -260 {}
+L 4 1660 -260 1660 1460 {}
+L 4 1660 1460 -300 1460 {}
+L 4 -300 1460 -300 -260 {}

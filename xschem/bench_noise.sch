@@ -61,6 +61,7 @@ C {code_shown.sym} 0 540 0 0 {name=cards only_toplevel=false value="* The extrac
 * at some corners and mismatch samples. The nodesets start Newton near the real one.
 .nodeset v(outp)=0.9 v(outn)=0.9 v(inp)=0.9 v(inn)=0.9
 
+* ngspice 45 runs no noise analysis under KLU, so this deck keeps the default solver.
 .control
 set num_threads=1
 op
@@ -82,6 +83,6 @@ echo \\"vn_in_1k_nv = $&vin_1k\\"
 echo \\"vn_in_100k_nv = $&vin_100k\\"
 .endc"}
 L 4 -300 -260 1660 -260 {}
-L 4 1660 -260 1660 1120 {}
-L 4 1660 1120 -300 1120 {}
-L 4 -300 1120 -300 -260 {}
+L 4 1660 -260 1660 1140 {}
+L 4 1660 1140 -300 1140 {}
+L 4 -300 1140 -300 -260 {}

@@ -65,6 +65,10 @@ C {code_shown.sym} 0 440 0 0 {name=cards only_toplevel=false value="* signoff ru
 
 .nodeset v(xdut.xcore.vbnc)=0.933 v(ibias)=0.631 v(xdut.cmc)=0.688 v(xdut.xcore.cmd)=0.687 v(xdut.xcore.cmt)=0.232
 
+* KLU solves the extracted cell three to four times faster than the default solver, with
+* the same figures (loop bench at tt: every figure to the last printed digit).
+.option klu
+
 .control
 set num_threads=1
 op
@@ -74,6 +78,6 @@ echo \\"vos_mv = $&vos\\"
 echo \\"vocm_err_mv = $&vocm\\"
 .endc"}
 L 4 -300 -260 1660 -260 {}
-L 4 1660 -260 1660 900 {}
-L 4 1660 900 -300 900 {}
-L 4 -300 900 -300 -260 {}
+L 4 1660 -260 1660 980 {}
+L 4 1660 980 -300 980 {}
+L 4 -300 980 -300 -260 {}

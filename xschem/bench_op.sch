@@ -106,6 +106,10 @@ C {code_shown.sym} 0 820 0 0 {name=cards only_toplevel=false value="* signoff ru
 
 .nodeset v(xdut.xcore.vbnc)=0.933 v(ibias)=0.631 v(xdut.cmc)=0.688 v(xdut.xcore.cmd)=0.687 v(xdut.xcore.cmt)=0.232
 
+* KLU solves the extracted cell three to four times faster than the default solver, with
+* the same figures (loop bench at tt: every figure to the last printed digit).
+.option klu
+
 .control
 set num_threads=1
 op
@@ -119,6 +123,6 @@ echo \\"vocm_err_mv = $&vocm\\"
 echo \\"ictrl_ua = $&ictrl\\"
 .endc"}
 L 4 -300 -260 1660 -260 {}
-L 4 1660 -260 1660 1360 {}
-L 4 1660 1360 -300 1360 {}
-L 4 -300 1360 -300 -260 {}
+L 4 1660 -260 1660 1440 {}
+L 4 1660 1440 -300 1440 {}
+L 4 -300 1440 -300 -260 {}

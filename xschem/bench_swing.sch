@@ -150,6 +150,10 @@ C {code_shown.sym} 0 1080 0 0 {name=cards only_toplevel=false value=".model swit
 * at some corners and mismatch samples. The nodesets start Newton near the real one.
 .nodeset v(outp)=0.9 v(outn)=0.9 v(inp)=0.9 v(inn)=0.9
 
+* KLU solves the extracted cell three to four times faster than the default solver, with
+* the same figures (loop bench at tt: every figure to the last printed digit).
+.option klu
+
 .control
 set num_threads=1
 op
@@ -161,6 +165,6 @@ let pp = vd_max - vd_min
 echo \\"vout_pp_v = $&pp\\"
 .endc"}
 L 4 -300 -260 1660 -260 {}
-L 4 1660 -260 1660 1500 {}
-L 4 1660 1500 -300 1500 {}
-L 4 -300 1500 -300 -260 {}
+L 4 1660 -260 1660 1580 {}
+L 4 1660 1580 -300 1580 {}
+L 4 -300 1580 -300 -260 {}
