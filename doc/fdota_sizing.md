@@ -292,6 +292,8 @@ The op and offset benches therefore run as command benches through benches/dcop.
 
 Every bench now runs through benches/dcop.tcl, and its judgement was tightened from "no node beyond 0.5 V of the rails" to the rules of benches/fdota.judge (README, Sign-off): every node within 50 mV of the rails, CMS and the output common mode within 50 mV of VCM, CMS within 2 mV of the outputs' mean, and every transistor of the signal path, CMFB amplifier and bias branches at or past its VDSAT. The ac, loop, noise and swing benches had no check of their DC point before. Each ac or noise analysis after the op must leave every transistor's terminal voltages within 10 mV of the judged op, and the swing bench's tran must start there. In the first full `signoff run signoff/ota.toml` under these rules (on the cell of this note, the lookup tables before the overlap capacitance, which moved no size), 325 runs were judged: 317 took Newton, and 8 offset samples (7 at ff, 1 at ss) had an xhigh_po error under Newton and took gmin stepping. None needed source stepping or a run held at the judged op. The least saturation margin was 76.7 mV in the nominal benches (at ff) and 66.9 mV in offset sample 26 at ff. The operating point of the schematic at tt with its nodesets moved to CMC at VDD and ngspice's stepping turned off ends in ngspice's transient op, a pseudo-transient that stops on a settling test: both outputs at 0.873 V, and CMS at 0.904 V, 30 mV from their mean, with the current of the sense chain still flowing into its capacitors. The old rule and the two 50 mV rules pass that point, and the 2 mV rule fails it, which `dcop-real-fdota-false` in tests/dcop.test holds.
 
+The ac, loop, swing, op, offset, rej and cmload decks run under KLU (`.option klu`), which solves the RC-extracted cell three to four times faster: the loop bench at tt took 14.7 CPU-s against 54.8 s, with every figure equal to the last printed digit. A full `signoff run signoff/ota.toml` under KLU gave every row within 0.4% of the run before it (the largest difference, 4.854 against 4.872 mV, is the output CM of offset sample 5 at ss). ngspice 45 runs no noise analysis under KLU ("not (yet) supported"), so the noise decks keep the default solver. In that run the judge voided every noise run for the missing figures, and signoff, which gates nothing on a stretch row, passed with the output noise not measured.
+
 The rej bench runs through benches/dcop.tcl as well. The runs of this paragraph were made on the cell with the hand cell's bias diodes. Each of its ac analyses works out its own operating point with the options in force, from the nodesets, and does not start from the op before it (ngspice manual, .OP: Operating Point Analysis). On sf sample 70003 an op by Newton reached the real solution, and the ac runs after it under `option noopiter` settled with CMS at 15.1 MV. As a plain deck, `signoff sim signoff/ota.toml rej --corner sf --samples 40 --seed 7 -j 3` read a CMRR of 27.52 dB in sample 70003 and a PSRR of -40.51 dB in sample 70028. An op added to those two decks put CMS at 15.1 and 10.6 MV and the outputs at -0.92 and -0.90 V, which we could reproduce outside signoff only with the hs a compatibility mode that its logs report. Through dcop.tcl the same command at the five corners took Newton in all 200 runs, and every ac run's operating point was the judged op to the last digit. Samples 70003 and 70028 at sf now read 85.03 and 73.31 dB of CMRR and 101.93 and 95.08 dB of PSRR. Sample 70021 at fs of the earlier `bin/bidgm bench all -corners {sf fs} -mc 40 -seed 7` run had also settled on a false point (CMS at -20.7 MV, outputs at 2.46 V), where its PSRR of 62.09 dB passed unnoticed, and it now reads 106.76 dB. Without `rshunt=1e12` in the deck, all three ways ended with an xhigh_po error at ff in sample 70037, so the deck keeps it. The worst of the 40 samples of seed 7 at each corner are listed below, and `bin/bidgm bench all -corners {sf fs} -mc 40 -seed 7 -jobs 3` gives the same rej rows at sf and fs. With the sized cascode bias the plain deck also settled on a false point in tt sample 70007 (28.21 dB of CMRR and -37.8 dB of PSRR in `bin/bidgm bench all -corners {tt ss ff} -mc 40 -seed 7 -jobs 4`, before the rej bench moved to dcop.tcl). The datasheet gives the rej figures of the sized bias through dcop.tcl.
 
 | corner | worst CMRR (dB) | sample | worst PSRR (dB) | sample |
