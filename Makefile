@@ -192,9 +192,14 @@ cm-split:
 	rm -rf build/cm_split/$(CORNER) && mv build/cm_split/$(CORNER).new build/cm_split/$(CORNER)
 	@grep -E '^($(shell echo $(CM_SPLIT_FIGURES) | tr ' ' '|')) = ' build/cm_split/$(CORNER)/run.log
 
-# Output ends and linear range of the swing bench on the extracted layout at every 1.62 V corner.
-# Each corner's signoff deck is rerun with its waveforms kept (benches/swing_ends.tcl).
-SWING_CORNERS := ss ss_low_rc ss_cold ff_hot_low sf_low_cold sf_low_hot fs_low_cold fs_low_hot
+# The five corners of the specification and the twelve crossings of signoff/ota.toml
+ALL_CORNERS := tt ss ff sf fs ss_cold ff_hot_low ss_low_rc ff_high_rc sf_low_cold sf_low_hot \
+               sf_high_cold sf_high_hot fs_low_cold fs_low_hot fs_high_cold fs_high_hot
+
+# Output ends and linear range of the swing bench on the extracted layout at every corner and
+# crossing, e.g. make swing-ends SWING_CORNERS="ss ss_cold" for fewer. Each corner's signoff
+# deck is rerun with its waveforms kept (benches/swing_ends.tcl).
+SWING_CORNERS ?= $(ALL_CORNERS)
 
 .PHONY: swing-ends
 swing-ends: layout schematics
@@ -205,6 +210,26 @@ swing-ends: layout schematics
 	done > build/swing_ends/ends.txt.new
 	mv build/swing_ends/ends.txt.new build/swing_ends/ends.txt
 	cat build/swing_ends/ends.txt
+
+# Input common-mode range of the extracted layout at every corner and crossing, e.g.
+# make icmr ICMR_CORNERS="tt ss" ICMR_JOBS=3. The op bench runs at every corner, and each listed
+# corner's deck is rerun with its feedback sources stepped (benches/icmr.tcl). ICMR_JOBS is the
+# number of ngspice runs at once.
+ICMR_CORNERS ?= $(ALL_CORNERS)
+ICMR_JOBS ?= 1
+
+.PHONY: icmr
+icmr: layout schematics
+	mkdir -p build/icmr
+	rm -f build/icmr/*.txt.new
+	signoff sim signoff/ota.toml op -j $(ICMR_JOBS) > build/icmr/signoff.txt \
+	    || { cat build/icmr/signoff.txt; exit 1; }
+	printf '%s\n' $(ICMR_CORNERS) | xargs -P $(ICMR_JOBS) -I @ \
+	    sh -c 'tclsh benches/icmr.tcl build/signoff/ota.sim.op @ build/icmr/@ > build/icmr/@.txt.new'
+	for corner in $(ICMR_CORNERS); do cat build/icmr/$$corner.txt.new || exit 1; done > build/icmr/icmr.txt.new
+	mv build/icmr/icmr.txt.new build/icmr/icmr.txt
+	rm -f build/icmr/*.txt.new
+	cat build/icmr/icmr.txt
 
 # Output noise of the extracted layout by transistor gate net and by wiring net, e.g.
 # make noise-layout CORNER=tt (benches/noise_layout.tcl).

@@ -527,10 +527,12 @@ proc dcop::mean {point names} {
     return [expr {$sum / [llength $names]}]
 }
 
-# Judges one run. Returns {} when it holds, {void REASON} when its op or log is worthless, and
+# Judges one run. Returns {} when it holds, {void REASON} when its op or log is worthless,
+# {off REASON} when a settled op within the rails breaks a near or saturation rule, and
 # {moved REASON} when only a later analysis left the judged op. The third element is the least
-# saturation margin in volts.
-proc dcop::verdict {dir stem status log errors devices rules vdd counts analyses} {
+# saturation margin in volts. The saturation of the devices named in exempt is left to the
+# caller, which steps them out of it on purpose (benches/icmr.tcl).
+proc dcop::verdict {dir stem status log errors devices rules vdd counts analyses {exempt {}}} {
     if {$status != 0} {
         return [list void "ngspice exited with status $status"]
     }
@@ -545,6 +547,11 @@ proc dcop::verdict {dir stem status log errors devices rules vdd counts analyses
         return [list void "no operating point was written or it cannot be read"]
     }
 
+    # ngspice's last resort is a pseudo-transient, which stops on a settling test. It left the
+    # sense resistor chain of fdota unsettled, with CMS 30 mV from the output common mode.
+    set transient [regexp -line {^Note: Transient op started} $errors]
+    set off [expr {$transient ? "void" : "off"}]
+
     # RAILS AND NEAR NODES
     set rails [dict get $rules rails]
     dict for {name value} $point {
@@ -558,7 +565,7 @@ proc dcop::verdict {dir stem status log errors devices rules vdd counts analyses
             return [list void $distance]
         }
         if {abs($distance) > $limit} {
-            return [list void [format "%s lies %.1f mV from %s, more than %g mV" \
+            return [list $off [format "%s lies %.1f mV from %s, more than %g mV" \
                 [nodes $these] [expr {1e3 * $distance}] [nodes $those] [expr {1e3 * $limit}]]]
         }
     }
@@ -570,13 +577,13 @@ proc dcop::verdict {dir stem status log errors devices rules vdd counts analyses
     }
     set least ""
     foreach device $devices values $states {
-        if {![selected $device [dict get $rules saturated]]} {
+        if {![selected $device [dict get $rules saturated]] || [dict get $device name] in $exempt} {
             continue
         }
         lassign $values vds vdsat
         set margin [expr {abs($vds) - abs($vdsat)}]
         if {$margin < 0} {
-            return [list void [format "%s (%s) is out of saturation: |vds| %.4f V under vdsat %.4f V" \
+            return [list $off [format "%s (%s) is out of saturation: |vds| %.4f V under vdsat %.4f V" \
                 [dict get $device name] [join [dict get $device nets]] [expr {abs($vds)}] [expr {abs($vdsat)}]]]
         }
         if {$least eq "" || $margin < $least} {
@@ -635,9 +642,7 @@ proc dcop::verdict {dir stem status log errors devices rules vdd counts analyses
         }
     }
 
-    # ngspice's last resort is a pseudo-transient, which stops on a settling test. It left the
-    # sense resistor chain of fdota unsettled, with CMS 30 mV from the output common mode.
-    if {[regexp -line {^Note: Transient op started} $errors]} {
+    if {$transient} {
         return [list void "ngspice reached the op by its transient op"]
     }
     return [list "" "" $least]
@@ -684,14 +689,14 @@ proc dcop::prepare {text netlist judge} {
 }
 
 # Judges a run folder that holds a deck already written by this script, as rerun.tcl does.
-proc dcop::judge_folder {dir stem status netlist judge vdd} {
+proc dcop::judge_folder {dir stem status netlist judge vdd {exempt {}}} {
     set text [read_text [file join $dir $stem.sp]]
     lassign [logs $dir $stem] log errors
     lassign [netlist $netlist] cells
     set body [join [lrange [split $text \n] 1 end] \n]
     lassign [netlist $body] - top
     set devices [devices $cells $top]
-    return [verdict $dir $stem $status $log $errors $devices [rules $judge] $vdd [figures $body] [analyses $body]]
+    return [verdict $dir $stem $status $log $errors $devices [rules $judge] $vdd [figures $body] [analyses $body] $exempt]
 }
 
 proc dcop::main {arguments} {

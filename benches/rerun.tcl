@@ -1,11 +1,12 @@
 # RERUNS OF A SIGNOFF DECK
-# hotgain.tcl, swing_ends.tcl and noise_layout.tcl rerun one deck of a signoff sim folder with
-# a change of their own, in a run folder that replaces the last one only when the run succeeds.
+# hotgain.tcl, swing_ends.tcl, noise_layout.tcl and icmr.tcl rerun one deck of a signoff sim
+# folder with a change of their own, in a run folder that replaces the last one only when the
+# run succeeds.
 # Each rerun's operating point is judged by dcop.tcl with the judge and supply of the signoff run.
 source [file join [file dirname [file normalize [info script]]] dcop.tcl]
 
 namespace eval rerun {
-    namespace export fail read_text write_text inputs simulate
+    namespace export fail read_text write_text inputs folder attempt simulate
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
@@ -73,35 +74,53 @@ proc rerun::inputs {sim bench corner} {
         [read_text [file join $sim spice .spiceinit]] [judgement $from]]
 }
 
-# Writes a run folder, runs ngspice in it and judges its operating point; returns the log.
-proc rerun::simulate {folder deck cells init judgement} {
+# Writes the cells and the ngspice start-up file of a run folder.
+proc rerun::folder {folder deck cells init} {
     # The judge reads the cells written here, so the deck must run on exactly those.
     if {[regexp -all -line {^\.include\s+"?cells\.spice"?\s*$} $deck] != 1} {
         fail "the deck does not include cells.spice exactly once"
     }
     file mkdir $folder
-    write_text [file join $folder run.sp] $deck
     write_text [file join $folder cells.spice] $cells
     write_text [file join $folder .spiceinit] $init
+}
+
+# Runs a deck as STEM.sp in a run folder written by folder and judges its operating point,
+# leaving the saturation of the devices named in exempt to the caller. Returns {KIND REASON LOG}
+# with KIND empty when the point holds, "failed" when ngspice reports a failed analysis, and
+# otherwise the kind of dcop::verdict.
+proc rerun::attempt {folder stem deck cells judgement {exempt {}}} {
+    file delete [file join $folder dcop_op.raw]
+    write_text [file join $folder $stem.sp] $deck
 
     # ngspice writes notes to stderr, which would break the report lines in a shared file
     set status 0
-    if {[catch {exec sh -c {cd "$1" && exec ngspice -b run.sp > run.log 2> run.err} sh $folder} message options]} {
+    if {[catch {exec sh -c {cd "$1" && exec ngspice -b "$2.sp" > "$2.log" 2> "$2.err"} sh $folder $stem} message options]} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] ne "CHILDSTATUS"} {
             fail "ngspice failed in $folder: $message"
         }
         set status [lindex $code 2]
     }
-    set log [read_text [file join $folder run.log]]
-    set errors [read_text [file join $folder run.err]]
+    set log [read_text [file join $folder $stem.log]]
+    set errors [read_text [file join $folder $stem.err]]
     if {[regexp -line {^.*\mfailed!.*$} "$log\n$errors" line]} {
-        fail "ngspice in $folder: [string trim $line]"
+        return [list failed "ngspice in $folder: [string trim $line]" $log]
     }
 
-    set verdict [dcop_call "cannot judge the rerun in $folder" judge_folder $folder run $status $cells \
-        [dict get $judgement judge] [dict get $judgement vdd]]
+    set verdict [dcop_call "cannot judge the rerun in $folder" judge_folder $folder $stem $status $cells \
+        [dict get $judgement judge] [dict get $judgement vdd] $exempt]
     lassign $verdict kind reason
+    return [list $kind $reason $log]
+}
+
+# Writes a run folder, runs ngspice in it and judges its operating point; returns the log.
+proc rerun::simulate {folder deck cells init judgement} {
+    folder $folder $deck $cells $init
+    lassign [attempt $folder run $deck $cells $judgement] kind reason log
+    if {$kind eq "failed"} {
+        fail $reason
+    }
     if {$kind ne ""} {
         fail "the operating point of the rerun in $folder does not hold: $reason"
     }

@@ -11,10 +11,16 @@ namespace eval swing_ends {
     variable middle_chord 0.2
 }
 
+# The rerun integrates by Gear's method. Under the deck's trapezoidal rule the inputs ring by
+# about 0.1 mV from one point to the next at ff, which a 20 mV chord reads as a gain near 900
+# where the ramp holds more than 4000.
 proc swing_ends::probe {deck} {
     set line "wrdata swing_ends.txt v(outp) v(outn) v(inp) v(inn)"
     if {[regsub -all -line {^\.endc\s*$} $deck "$line\n&" deck] != 1} {
         fail "the deck needs exactly one .endc line"
+    }
+    if {[regsub -all -line {^\.control\s*$} $deck ".option method=gear\n&" deck] != 1} {
+        fail "the deck needs exactly one .control line"
     }
     return $deck
 }

@@ -36,7 +36,7 @@ The design review of the plan found nine faults before the first block was drawn
      - A CTIA reset that leaves both outputs at VCM allows only half of the 2 V swing.
      - medium
      - The output stacks are budgeted for 0.6 V of saturation voltage, and the swing bench presets the outputs to opposite ends.
-     - The ``swing`` bench presets the outputs through the reset circuit of S3 and reads 3.03 V at tt and 2.68 to 2.71 V at the 1.62 V corners on the tool-drawn cell (``signoff run``). By hand the four saturation voltages of the tool-sized cell add up to 0.53 V at worst (``make opinfo`` at ss and at the 1.62 V crossings), inside the budget, where the hand cell had 0.66 V. Step 4 of the sizing now sizes the cascode bias diodes from narrow tables to hold the sources and sinks 0.05 V over 2 / (gm/ID) at the least corner, and each output stays in saturation from 0.40 to 1.21 V at ss (0.46 to 1.12 V with the hand cell's diodes). ``make swing-ends`` reruns the bench at the eight 1.62 V corners. The gain stays above 60 dB until the higher output comes within 40 mV of the hand top limit, which leaves 1.20 to 1.25 V of differential swing at 125 C and 1.71 to 1.74 V at -40 C. The bench's lowest and highest outputs, 4 mV and 1.59 to 1.60 V in ``make swing-ends`` on the sized cascode bias, are the rails after the loop has opened. The linear range is a figure of the datasheet; VCM, which sets the rest, belongs to the CTIA channel. tests/swing_ends.test holds the range reading to edges in both orders, a gain just above and just below 60 dB, and missing or garbled runs.
+     - The ``swing`` bench presets the outputs through the reset circuit of S3 and reads 3.03 V at tt and 2.68 to 2.71 V at the 1.62 V corners on the tool-drawn cell (``signoff run``). By hand the four saturation voltages of the tool-sized cell add up to 0.53 V at worst (``make opinfo`` at ss and at the 1.62 V crossings), inside the budget, where the hand cell had 0.66 V. Step 4 of the sizing now sizes the cascode bias diodes from narrow tables to hold the sources and sinks 0.05 V over 2 / (gm/ID) at the least corner, and each output stays in saturation from 0.40 to 1.21 V at ss (0.46 to 1.12 V with the hand cell's diodes). ``make swing-ends`` reran the bench at the eight 1.62 V corners, and now reruns it at every corner and crossing by Gear's method (datasheet, linear swing). The gain stays above 60 dB until the higher output comes within 40 mV of the hand top limit, which leaves 1.20 to 1.25 V of differential swing at 125 C and 1.71 to 1.74 V at -40 C. The bench's lowest and highest outputs, 4 mV and 1.59 to 1.60 V in ``make swing-ends`` on the sized cascode bias, are the rails after the loop has opened. The linear range is a figure of the datasheet; VCM, which sets the rest, belongs to the CTIA channel. tests/swing_ends.test holds the range reading to edges in both orders, a gain just above and just below 60 dB, and missing or garbled runs.
    * - R6
      - The transposed-axes fault makes sizing stop with an out-of-table error instead of a prediction miss.
      - high

@@ -251,6 +251,53 @@ test dcop-sat-garbled {a device report that is no number voids the run} -body {
     list $code [regexp {newton: the log reports xdut.xcore.xm1 as '0 abc 0.1 0.8 0'} [lindex $lines 0]]
 } -result {1 1}
 
+# KINDS OF VERDICT
+# Every way gets the same outcome, so the op of the last way that ran stays in the run folder
+# for judge_folder.
+proc judged {outcome {exempt {}}} {
+    global cases scratch
+    set words {}
+    foreach way {newton gmin source} {
+        lappend words {*}[string map [list WAY $way] $outcome]
+    }
+    dcop [join $words]
+    set run [file join $scratch run]
+    set stem [lindex [lmap way {newton gmin source} {
+        expr {[file exists [file join $run dcop_$way.log]] ? "dcop_$way" : [continue]}
+    }] end]
+    lrange [dcop::judge_folder $run $stem 0 [slurp [file join $cases cells.spice]] \
+        [slurp [file join $cases judge]] 1.8 $exempt] 0 1
+}
+set short_pair {WAY=ok WAY.dev=1:0.099,0.1}
+
+test dcop-kind-holds {a point that holds has no kind} -body {
+    judged {WAY=ok}
+} -result {{} {}}
+
+test dcop-kind-saturation {a device out of saturation is an op off its rules} -body {
+    judged $short_pair
+} -match glob -result {off {xdut.xcore.xm2 (fp inn tail vss) is out of saturation: *}}
+
+test dcop-kind-near {CMS 50.1 mV from VCM is an op off its rules} -body {
+    judged {WAY=ok WAY.node=xdut.xcore.cms:0.9501}
+} -result {off {cms lies 50.1 mV from vcm, more than 50 mV}}
+
+test dcop-kind-near-transient {the same op reached by the transient op is void} -body {
+    judged {WAY=optran WAY.node=xdut.xcore.cms:0.9501}
+} -result {void {cms lies 50.1 mV from vcm, more than 50 mV}}
+
+test dcop-kind-rail {a node past the rails is void} -body {
+    lindex [judged {WAY=ok WAY.node=outp:1.851 WAY.node=outn:-0.051}] 0
+} -result void
+
+test dcop-exempt-device {a device named exempt is left to the caller} -body {
+    judged $short_pair xdut.xcore.xm2
+} -result {{} {}}
+
+test dcop-exempt-other {exempting another device still judges the short one} -body {
+    lindex [judged $short_pair xdut.xcore.xm1] 0
+} -result off
+
 # LATER ANALYSES
 test dcop-ac-clean {ac runs at the judged op give the figures of the first run} -body {
     dcop "newton=ok gmin=ok source=ok" -case ac_bench.sp

@@ -68,16 +68,21 @@ proc near {values expected tolerance} {
 
 # DECK
 test probe-1 {the waveforms are written just before .endc} -body {
-    lrange [split [swing_ends::probe "* deck\n.control\ntran 20n 9u\n.endc\n.end\n"] \n] 3 4
+    lrange [split [swing_ends::probe "* deck\n.control\ntran 20n 9u\n.endc\n.end\n"] \n] 4 5
 } -result {{wrdata swing_ends.txt v(outp) v(outn) v(inp) v(inn)} .endc}
 
-foreach {name deck} {
-    no-endc   "* deck\n.control\ntran 20n 9u\n.end\n"
-    two-endc  "* deck\n.control\n.endc\n.control\n.endc\n.end\n"
+test probe-gear {the rerun integrates by Gear's method} -body {
+    lrange [split [swing_ends::probe "* deck\n.control\ntran 20n 9u\n.endc\n.end\n"] \n] 0 2
+} -result {{* deck} {.option method=gear} .control}
+
+foreach {name deck message} {
+    no-endc      "* deck\n.control\ntran 20n 9u\n.end\n"                 {the deck needs exactly one .endc line}
+    two-endc     "* deck\n.control\n.endc\n.control\n.endc\n.end\n"    {the deck needs exactly one .endc line}
+    no-control   "* deck\ntran 20n 9u\n.endc\n.end\n"                    {the deck needs exactly one .control line}
 } {
     test probe-$name "a deck with $name is refused" -body {
         swing_ends::probe [subst $deck]
-    } -returnCodes error -result {the deck needs exactly one .endc line}
+    } -returnCodes error -result $message
 }
 
 # MEASURES

@@ -132,6 +132,27 @@ The startup bench (benches/startup.sp) powers fdota up from zero in unity-gain f
 
 Each transient prints the least and greatest output CM minus VCM (startup_cm_mv) and differential output minus that of the op (startup_dm_mv) over the microsecond that begins 20 us after the last source has arrived, and its peak supply current (idd_peak_ua). The own rows startup_output_cm and startup_output_dm hold the two errors within 20 and 10 mV at every corner and crossing. The deck has no nodesets, because under `uic` ngspice starts a transient from them, and a transient whose first point lies more than 1 mV from zero at OUTP, OUTN and IBIAS together prints an error line, which voids the run. Without nodesets, Newton on the extracted cell carries an xhigh_po body out of range at ss_cold, so the op starts with gmin stepping (`.option noopiter`). The deck uses KLU, which takes about 10 CPU-seconds per corner against 33 with the default solver at tt, with the peak currents within 0.7% and the errors within 0.03 mV of that solver's. The transients' plots are named from `$curplot`, because a script that runs the deck may insert plots of its own. tests/startup.test runs the deck on a stand-in cell whose errors and supply current are known by hand. The figures at every corner are in the fdota datasheet, section "Start-up".
 
+### Linear swing and input common-mode range
+
+Two targets rerun a bench's sign-off decks on the extracted layout at every corner and crossing. Each rerun's operating point is judged by benches/fdota.judge with the supply of the sign-off run (benches/rerun.tcl), and the figures are in the fdota datasheet, sections "Linear swing" and "Input common-mode range".
+
+```
+make swing-ends                 # SWING_CORNERS="ss ss_cold" for fewer corners
+make icmr ICMR_JOBS=3           # ICMR_CORNERS for fewer corners, ICMR_JOBS ngspice runs at once
+```
+
+`make swing-ends` runs `signoff sim signoff/ota.toml swing --corner C` and reruns that deck with the outputs and inputs written out (benches/swing_ends.tcl). The linear swing is the range of differential output over which the gain along the bench's ramp, read over chords of 20 mV of output, stays above the 60 dB of the dc_gain row. The rerun integrates by Gear's method, because under the trapezoidal rule the inputs ring by about 0.1 mV from one time point to the next at ff, and a chord reads that as a gain below 60 dB where the ramp holds more than 4000. Its vd_max therefore lies up to 6 mV from that of the sign-off run. The figures are written to build/swing_ends/ends.txt.
+
+`make icmr` runs the op bench at every corner, then reruns the deck of each listed corner with the same DC shift on both feedback sources (VFBP and VFBN), so the inputs move against the outputs while the CMFB holds the outputs at VCM (benches/icmr.tcl). The shift is stepped from zero in 50 mV steps each way, then in 5 mV steps from the last point that held, and each point starts Newton from every node of the point before it. The input pair, the tail and both cascodes are found from the nets of their channel terminals, so the extracted cell's renumbered devices are found as well. Their saturation (|VDS| of at least the model's VDSAT) is what the tool measures, and every other rule of the judge applies to each point as dcop.tcl applies it. Each end of the range is one of the following:
+
+| end | where | read at |
+|---|---|---|
+| saturation | a device of the pair, tail or cascodes falls below its VDSAT | the input common mode at which its margin crosses zero between the last two points |
+| judge | the point breaks another rule of the judge first, such as the output common mode more than 50 mV from VCM | the last point that held, with the rule printed on a line of its own |
+| rail | the next step would take the inputs past a rail | the last point that held |
+
+Each end names the device of the pair, tail or cascodes that leaves saturation first there, or at a judge or rail end the one with the least margin, and its margin at the last point that held. A step that gives no operating point at all (an ngspice error, a node past the rails or the transient op) ends the run with exit 2, and the last run folder is kept. The figures are written to build/icmr/icmr.txt, and the points of each corner to build/icmr/CORNER/points.txt. tests/icmr.test runs the tool on a stand-in whose devices leave saturation at known input common modes, in both orders at each end, and on missing and garbled inputs.
+
 ## Repository
 
 | path | contents |

@@ -72,9 +72,96 @@ The plot is the ac bench at tt: the inputs are driven through 1 F and the DC bia
 
 The histogram holds the 40 offset samples of the offset bench at tt (unity-gain feedback, the kit's mismatch models). The mean is 0.04 mV and sigma 1.09 mV, so the mean -/+ 3 sigma lies within -3.22 and 3.30 mV.
 
-## Swing and noise
+## Swing
 
-The ctia_swing row reads 2.68 V or more at every corner. As the specification defines it, the swing counts the outputs up to the rails after the loop has opened above saturation. By hand, the four saturation voltages of the output stacks add up to 0.53 V at worst (ss), inside the 0.6 V budget. The cascode bias holds the PMOS sources 0.15 V and the NMOS sinks 0.13 V above saturation at ss, so each output stays in saturation from 0.40 to 1.21 V there. A rerun of the swing bench that follows the gain along the ramp (`make swing-ends`) finds more than 60 dB over 1.20 to 1.25 V of differential swing at 125 C and 1.71 to 1.74 V at -40 C, at the eight 1.62 V corners. VCM = 0.9 V lies 0.10 V above the middle of the range at ss, so the top limit is reached first. A CTIA that needs more linear swing at 1.62 V would take VCM nearer 0.8 V. The derivation is in doc/fdota_sizing.md, swing and noise of the tool-sized cell.
+The ctia_swing row reads 2.68 V or more at every corner. As the specification defines it, the swing counts the outputs up to the rails after the loop has opened above saturation, so it is not the range over which the OTA holds its gain. By hand, the four saturation voltages of the output stacks add up to 0.53 V at worst (ss), inside the 0.6 V budget. The cascode bias holds the PMOS sources 0.15 V and the NMOS sinks 0.13 V above saturation at ss, so each output stays in saturation from 0.40 to 1.21 V there. The derivation is in the fdota hand sizing note, section "Swing and noise of the tool-sized cell".
+
+### Linear swing
+
+The linear swing is the range of differential output over which the gain along the swing bench's ramp stays above the 60 dB of the dc_gain row. `make swing-ends` reruns the bench's sign-off deck on the extracted layout at every corner and crossing with the outputs and inputs written out, and reads the gain over chords of 20 mV of output. The rerun integrates by Gear's method, because the trapezoidal rule of the sign-off deck makes the inputs ring by about 0.1 mV from one time point to the next at ff, which a chord reads as a gain below 60 dB.
+
+| corner | gain at vd = 0 (dB) | vd above 60 dB (V) | linear swing (V) |
+|---|---|---|---|
+| tt | 75.2 | -1.104 to 1.065 | 2.168 |
+| ss | 72.6 | -0.629 to 0.589 | 1.218 |
+| ff | 75.8 | -1.354 to 1.233 | 2.587 |
+| sf | 75.2 | -1.107 to 1.068 | 2.175 |
+| fs | 75.2 | -1.101 to 1.060 | 2.161 |
+| ss_cold | 74.9 | -0.861 to 0.855 | 1.716 |
+| ff_hot_low | 71.8 | -0.669 to 0.596 | 1.265 |
+| ss_low_rc | 71.8 | -0.640 to 0.569 | 1.209 |
+| ff_high_rc | 76.6 | -1.356 to 1.275 | 2.631 |
+| sf_low_cold | 74.4 | -0.873 to 0.864 | 1.737 |
+| sf_low_hot | 72.2 | -0.650 to 0.596 | 1.246 |
+| sf_high_cold | 76.4 | -1.349 to 1.257 | 2.606 |
+| sf_high_hot | 74.5 | -1.148 to 1.120 | 2.268 |
+| fs_low_cold | 74.4 | -0.867 to 0.858 | 1.725 |
+| fs_low_hot | 72.2 | -0.646 to 0.593 | 1.239 |
+| fs_high_cold | 76.5 | -1.355 to 1.257 | 2.613 |
+| fs_high_hot | 74.6 | -1.149 to 1.123 | 2.272 |
+
+The least linear swing is 1.209 V at ss_low_rc. It is 1.21 to 1.27 V at 1.62 V and 125 C, 1.72 to 1.74 V at 1.62 V and -40 C, 2.16 to 2.27 V at 1.8 V and 2.59 to 2.63 V at 1.98 V. The gain at vd = 0 lies within 0.4 dB of the ac bench's DC gain at the five corners. VCM = 0.9 V lies above the middle of the outputs' range at 1.62 V, so a CTIA that needs more linear swing there would take VCM nearer 0.8 V.
+
+Under the trapezoidal rule the same reruns gave the upper end at ff as 0.709 V, where the inputs' ringing ended the range, and agreed with the table within 28 mV at tt, ss, sf, fs, ss_cold, ff_hot_low and ss_low_rc. With Gear's method vd_max of the swing bench lies up to 6 mV below that of the sign-off run at the 17 corners, and vd_min equals it.
+
+The range is compared with the hand limits of the outputs, from the drain of the sink plus the VDSAT of the NMOS cascode (bottom) up to the folding node less the VDSAT of the PMOS cascode (top). At ss and the 1.62 V crossings the limits are those of the sizing note, section "Output limits at 1.62 V". At tt and ff they are the same sums from `make opinfo CORNER=C CELLS=build/xschem/fdota_core.spice`. The hand range is twice the distance from VCM to the nearer limit, since both outputs swing about VCM.
+
+| corner | hand bottom (V) | lower output at the two ends (V) | hand top (V) | higher output at the two ends (V) | hand range (V) | vd_upper and -vd_lower (V) |
+|---|---|---|---|---|---|---|
+| tt | 0.321 | 0.356, 0.353 | 1.460 | 1.421, 1.457 | 1.120 | 1.065, 1.104 |
+| ff | 0.264 | 0.278, 0.238 | 1.695 | 1.510, 1.591 | 1.272 | 1.233, 1.354 |
+| ss | 0.397 | 0.592, 0.581 | 1.206 | 1.181, 1.210 | 0.612 | 0.589, 0.629 |
+| ss_low_rc | 0.397 | 0.601, 0.577 | 1.206 | 1.171, 1.217 | 0.612 | 0.569, 0.640 |
+| ss_cold | 0.276 | 0.456, 0.466 | 1.335 | 1.311, 1.327 | 0.870 | 0.855, 0.861 |
+| ff_hot_low | 0.371 | 0.584, 0.559 | 1.218 | 1.180, 1.228 | 0.636 | 0.596, 0.669 |
+| sf_low_cold | 0.260 | 0.447, 0.457 | 1.338 | 1.311, 1.330 | 0.876 | 0.864, 0.873 |
+| sf_low_hot | 0.377 | 0.584, 0.567 | 1.211 | 1.180, 1.217 | 0.622 | 0.596, 0.650 |
+| fs_low_cold | 0.272 | 0.455, 0.464 | 1.340 | 1.312, 1.331 | 0.880 | 0.858, 0.867 |
+| fs_low_hot | 0.390 | 0.590, 0.573 | 1.214 | 1.183, 1.220 | 0.628 | 0.593, 0.646 |
+
+At 1.62 V the top limit is the nearer one, and the higher output ends the range within 38 mV below to 11 mV above the hand top while the lower output is 180 mV or more above the bottom. At ff the bottom limit is the nearer one, and there the lower output ends the range within 26 mV below to 13 mV above the hand bottom while the higher output is 104 to 185 mV below the top. At tt the two limits lie 0.56 and 0.58 V from VCM, and both outputs end within 39 mV of theirs. The measured ends lie within 7% of the hand range at every corner of the table, so the comparison would catch a factor of 2 in the range or an end read at the wrong limit.
+
+## Input common-mode range
+
+The input common-mode range is the range of input common mode over which every device of the input pair, the tail and both cascodes is in saturation (|VDS| at least the model's VDSAT, as benches/fdota.judge judges it) with the outputs held at VCM by the CMFB. `make icmr ICMR_JOBS=3` puts the same DC shift on both feedback sources of the op bench, so the inputs sit that far from the outputs, and steps it from zero in 50 mV steps and then in 5 mV steps at each end, on the extracted layout at every corner and crossing. Every point is judged by the other rules of benches/fdota.judge, and the range ends at the first point that breaks one of them, at a device of the pair, tail or cascodes leaving saturation, or a step from a rail.
+
+| corner | low end (V) | room below VCM (mV) | tail above VDSAT there (mV) | output CM - VCM there (mV) | high end (V) | how the high end is set | least margin there (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.749 | 150.6 | 5.6 | 49.4 | 1.610 | output CM | 524, NMOS cascode |
+| ss | 0.749 | 151.2 | 8.8 | 48.8 | 1.616 | supply | 351, PMOS cascode |
+| ff | 0.753 | 147.3 | 6.7 | 47.7 | 1.540 | output CM | 581, NMOS cascode |
+| sf | 0.719 | 180.9 | 5.4 | 49.1 | 1.580 | output CM | 529, NMOS cascode |
+| fs | 0.780 | 120.5 | 5.7 | 49.6 | 1.635 | output CM | 518, NMOS cascode |
+| ss_cold | 0.789 | 110.9 | 6.2 | 49.1 | 1.565 | output CM | 481, PMOS cascode |
+| ff_hot_low | 0.713 | 187.5 | 8.1 | 47.5 | 1.565 | output CM | 364, PMOS cascode |
+| ss_low_rc | 0.749 | 151.2 | 8.8 | 48.8 | 1.616 | supply | 351, PMOS cascode |
+| ff_high_rc | 0.753 | 147.3 | 6.7 | 47.7 | 1.540 | output CM | 581, NMOS cascode |
+| sf_low_cold | 0.743 | 157.0 | 7.1 | 48.0 | 1.500 | output CM | 484, PMOS cascode |
+| sf_low_hot | 0.699 | 200.8 | 7.2 | 49.2 | 1.570 | output CM | 357, PMOS cascode |
+| sf_high_cold | 0.739 | 160.9 | 6.1 | 49.1 | 1.545 | output CM | 576, NMOS cascode |
+| sf_high_hot | 0.699 | 201.4 | 8.7 | 48.6 | 1.600 | output CM | 459, NMOS cascode |
+| fs_low_cold | 0.803 | 97.4 | 6.6 | 47.6 | 1.565 | output CM | 486, PMOS cascode |
+| fs_low_hot | 0.760 | 140.4 | 7.8 | 49.6 | 1.616 | supply | 359, PMOS cascode |
+| fs_high_cold | 0.800 | 100.3 | 6.4 | 49.7 | 1.590 | output CM | 566, NMOS cascode |
+| fs_high_hot | 0.759 | 140.9 | 9.4 | 49.1 | 1.655 | output CM | 446, NMOS cascode |
+
+The least room below VCM is 97.4 mV at fs_low_cold. The fs corners at -40 C and ss_cold have the least (97 to 111 mV), where the input pair's VGS is highest (0.736 V at fs_low_cold against 0.672 V at tt in `make opinfo`), and the corners at 125 C have 140 to 201 mV.
+
+At every corner the low end is set by the output common mode, with the tail 5.4 to 9.4 mV above its VDSAT. As the inputs fall, the tail's VDS falls with them, and its current drops through its output conductance. The CM loop's 18.7 dB of gain leaves about a tenth of the resulting shift at the outputs, so the output common mode rises by nearly 50 mV before the tail's VDS reaches its VDSAT, and the next step puts CMS or the outputs' mean 50.0 to 52.6 mV above VCM, past the 50 mV of the judge. The tail's margin falls by about 0.77 mV per mV of input there (tt, ss and fs_low_cold), so at that rate the tail itself would leave saturation 7 to 12 mV lower, at points that give no figure.
+
+At the high end no device of the pair, tail or cascodes comes near saturation. The output common mode falls by about 65 mV per volt of input (tt) and passes 50 mV below VCM at 1.50 to 1.66 V, and at ss, ss_low_rc and fs_low_hot the inputs reach the 1.62 V supply first. The least margin there is 351 mV or more.
+
+The low end is compared with a hand estimate from the schematic's operating point at VCM (`make opinfo CORNER=C CELLS=build/xschem/fdota_core.spice`). The tail leaves saturation when its VDS falls to VDSAT0, and the input common mode is then VGS1 + VDSAT0, with VGS1 lowered by the body effect as the tail's node falls from VTAIL to VDSAT0, by gmbs1/gm1 per volt. The run's figure is the tail's margin at the low end extrapolated to zero along the last two points that held.
+
+| corner | VGS1 (V) | gmbs1/gm1 | VTAIL (V) | VDSAT0 (V) | hand low end (V) | run, tail at VDSAT (V) |
+|---|---|---|---|---|---|---|
+| tt | 0.672 | 0.195 | 0.228 | 0.095 | 0.741 | 0.742 |
+| ss | 0.641 | 0.197 | 0.261 | 0.123 | 0.737 | 0.737 |
+| fs_low_cold | 0.736 | 0.201 | 0.168 | 0.075 | 0.792 | 0.794 |
+
+The two agree within 2 mV. Without the body effect the hand estimate reads 0.767, 0.764 and 0.811 V, and a factor of 2 in VDSAT0 would move it by 75 to 123 mV. At the top by hand, the pair leaves saturation when the tail's node comes within VDSAT1 of the folding node (VDD - VSD3F, 1.558 V at tt and 1.323 V at ss), which puts the inputs at 2.41 V at tt and 2.07 V at ss, and above VDD even without the body effect (2.16 and 1.88 V). The run agrees that the top is not set by the pair.
+
+## Noise
 
 The integrated output noise at tt is 73.24 uV on the extracted layout and 72.10 uV on the schematic (`signoff sim signoff/ota.toml noise --corner tt --schematic`). The hand estimate of 72.20 uV from the input pair, the sources and the sinks with their flicker noise was worked on the cell with the hand cell's bias diodes, whose schematic read 72.68 uV. The sources and sinks keep their current and density under the new bias, and the estimate was not worked again. On the earlier bias `make noise-layout CORNER=tt` traced most of the layout's excess over the schematic to the wiring resistance in series with each input (about 90 ohm).
 
@@ -287,7 +374,10 @@ The model holds at tt and at the nominal 5 uA reference only. It has no noise, o
 |---|---|
 | specification, typical performance, crossings | `signoff run signoff/ota.toml` on the tool-drawn layout (build/signoff/ota/spec/table.md and values.csv) |
 | Bode plot and offset histogram | `make datasheet-figures` (doc/figures.tcl) on the spec folder of that run |
-| swing limits at 1.62 V | `make opinfo` at ss and the 1.62 V crossings, `make swing-ends` |
+| swing limits at 1.62 V | `make opinfo` at ss and the 1.62 V crossings |
+| linear swing | `make swing-ends` at the 17 corners and crossings on the extracted layout (24 min wall on one core), and the same target before its rerun took Gear's method at tt, ss, ff, sf, fs, ss_cold, ff_hot_low and ss_low_rc |
+| hand limits of the outputs at tt and ff, hand low end of the input range at tt, ss and fs_low_cold | `make opinfo CORNER=C CELLS=build/xschem/fdota_core.spice` |
+| input common-mode range | `make icmr ICMR_JOBS=3` at the 17 corners and crossings on the extracted layout (9 min wall, 23 CPU-min, 23 to 37 op runs per corner), which keeps the points in build/icmr/CORNER/points.txt |
 | noise breakdown | `make noise-split CORNER=tt`, `make noise-layout CORNER=tt`, on the cell with the hand cell's bias diodes |
 | noise on the schematic | `signoff sim signoff/ota.toml noise --corner tt --schematic` |
 | input-referred noise density | `signoff sim signoff/ota.toml noise`, every corner and crossing, extracted layout |
@@ -298,4 +388,5 @@ The model holds at tt and at the nominal 5 uA reference only. It has no noise, o
 | area row and LEF outline | report.json of the sign-off run (fdota.area_um2), SIZE in lef/fdota.lef |
 | table plots | `bin/bidgm lut plot nfet_01v8 tt -out doc/lut_nfet_01v8_tt.png`, and the same for pfet_01v8 |
 | Verilog-A model and its comparison | `make va` on that run, then `make va-check` |
+| extracted layout of `make swing-ends` and `make icmr` | `make layout` from the sources of the sign-off run, whose op bench repeats that run's 184.09 uA and -3.281 mV of CMS error at tt (`signoff sim signoff/ota.toml op --corner tt`) |
 | start-up | `signoff sim signoff/ota.toml startup --corner C -j 1` at each of the 17 corners and crossings on the tool-drawn layout, and with `--schematic` at tt (ngspice 8.9 to 13.7 CPU-s per corner, 185 CPU-s over the 17) |

@@ -437,7 +437,7 @@ With the hand cell's bias diodes the same run gave 0.534 V of saturation voltage
 
 The swing bench presets the outputs through the reset of S3. In reset each input is joined to its output, and the output plates of the feedback capacitors are held at VDD - 0.2 V on the OUTP side and 0.2 V on the OUTN side. When the plates are switched to the outputs, OUTP is driven towards the top and OUTN towards the bottom, and the balanced input current then ramps OUTP down and OUTN up at about 0.5 V/us each until both stop. vd_max is therefore read during the preset with OUTP high and OUTN low, and vd_min at the end of the run with OUTP low and OUTN high. The single-ended ends follow as vd_max = OUTP high - OUTN low and vd_min = OUTP low - OUTN high. The differential figures alone do not give them, because the output common mode is not at VCM at either instant.
 
-`make swing-ends` runs `signoff sim signoff/ota.toml swing --corner C` on the extracted layout at each 1.62 V corner, then reruns that deck with the four waveforms kept (benches/swing_ends.tcl). It prints the outputs at the two instants. It also reads the ramp's gain, vd over the input difference across chords of 20 mV of vd, and finds the two ends of the range over which that gain stays above the 60 dB of the dc_gain row. The rerun's operating point is judged as the sign-off run's was (benches/rerun.tcl). Its vd figures equal those of the sign-off run.
+`make swing-ends` ran `signoff sim signoff/ota.toml swing --corner C` on the extracted layout at each 1.62 V corner, then reran that deck with the four waveforms kept (benches/swing_ends.tcl). It prints the outputs at the two instants. It also reads the ramp's gain, vd over the input difference across chords of 20 mV of vd, and finds the two ends of the range over which that gain stays above the 60 dB of the dc_gain row. The rerun's operating point is judged as the sign-off run's was (benches/rerun.tcl). Under the deck's trapezoidal rule its vd figures equal those of the sign-off run. The target now runs at every corner and crossing and integrates by Gear's method, because the trapezoidal rule makes the inputs ring from one time point to the next at ff, and the fdota datasheet, section "Linear swing", gives those figures. The table below is from the earlier run.
 
 | corner | vd_max (V) | OUTP, OUTN at vd_max | vd_min (V) | OUTP, OUTN at vd_min | gain at vd = 0 (dB) | vd above 60 dB (V) | higher output at those ends, OUTP and OUTN | hand top |
 |---|---|---|---|---|---|---|---|---|
