@@ -12,7 +12,7 @@ Every figure below is from the sign-off run of the tool-drawn layout with resist
 | INP, INN | input | differential input, common mode 0.9 V |
 | OUTP, OUTN | output | differential output, common mode held at VCM |
 | VCM | input | output common-mode reference, 0.9 V, gate of the CMFB pair (no DC current) |
-| IBIAS | input | reference current, 5 uA sunk from a source at VDD, held by 1.04 pF of MiM |
+| IBIAS | input | reference current, 5 uA sunk from a source at VDD, held by 1.04 pF of MiM. The supply current follows it, so the supply current row holds only while IBIAS stays less than 8% above 5 uA (the row's margin at sf_high_hot). |
 
 The cell fdota_core brings out the CM loop break as CMC and CMG for the loop bench. fdota straps them in metal. The LEF abstract is lef/fdota.lef (124.0 x 119.0 um, pins on metal4 at the left edge).
 
@@ -323,7 +323,7 @@ The values are those that `make va` wrote from the sign-off run below.
 | gm | 409.4 uS (r_o = 13.70 Mohm) | ugf row at the 2 pF load, with fp2 |
 | fp2 | 158.6 MHz | dm_phase_margin row and dm_ugf_mhz of the loop bench |
 | cin | 0.2396 pF on each input | dm_ugf_mhz of the loop bench against the ugf row |
-| vd_max, vd_min | 1.2632 V, -1.7680 V | vd_max and vd_min of the swing bench |
+| vd_max, vd_min | 1.2632 V, -1.7680 V | vd_max and vd_min of the swing bench. vd_max is the level that the swing bench's preset reaches, not the cell's upper limit. |
 | cm_t0 | 8.631 (18.721 dB) | cm_t0_db of the loop bench |
 | cm_ugf | 5.744 MHz (w_c / 2 pi = 670 kHz) | cm_ugf_mhz of the loop bench |
 | vocm_open | 0.868871 V | vocm_err_mv of the op bench (-3.232 mV) at VCM 0.9 V |
@@ -366,7 +366,7 @@ The model's swing is 1.9% wide, because its drive current is not bounded. Past t
 
 ### Limits of the model
 
-The model holds at tt and at the nominal 5 uA reference only. It has no noise, offset, mismatch, PSRR, CMRR, slew-rate limit, input common-mode range or temperature dependence, and its supply current and poles do not follow the reference current. The cell's own output capacitance is folded into gm at the benches' 2 pF load, so the UGF at another load scales as though the cell had none. The CM output is stiffer than the circuit's (1 mS through the loop), and a single-ended load on one output is therefore held more firmly than in the circuit.
+The model holds at tt and at the nominal 5 uA reference only. It clips a rising differential output at vd_max, below the cell's own upper limit, so its swing matches the cell's only in the swing bench's set-up. It has no noise, offset, mismatch, PSRR, CMRR, slew-rate limit, input common-mode range or temperature dependence, and its supply current and poles do not follow the reference current. The cell's own output capacitance is folded into gm at the benches' 2 pF load, so the UGF at another load scales as though the cell had none. The CM output is stiffer than the circuit's (1 mS through the loop), and a single-ended load on one output is therefore held more firmly than in the circuit.
 
 ## Runs
 
